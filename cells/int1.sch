@@ -1073,44 +1073,3 @@ C {lab_pin.sym} 2180 1390 3 0 {name=l246 sig_type=std_logic lab=sp}
 N 2160 1340 2140 1340 {lab=vss}
 C {lab_pin.sym} 2140 1340 0 0 {name=l247 sig_type=std_logic lab=vss}
 T {unit 43.5 k} 2225 1385 0 0 0.15 0.15 {}
-T {wire load estimates} 200 1530 0 0 0.4 0.4 {}
-C {capa.sym} 200 1600 0 0 {name=Cw_sp
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-N 200 1570 200 1550 {lab=sp}
-C {lab_pin.sym} 200 1550 1 0 {name=l248 sig_type=std_logic lab=sp}
-N 200 1630 200 1650 {lab=vss}
-C {lab_pin.sym} 200 1650 3 0 {name=l249 sig_type=std_logic lab=vss}
-T {wire load estimate} 245 1645 0 0 0.15 0.15 {}
-C {capa.sym} 420 1600 0 0 {name=Cw_sn
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-N 420 1570 420 1550 {lab=sn}
-C {lab_pin.sym} 420 1550 1 0 {name=l250 sig_type=std_logic lab=sn}
-N 420 1630 420 1650 {lab=vss}
-C {lab_pin.sym} 420 1650 3 0 {name=l251 sig_type=std_logic lab=vss}
-T {wire load estimate} 465 1645 0 0 0.15 0.15 {}
-C {capa.sym} 640 1600 0 0 {name=Cw_outp
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-N 640 1570 640 1550 {lab=outp}
-C {lab_pin.sym} 640 1550 1 0 {name=l252 sig_type=std_logic lab=outp}
-N 640 1630 640 1650 {lab=vss}
-C {lab_pin.sym} 640 1650 3 0 {name=l253 sig_type=std_logic lab=vss}
-T {wire load estimate} 685 1645 0 0 0.15 0.15 {}
-C {capa.sym} 860 1600 0 0 {name=Cw_outn
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-N 860 1570 860 1550 {lab=outn}
-C {lab_pin.sym} 860 1550 1 0 {name=l254 sig_type=std_logic lab=outn}
-N 860 1630 860 1650 {lab=vss}
-C {lab_pin.sym} 860 1650 3 0 {name=l255 sig_type=std_logic lab=vss}
-T {wire load estimate} 905 1645 0 0 0.15 0.15 {}

@@ -1301,94 +1301,3 @@ C {lab_pin.sym} 1120 1310 2 0 {name=l272 sig_type=std_logic lab=s12}
 N 1100 1340 1120 1340 {lab=vdd}
 C {lab_pin.sym} 1120 1340 2 0 {name=l273 sig_type=std_logic lab=vdd}
 T {matches M11} 1125 1385 0 0 0.15 0.15 {}
-T {wire load estimates} 200 1530 0 0 0.4 0.4 {}
-C {capa.sym} 200 1600 0 0 {name=Cw_o1n
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 200 1570 200 1550 {lab=o1n}
-C {lab_pin.sym} 200 1550 1 0 {name=l274 sig_type=std_logic lab=o1n}
-N 200 1630 200 1650 {lab=vss}
-C {lab_pin.sym} 200 1650 3 0 {name=l275 sig_type=std_logic lab=vss}
-T {wire load estimate} 245 1645 0 0 0.15 0.15 {}
-C {capa.sym} 420 1600 0 0 {name=Cw_o1p
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 420 1570 420 1550 {lab=o1p}
-C {lab_pin.sym} 420 1550 1 0 {name=l276 sig_type=std_logic lab=o1p}
-N 420 1630 420 1650 {lab=vss}
-C {lab_pin.sym} 420 1650 3 0 {name=l277 sig_type=std_logic lab=vss}
-T {wire load estimate} 465 1645 0 0 0.15 0.15 {}
-C {capa.sym} 640 1600 0 0 {name=Cw_tail
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 640 1570 640 1550 {lab=tail}
-C {lab_pin.sym} 640 1550 1 0 {name=l278 sig_type=std_logic lab=tail}
-N 640 1630 640 1650 {lab=vss}
-C {lab_pin.sym} 640 1650 3 0 {name=l279 sig_type=std_logic lab=vss}
-T {wire load estimate} 685 1645 0 0 0.15 0.15 {}
-C {capa.sym} 860 1600 0 0 {name=Cw_cms
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 860 1570 860 1550 {lab=cms}
-C {lab_pin.sym} 860 1550 1 0 {name=l280 sig_type=std_logic lab=cms}
-N 860 1630 860 1650 {lab=vss}
-C {lab_pin.sym} 860 1650 3 0 {name=l281 sig_type=std_logic lab=vss}
-T {wire load estimate} 905 1645 0 0 0.15 0.15 {}
-C {capa.sym} 1080 1600 0 0 {name=Cw_cmfb
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 1080 1570 1080 1550 {lab=cmfb}
-C {lab_pin.sym} 1080 1550 1 0 {name=l282 sig_type=std_logic lab=cmfb}
-N 1080 1630 1080 1650 {lab=vss}
-C {lab_pin.sym} 1080 1650 3 0 {name=l283 sig_type=std_logic lab=vss}
-T {wire load estimate} 1125 1645 0 0 0.15 0.15 {}
-C {capa.sym} 1300 1600 0 0 {name=Cw_outp
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-N 1300 1570 1300 1550 {lab=outp}
-C {lab_pin.sym} 1300 1550 1 0 {name=l284 sig_type=std_logic lab=outp}
-N 1300 1630 1300 1650 {lab=vss}
-C {lab_pin.sym} 1300 1650 3 0 {name=l285 sig_type=std_logic lab=vss}
-T {wire load estimate} 1345 1645 0 0 0.15 0.15 {}
-C {capa.sym} 1520 1600 0 0 {name=Cw_outn
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-N 1520 1570 1520 1550 {lab=outn}
-C {lab_pin.sym} 1520 1550 1 0 {name=l286 sig_type=std_logic lab=outn}
-N 1520 1630 1520 1650 {lab=vss}
-C {lab_pin.sym} 1520 1650 3 0 {name=l287 sig_type=std_logic lab=vss}
-T {wire load estimate} 1565 1645 0 0 0.15 0.15 {}
-C {capa.sym} 1740 1600 0 0 {name=Cw_inp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 1740 1570 1740 1550 {lab=inp}
-C {lab_pin.sym} 1740 1550 1 0 {name=l288 sig_type=std_logic lab=inp}
-N 1740 1630 1740 1650 {lab=vss}
-C {lab_pin.sym} 1740 1650 3 0 {name=l289 sig_type=std_logic lab=vss}
-T {wire load estimate} 1785 1645 0 0 0.15 0.15 {}
-C {capa.sym} 1960 1600 0 0 {name=Cw_inn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 1960 1570 1960 1550 {lab=inn}
-C {lab_pin.sym} 1960 1550 1 0 {name=l290 sig_type=std_logic lab=inn}
-N 1960 1630 1960 1650 {lab=vss}
-C {lab_pin.sym} 1960 1650 3 0 {name=l291 sig_type=std_logic lab=vss}
-T {wire load estimate} 2005 1645 0 0 0.15 0.15 {}
