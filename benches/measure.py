@@ -183,3 +183,22 @@ def sndr_db(codes, sample_rate, band, signal_hz, full_scale=None, spread=4):
     # Parseval over the one-sided spectrum: the tone's bins hold count * A^2/4 * sum(w^2).
     amplitude = np.sqrt(4 * signal / (count * np.sum(window ** 2)))
     return ratio, float(20 * np.log10(amplitude / full_scale))
+
+
+# ------------------------------------------------------------------------------
+# Conversion timing
+# ------------------------------------------------------------------------------
+
+def phase_errors(clock_edges, ready_edges, per_period=16, skip=1):
+    """DRDY intervals, after the first skip, that do not hold exactly per_period clock rising edges."""
+    clock_edges = _vector(clock_edges, "clock edges")
+    ready_edges = _vector(ready_edges, "ready edges")
+    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(ready_edges) <= 0):
+        raise ValueError("edge times are not rising")
+    intervals = list(zip(ready_edges[skip:-1], ready_edges[skip + 1:]))
+    if len(intervals) < 2:
+        raise ValueError(f"only {len(intervals)} DRDY intervals after the first {skip}; at least 2 are needed")
+    if clock_edges[0] > intervals[0][0] or clock_edges[-1] < intervals[-1][1]:
+        raise ValueError("the clock edges do not cover the DRDY intervals")
+    counts = [np.count_nonzero((clock_edges >= start) & (clock_edges < stop)) for start, stop in intervals]
+    return sum(count != per_period for count in counts), len(intervals)

@@ -188,3 +188,36 @@ def test_sndr_refuses_tone_out_of_band_and_short_records():
         measure.sndr_db(codes, rate, 1e3, 5e3)
     with pytest.raises(ValueError):
         measure.sndr_db(codes[:100], rate, 1e3, frequency)
+
+
+# ------------------------------------------------------------------------------
+# Conversion timing
+# ------------------------------------------------------------------------------
+
+CLOCK = np.arange(200) * 1.0 + 0.25
+
+
+def test_phase_errors_of_a_steady_count():
+    ready = np.arange(0, 190, 16) + 0.5
+    assert measure.phase_errors(CLOCK, ready) == (0, ready.size - 2)
+
+
+def test_phase_errors_count_short_and_long_periods():
+    ready = np.array([0.5, 16.5, 32.5, 47.5, 63.5, 81.5, 97.5])
+    # 15 and 18 clock edges in the third and fourth intervals after the first
+    assert measure.phase_errors(CLOCK, ready) == (2, 5)
+
+
+def test_phase_errors_skip_the_first_interval():
+    ready = np.array([0.5, 10.5, 26.5, 42.5, 58.5])
+    assert measure.phase_errors(CLOCK, ready) == (0, 3)
+    assert measure.phase_errors(CLOCK, ready, skip=0) == (1, 4)
+
+
+def test_phase_errors_need_enough_intervals_and_clock():
+    with pytest.raises(ValueError):
+        measure.phase_errors(CLOCK, np.array([0.5, 16.5, 32.5]))
+    with pytest.raises(ValueError):
+        measure.phase_errors(CLOCK[:40], np.arange(0, 190, 16) + 0.5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(CLOCK, np.array([0.5, 16.5, 12.5, 48.5, 64.5]))
