@@ -13,7 +13,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells schematics ctrl model run model-runs plots check test clean
+.PHONY: all cells ctrl model run model-runs plots check test clean
 all: cells ctrl model
 
 # ------------------------------------------------------------------------------
@@ -21,12 +21,6 @@ all: cells ctrl model
 # ------------------------------------------------------------------------------
 
 cells: $(CELL_NETS)
-
-# The schematics are written by scripts; rerun them after editing a script.
-schematics:
-	$(PYTHON) scripts/schematics/ota_integrators.py
-	$(PYTHON) scripts/schematics/comparator_dac.py
-	$(PYTHON) scripts/schematics/bias.py
 
 $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sym) $(wildcard cells/*.sch) xschemrc
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem

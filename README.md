@@ -66,7 +66,7 @@ yet is listed in signoff/pending, which `make test` prints.
 sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
 (build/model). `make model-runs` repeats the model runs that chose the loop coefficients.
 
-`make schematics` rewrites the leaf schematics from their scripts in scripts/schematics, and `make plots` the
+The schematics in cells/ are the sources of the leaf cells and are edited in xschem. `make plots` writes the
 two plots above from the model runs and the last sign-off run. The benches and tests import numpy and pytest,
 which .ci/run installs; the plots also need matplotlib.
 
@@ -85,7 +85,7 @@ The folders follow the blocks, as the table shows.
 | rtl/      | ctrl.sv, the conversion control                                     |
 | model/    | the real-number model, its bench and the coefficient runs           |
 | benches/  | one deck or script per bench, the measurement code, ctrl's d_cosim wrapper |
-| scripts/  | ctrl's synthesis and SPICE writer, the schematic scripts, the plots |
+| scripts/  | ctrl's synthesis and SPICE writer, the plots                       |
 | signoff/  | the sign-off configuration, the locked limits and the pending list   |
 | tests/    | tests of the measurement code, and the planted fault                |
 | doc/      | design review, design notes, plots                                  |
