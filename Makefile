@@ -34,6 +34,30 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sym) $(wildca
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/cells/$*.log; echo "xschem wrote no .subckt $* for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/layout/int1.gds doc/plots/int1_layout.png
+
+# signoff/int1.toml, run by make test, judges the drawn int1
+test: layout
+
+# Magic runs in build/layout so that nothing it leaves lands in the source tree. It exits 0
+# even when the script fails, so the old GDS goes first and the new one must exist.
+$(BUILD)/layout/int1.gds: layout/int1.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	cd $(BUILD)/layout && INT1_GDS=int1.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/int1.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+doc/plots/int1_layout.png: $(BUILD)/layout/int1.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ > $(BUILD)/layout/png.log 2>&1 || { cat $(BUILD)/layout/png.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Control logic
 # ------------------------------------------------------------------------------
 
