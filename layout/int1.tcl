@@ -2,23 +2,6 @@
 # int1.tcl        layout of the first integrator (int1 with its OTA), SKY130
 # ==============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
-# Writes $INT1_GDS (default build/layout/int1.gds) and quits.
-#
-# Floorplan, bottom to top, all blocks right of a column of vertical metal3 trunks:
-#   A   channel under the resistor arrays
-#   RES Rin/Rdac array (66 units + 4 dummies, common centroid) | OTA resistors (CMFB sense, Rz, Rd)
-#   B   channels: resistor tops (B0), nMOS gates (B1)
-#   N   nMOS row: switches, bias, tail, input pair M1/M2 (ABBA ABBA, dummies, own guard ring), ...
-#   C   channels: nMOS drains/sources (C0), pMOS drains/sources (C1)
-#   P   pMOS row in one n-well: switches, power-down, loads M3/M4 (ABBA ABBA, dummies), M5/M6, M11/M12
-#   D   channel: pMOS gates and the C1 array
-#   CAP C1P/C1N: 4 + 4 MIM units in a common-centroid row inside a ring of 22 dummy units
-#   E   channel, then the OTA's caps Cc, CL and CS
-# A channel gives each net a metal2 track (packed where they do not overlap); terminals reach it by
-# vertical metal1 (metal3 from the caps) and a via.  A net in more than one channel, or a port, also
-# gets a metal3 trunk at the left; ports are labelled on their trunks.  Every track and every trunk
-# lies between vss shield lines: without them, uneven coupling from nets that follow the supply
-# (cmr into o1n, s11 into outp) cut int1's PSRR at 100 kHz from about 60 dB to 41 dB.
 
 set out_gds "build/layout/int1.gds"
 if {[info exists env(INT1_GDS)]} { set out_gds $env(INT1_GDS) }
@@ -159,8 +142,9 @@ proc pack {ch} {
     return [expr {1.0 + [llength $ends] * 2.0}]
 }
 
-# Draw a channel from y0 going dir (1 up, -1 down): tracks 2 um apart, each between two
-# vss shield lines (1.3 + 2k and 0.3 + 2k from y0), so that no two nets run side by side.
+# Draw a channel from y0 going dir (1 up, -1 down).  Each track lies between two vss shield
+# lines: without them, uneven coupling from nets that follow the supply (cmr into o1n, s11
+# into outp) cut int1's PSRR at 100 kHz from about 60 dB to 41 dB.
 proc channel {ch y0 dir} {
     set nets {}
     set xmax 0
@@ -468,6 +452,9 @@ for {set i 0} {$i < max([llength $qs], [llength $ss])} {incr i} {
 set i 0
 foreach net $TNETS { set TX($net) [expr {-3.0 - $i * 2.0}]; incr i }
 
+# Stack, bottom to top: channel A, resistor arrays, channels B0 (resistor tops) and B1 (nMOS
+# gates), nMOS row, channels C0 and C1 (drains and sources), pMOS row, channel D (pMOS gates
+# and C1), C1 array, channel E, OTA caps
 foreach ch {A B0 B1 C0 C1 D E} { set H($ch) [pack $ch] }
 
 set BY(res) 0.0

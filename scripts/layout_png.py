@@ -2,8 +2,6 @@
 # layout_png.py   small PNG of a GDS for the design notes
 # ==============================================================================
 # klayout -zz -r scripts/layout_png.py -rd gds=build/layout/int1.gds -rd png=doc/plots/int1_layout.png
-# Draws the top cell with the kit's layer colours where KLayout has them (default otherwise),
-# all hierarchy levels, 900 px wide.
 
 import pya
 
@@ -13,7 +11,6 @@ png = globals().get('png', 'doc/plots/int1_layout.png')
 view = pya.LayoutView()
 view.set_config('background-color', '#ffffff')
 view.set_config('grid-visible', 'false')
-view.set_config('text-visible', 'true')
 view.load_layout(gds, True)
 view.max_hier()
 view.zoom_fit()
