@@ -191,38 +191,32 @@ proc ring {x0 y0 x1 y1 ctype dtype} {
 
 # nMOS row: name type W L  left(S) gate right(D); "-" = gap
 set NROW {
-    MIRN  nfet_01v8 1 0.15 vss rst rstb
-    MSRPN nfet_01v8_lvt 2 0.15 outn rst sp
-    MSRNN nfet_01v8_lvt 2 0.15 outp rst sn
-    MPD1  nfet_01v8 1 0.15 vss pd ib
-    MI1   nfet_01v8 1 0.15 vss pd pdb
-    MB    nfet_01v8 12 4 vss ib ib
-    MT    nfet_01v8 12 4 vss ib tail
     PAIR  - - - - - -
     MBLP  nfet_01v8 2.4 8 vss ib o1n
     MBLN  nfet_01v8 2.4 8 vss ib o1p
+    MT    nfet_01v8 12 4 vss ib tail
+    MB    nfet_01v8 12 4 vss ib ib
     M7    nfet_01v8 12 4 vss ib outp
     M8    nfet_01v8 12 4 vss ib outn
     ME    nfet_01v8 14.4 4 vss ib tailc
     M9    nfet_01v8_lvt 8 2 tailc cms cmfb
     M10   nfet_01v8_lvt 8 2 tailc vcm cmr
+    MSRPN nfet_01v8_lvt 2 0.15 outn rst sp
+    MSRNN nfet_01v8_lvt 2 0.15 outp rst sn
+    MIRN  nfet_01v8 1 0.15 vss rst rstb
+    MPD1  nfet_01v8 1 0.15 vss pd ib
+    MI1   nfet_01v8 1 0.15 vss pd pdb
 }
 # input pair, four fingers of W = 15 each, ABBA ABBA between dummies
 set PAIR {D A B B A A B B A D}
 set PAIRNETS {A {tail sp o1n} B {tail sn o1p} D {vss vss vss}}
 
 set PROW {
-    MIRP  pfet_01v8 2 0.5 vdd rst rstb
-    MSRPP pfet_01v8_lvt 4 0.35 outn rstb sp
-    MSRNP pfet_01v8_lvt 4 0.35 outp rstb sn
-    MI2   pfet_01v8 2 0.5 vdd pd pdb
-    MPD2  pfet_01v8 1 0.5 vdd pdb cmfb
-    MPD3  pfet_01v8 1 0.5 vdd pdb cmr
-    MPD4  pfet_01v8 1 0.5 vdd pdb o1n
-    MPD5  pfet_01v8 1 0.5 vdd pdb o1p
     LOAD  - - - - - -
     M5    pfet_01v8_lvt 6 1 vdd o1n outp
     M6    pfet_01v8_lvt 6 1 vdd o1p outn
+    MPD4  pfet_01v8 1 0.5 vdd pdb o1n
+    MPD5  pfet_01v8 1 0.5 vdd pdb o1p
     M11a  pfet_01v8_lvt 8 4 s11 cmfb cmfb
     M11b  pfet_01v8_lvt 8 4 s11 cmfb cmfb
     M11c  pfet_01v8_lvt 8 4 s11 cmfb cmfb
@@ -231,6 +225,12 @@ set PROW {
     M12b  pfet_01v8_lvt 8 4 s12 cmr cmr
     M12c  pfet_01v8_lvt 8 4 s12 cmr cmr
     M12d  pfet_01v8_lvt 8 4 s12 cmr cmr
+    MPD2  pfet_01v8 1 0.5 vdd pdb cmfb
+    MPD3  pfet_01v8 1 0.5 vdd pdb cmr
+    MI2   pfet_01v8 2 0.5 vdd pd pdb
+    MSRPP pfet_01v8_lvt 4 0.35 outn rstb sp
+    MSRNP pfet_01v8_lvt 4 0.35 outp rstb sn
+    MIRP  pfet_01v8 2 0.5 vdd rst rstb
 }
 set LOAD {D A B B A A B B A D}
 set LOADNETS {A {s3 cmfb o1n} B {s4 cmfb o1p} D {vdd vdd vdd}}
@@ -258,10 +258,11 @@ set right {}
 foreach lab $half { set right [linsert $right 0 $lab] }
 set MAIN [concat {DUM DUM} $half {RINP RINN} $right {DUM DUM}]
 
-# OTA resistors: CMFB sense strings alternating, then Rz and the load degenerations
-set OTAR {DUM}
+# OTA resistors, left of the Rin/Rdac array: Rz first, next to the trunks, because every
+# 100 fF on o1p/o1n costs the differential loop about 5 degrees of phase margin
+set OTAR {DUM RZP RZN DUM}
 for {set i 0} {$i < 23} {incr i} { lappend OTAR RSP RSN }
-lappend OTAR DUM RZP RZN DUM RD3 RD4 RD11 RD12 DUM
+lappend OTAR DUM RD3 RD4 RD11 RD12 DUM
 
 # string nodes: name -> list of nodes, unit k between node k-1 and node k
 proc chain {pre first last n} {
@@ -276,8 +277,8 @@ set STR(RDACP) [chain rdacp dacp sn 10]
 set STR(RDACN) [chain rdacn dacn sp 10]
 set STR(RSP)   [chain rsp outp cms 23]
 set STR(RSN)   [chain rsn outn cms 23]
-set STR(RZP)   {o1n zp}
-set STR(RZN)   {o1p zn}
+set STR(RZP)   {zp o1n}
+set STR(RZN)   {zn o1p}
 set STR(RD3)   {s3 vdd}
 set STR(RD4)   {s4 vdd}
 set STR(RD11)  {s11 vdd}
@@ -285,7 +286,7 @@ set STR(RD12)  {s12 vdd}
 
 set x 2.0
 set RES {}
-foreach arr [list $MAIN $OTAR] {
+foreach arr [list $OTAR $MAIN] {
     foreach lab $arr {
         switch -glob $lab {
             RD[0-9]* { set w 2; set l 132.7 }
@@ -436,18 +437,12 @@ foreach {name w top bot} $OCAPS {
 # ==============================================================================
 
 set PORTS {inp inn dacp dacn outp outn vcm ib rst pd vdd vss}
-# Trunks alternate between quiet nets (supplies, bias, inputs, logic) and signal nets, so
-# that no two signal trunks (sp and sn, outp and outn, ...) run side by side.
-set QUIET {vss vdd vcm ib pd rst dacp dacn inp inn pdb rstb}
-set qs {}; set ss {}
-foreach net [lsort [array names NETCH]] {
-    if {[dict size $NETCH($net)] > 1 || $net in $PORTS} {
-        if {$net in $QUIET} { lappend qs $net } else { lappend ss $net }
-    }
-}
+# Trunks nearest the blocks for the nets that load the OTA's high-impedance nodes most
+set NEAR {o1n o1p cmfb cmr zp zn sp sn cms tail tailc}
 set TNETS {}
-for {set i 0} {$i < max([llength $qs], [llength $ss])} {incr i} {
-    foreach l [list $qs $ss] { if {$i < [llength $l]} { lappend TNETS [lindex $l $i] } }
+foreach net [concat $NEAR [lsort [array names NETCH]]] {
+    if {$net in $TNETS || ![info exists NETCH($net)]} { continue }
+    if {[dict size $NETCH($net)] > 1 || $net in $PORTS} { lappend TNETS $net }
 }
 set i 0
 foreach net $TNETS { set TX($net) [expr {-3.0 - $i * 2.0}]; incr i }
@@ -579,7 +574,9 @@ foreach net $TNETS {
     rect m3 [expr {$x - 0.25}] $yb [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.3}]
     rect m3 [expr {$x + 0.85}] $ystrap [expr {$x + 1.15}] [expr {$yhi + 1.0}]
 }
-rect m3 [expr {$TX([lindex $TNETS end]) + 0.85}] [expr {$ystrap - 0.25}] [expr {$TX([lindex $TNETS 0]) + 1.15}] [expr {$ystrap + 0.25}]
+# the strap must reach the vss trunk itself: LVS does not see floating shields
+set xs0 [expr {min($TX([lindex $TNETS end]) + 0.85, $TX(vss) - 0.25)}]
+rect m3 $xs0 [expr {$ystrap - 0.25}] [expr {$TX([lindex $TNETS 0]) + 1.15}] [expr {$ystrap + 0.25}]
 set n 0
 foreach net $PORTS {
     set ys [lsort -real $TY($net)]
