@@ -57,25 +57,65 @@ def code_error_pct(mean, volts, full_scale_code, span=1.6):
 # Loops and sweeps
 # ------------------------------------------------------------------------------
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first crossing of |T| = 1, for T = -(return ratio) convention: T = A*beta."""
+MAX_PHASE_STEP_DEG = 20.0
+FIRST_PHASE_DEG = (-150.0, 150.0)
+
+
+def loop_margins(freq, loop_gain):
+    """Phase margin (degrees) and gain margin (dB) of a loop gain T, 1 + T in the closed loop.
+
+    The open loop must have no right-half-plane pole, and T must cross |T| = 1
+    exactly once in the sweep. The phase is unwrapped from the first point and
+    never folded back, so a loop whose phase has turned past -360 degrees at the
+    crossing fails here instead of reading as a small margin.
+    """
     freq = _vector(freq, "freq")
     gain = _complex_vector(loop_gain, "loop gain", freq.size)
-    if np.any(np.diff(freq) <= 0):
-        raise ValueError("freq is not rising")
-    magnitude = np.abs(gain)
-    above = magnitude >= 1.0
-    if not above[0]:
+    if freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq is not rising or has fewer than three points")
+    if np.any(gain == 0):
+        raise ValueError("the loop gain is exactly zero somewhere")
+
+    # Phase from the first point, which must lie within a clear lag of 0 deg.
+    # Near +-180 deg there the reference turn would be a guess.
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    if not FIRST_PHASE_DEG[0] < phase[0] < FIRST_PHASE_DEG[1]:
+        raise ValueError(f"the loop gain's phase is {phase[0]:.1f} deg at the first frequency, "
+                         f"outside {FIRST_PHASE_DEG[0]:g} to {FIRST_PHASE_DEG[1]:g}, so its turn is ambiguous")
+    steps = np.abs(np.diff(phase))
+    if np.any(steps > MAX_PHASE_STEP_DEG):
+        at = freq[np.argmax(steps)]
+        raise ValueError(f"the phase moves {steps.max():.1f} deg between two points near {at:.4g} Hz, so it cannot be unwrapped")
+
+    # Unity crossings
+    magnitude_db = 20.0 * np.log10(np.abs(gain))
+    if magnitude_db[0] <= 0:
         raise ValueError("the loop gain is below 1 at the first frequency")
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
-    if crossings.size == 0:
-        raise ValueError("the loop gain never crosses 1")
+    if magnitude_db[-1] >= 0:
+        raise ValueError("the loop gain is still above 1 at the last frequency")
+    above = magnitude_db > 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size != 1:
+        listed = ", ".join(f"{freq[index]:.4g} Hz" for index in crossings)
+        raise ValueError(f"the loop gain crosses 1 {crossings.size} times ({listed}), so no single margin applies")
     index = crossings[0]
-    low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
-    share = low / (low - high)
-    phase = np.unwrap(np.angle(gain))
+    share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
     at_unity = phase[index] + share * (phase[index + 1] - phase[index])
-    return float(180.0 + math.degrees(at_unity - 2 * math.pi * round(phase[0] / (2 * math.pi))))
+    if not -360.0 < at_unity < 0.0:
+        raise ValueError(f"the phase at the unity crossing is {at_unity:.1f} deg, outside -360 to 0, so it is no margin")
+    phase_margin = 180.0 + at_unity
+
+    # Gain margin at the worst crossing of -180 degrees
+    below = phase < -180.0
+    turns = np.nonzero(below[:-1] != below[1:])[0]
+    if turns.size == 0:
+        raise ValueError(f"the phase never reaches -180 deg below {freq[-1]:.4g} Hz, so the gain margin cannot be read")
+    margins = []
+    for turn in turns:
+        share = (phase[turn] + 180.0) / (phase[turn] - phase[turn + 1])
+        margins.append(-(magnitude_db[turn] + share * (magnitude_db[turn + 1] - magnitude_db[turn])))
+    return float(phase_margin), float(min(margins))
 
 
 def least_ratio_db(freq, num, den):

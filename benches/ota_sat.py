@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 OTA = "ota"
+FLAT_INPUTS, FLAT_RAILS = ("sp", "sn"), ("vdd", "vss")
 INTEGRATORS = ("int1", "int2", "quant")
 MOS_MODEL = re.compile(r"^(sky130_fd_pr__)?[np]fet_", re.IGNORECASE)
 VCM = 0.9
@@ -73,31 +74,41 @@ def mos_devices(body):
     return devices
 
 
-def find_pair_and_tail(ports, devices):
-    """The input pair (gates on the first two ports) and the tail under its common source."""
-    if len(ports) < 2:
-        raise SatError(f".subckt {OTA} has fewer than two ports")
-    inputs = ports[:2]
+def is_dummy(device, rails):
+    return device["gate"] in rails or device["gate"] == device["source"]
+
+
+def find_pair_and_tail(inputs, devices, rails):
+    """Input pair (every finger gated by the two inputs) and the tail under its common source."""
     pair = [device for device in devices if device["gate"] in inputs]
-    if sorted(device["gate"] for device in pair) != sorted(inputs):
-        raise SatError(f"expected one MOS gated by each of {inputs[0]} and {inputs[1]}, found {len(pair)}")
-    if pair[0]["source"] != pair[1]["source"]:
-        raise SatError("the input pair has no common source node")
-    common = pair[0]["source"]
-    tail = [device for device in devices if device["drain"] == common and device not in pair]
+    sides = [[device for device in pair if device["gate"] == net] for net in inputs]
+    if not sides[0] or not sides[1]:
+        missing = inputs[0] if not sides[0] else inputs[1]
+        raise SatError(f"no MOS has its gate on {missing}, so the input pair is missing")
+    if len(sides[0]) != len(sides[1]):
+        raise SatError(f"{len(sides[0])} pair fingers on {inputs[0]} against {len(sides[1])} on {inputs[1]}")
+    sources = {device["source"] for device in pair}
+    if len(sources) != 1:
+        raise SatError(f"the input pair has no single common source ({', '.join(sorted(sources))})")
+    common = sources.pop()
+    tail = [device for device in devices
+            if device["drain"] == common and device not in pair and not is_dummy(device, rails)]
     if not tail:
         raise SatError(f"no MOS has its drain on the pair's common source {common}")
     return pair, tail
 
 
-def instance_of(lines, parent, child):
-    """Name of the instance of child inside .subckt parent."""
-    _, body = subckt(lines, parent)
+def ota_of_int1(lines):
+    """(instance path below int1, pair inputs, rails, devices) for int1 as a schematic or flat."""
+    _, body = subckt(lines, "int1")
     for line in body:
         tokens = [token for token in line.split() if "=" not in token]
-        if tokens[0].startswith("x") and tokens[-1] == child:
-            return tokens[0]
-    raise SatError(f"no instance of {child} inside .subckt {parent}")
+        if tokens[0].startswith("x") and tokens[-1] == OTA:
+            ports, ota_body = subckt(lines, OTA)
+            if len(ports) != 9:
+                raise SatError(f".subckt {OTA} has {len(ports)} ports, not 9")
+            return "." + tokens[0], ports[:2], (ports[7], ports[8]), mos_devices(ota_body)
+    return "", list(FLAT_INPUTS), FLAT_RAILS, mos_devices(body)
 
 
 def vector(path, device, quantity):
@@ -198,14 +209,14 @@ quit 0
 
 def build_deck(netlist_text, header, netlist, temp, vdd):
     lines = logical_lines(netlist_text)
-    ports, body = subckt(lines, OTA)
-    pair, tail = find_pair_and_tail(ports, mos_devices(body))
-    includes = [f".include {netlist}"]
     defined = {line.split()[1] for line in lines if line.split()[0] == ".subckt" and len(line.split()) > 1}
     for cell in INTEGRATORS:
         if cell not in defined:
             raise SatError(f"no .subckt {cell} in {netlist}; list it in the bench's cells")
-    path = "xi1." + instance_of(lines, "int1", OTA)
+    below, inputs, rails, devices = ota_of_int1(lines)
+    pair, tail = find_pair_and_tail(inputs, devices, rails)
+    includes = [f".include {netlist}"]
+    path = "xi1" + below
     names = {}
     for device in pair + tail:
         names[device["name"]] = (vector(path, device, "vds"), vector(path, device, "vdsat"))

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# stab.py         phase margin of every integrator loop
+# stab.py         phase and gain margin of every integrator loop
 # ==============================================================================
 
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,23 +16,38 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 VCM = 0.9
-F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e9, 20
+F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e9, 40
 DC_PATH = "1g"
 OTA = "ota"
 
 # Figure suffix, bench instance and cell of each integrator
 LOOPS = [("1", "xint1", "int1"), ("2", "xint2", "int2"), ("3", "xquant", "quant")]
 
+# Every integrator names its own summing nets so; a flat (extracted) cell keeps them
+SUMMING = ("sp", "sn")
+FLAT_VCM, FLAT_RAILS = "vcm", ("vdd", "vss")
+
 # Quantizer switch states: levels of integ, rdp and rdn
 STATES = {"integ": (1, 0, 0), "rdp": (0, 1, 0)}
 
-PROBE = """* loop-gain probe: drains on {drive_p}/{drive_n}, Tian injection
-vloop_p {drive_p} {out_p} dc 0 ac 0
-vloop_n {drive_n} {out_n} dc 0 ac 0
-vinject_p inject_p 0 dc 0 ac 0
-vinject_n inject_n 0 dc 0 ac 0
-gloop_p 0 {drive_p} inject_p 0 1
-gloop_n 0 {drive_n} inject_n 0 1
+# The differential loop is broken at the input pair's gates. With the pair's
+# gates cut, every loop through Cc, the integrating caps and the pair is open,
+# so the open loop has no right-half-plane pole. The common-mode loop that sets
+# the outputs is the CMFB loop, broken at the gate of the CMFB sense device:
+# every path from the sense resistors to the loads passes there. The other
+# common-mode path, through the integrating caps and the input pair, runs
+# against the pair's tail current source and stays far below unity gain, and
+# differential signals are null at the sense node by symmetry.
+PROBE = """* loop-gain probes (stab.py): pair gates and CMFB sense gate, Tian injection
+vstab_p {sum_p} stab_gate_p dc 0 ac 0
+vstab_n {sum_n} stab_gate_n dc 0 ac 0
+vstab_c {sense} stab_gate_c dc 0 ac 0
+vstab_inject_p stab_inject_p 0 dc 0 ac 0
+vstab_inject_n stab_inject_n 0 dc 0 ac 0
+vstab_inject_c stab_inject_c 0 dc 0 ac 0
+gstab_p 0 {sum_p} stab_inject_p 0 1
+gstab_n 0 {sum_n} stab_inject_n 0 1
+gstab_c 0 {sense} stab_inject_c 0 1
 """
 
 
@@ -68,10 +84,10 @@ def subckts(text, name):
     for index, record in enumerate(found):
         tokens = words(lines, record)
         first = tokens[0].lower()
+        if first == ".subckt" and start is not None:
+            raise StabError(f"a .subckt opens inside .subckt {name}, which has no .ends")
         if first == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
-            if start is not None:
-                raise StabError(f".subckt {name} opens twice without .ends")
-            start, ports = index, [token for token in tokens[2:] if "=" not in token]
+            start, ports = index, [token.lower() for token in tokens[2:] if "=" not in token]
         elif first == ".ends" and start is not None:
             blocks.append((start, index, ports))
             start = None
@@ -85,76 +101,161 @@ def element(tokens):
     plain = [token for token in tokens if "=" not in token and token.lower() != "params:"]
     if len(plain) < 3:
         raise StabError(f"cannot read the element line: {' '.join(tokens)}")
-    return plain[0], plain[1:-1], plain[-1]
+    return plain[0], [node.lower() for node in plain[1:-1]], plain[-1].lower()
 
 
 def is_mos(name, nodes, model):
-    return name[0].lower() in "xm" and len(nodes) == 4 and re.search(r"(?i)[np]fet|[np]mos", model) is not None
+    return name[0].lower() in "xm" and len(nodes) == 4 and re.search(r"[np]fet|[np]mos", model) is not None
+
+
+@dataclass
+class Mos:
+    name: str
+    line: int
+    drain: str
+    gate: str
+    source: str
+
+
+def mos_devices(lines, found, start, end):
+    devices = []
+    for index in range(start + 1, end):
+        tokens = words(lines, found[index])
+        if tokens[0][0].lower() not in "xm":
+            continue
+        name, nodes, model = element(tokens)
+        if is_mos(name, nodes, model):
+            devices.append(Mos(name, found[index][0], nodes[0], nodes[1], nodes[2]))
+    return devices
 
 
 # ------------------------------------------------------------------------------
-# Surgery on the ota
+# The OTA's devices, found by their nets
 # ------------------------------------------------------------------------------
 
-def output_drivers(text):
-    """For each definition of the ota: its output ports and the MOS whose drain is on each."""
-    lines, found, blocks = subckts(text, OTA)
-    if not blocks:
-        raise StabError(f"no .subckt {OTA} in the netlist")
-    result = []
-    for start, end, ports in blocks:
-        if len(ports) < 4:
-            raise StabError(f".subckt {OTA} has {len(ports)} ports, so outp and outn (third and fourth) are missing")
-        outputs = (ports[2], ports[3])
-        drivers = {output: [] for output in outputs}
-        for index in range(start + 1, end):
-            tokens = words(lines, found[index])
-            if tokens[0][0].lower() not in "xm":
-                continue
-            name, nodes, model = element(tokens)
-            if is_mos(name, nodes, model) and nodes[0] in outputs:
-                drivers[nodes[0]].append(found[index][0])
-        for output, devices in drivers.items():
-            if not devices:
-                raise StabError(f"no MOS in .subckt {OTA} has its drain on {output}")
-        if len(drivers[outputs[0]]) != len(drivers[outputs[1]]):
-            raise StabError(f"{outputs[0]} and {outputs[1]} have unequal numbers of drivers")
-        result.append((end, outputs, drivers))
-    return lines, found, result
+@dataclass
+class Site:
+    """Where one integrator's OTA devices sit: inside .subckt ota, or flat in the cell."""
+    subckt: str
+    suffix: str
+    sum_p: str
+    sum_n: str
+    vcm: str
+    rails: tuple
+    pair_p: list = field(default_factory=list)
+    pair_n: list = field(default_factory=list)
+    sense: list = field(default_factory=list)
+    sense_net: str = ""
 
 
-def probe_netlist(text):
-    """The netlist with every ota's output drains moved to new nodes that reach outp/outn through a probe."""
-    lines, found, definitions = output_drivers(text)
-    inserts = {}
-    for end, outputs, drivers in definitions:
-        drive = {output: f"{output}_drive" for output in outputs}
-        for output, numbers in drivers.items():
-            for number in numbers:
-                tokens = lines[number].split()
-                if len(tokens) < 2 or tokens[1] != output:
-                    raise StabError(f"the drain of {tokens[0]} is not on the element's first line")
-                lines[number] = re.sub(rf"^(\s*\S+\s+){re.escape(output)}(?=\s)", rf"\g<1>{drive[output]}", lines[number])
-        probe = PROBE.format(drive_p=drive[outputs[0]], drive_n=drive[outputs[1]], out_p=outputs[0], out_n=outputs[1])
-        inserts[found[end][0]] = probe
-    return "\n".join(inserts.get(number, "") + line for number, line in enumerate(lines))
+def is_dummy(device, rails):
+    return device.gate in rails or device.gate == device.source
 
 
-def ota_instance(text, cell):
-    """(instance name, ports of the cell, nets on the ota's pins) of the ota inside an integrator."""
-    lines, found, blocks = subckts(text, cell)
-    if not blocks:
-        raise StabError(f"no .subckt {cell} in the netlist")
-    start, end, ports = blocks[0]
+def find_devices(devices, site):
+    """Input pair (gates on the summing nets) and CMFB sense device (beside the vcm device)."""
+    where = f".subckt {site.subckt}"
+    site.pair_p = [device for device in devices if device.gate == site.sum_p]
+    site.pair_n = [device for device in devices if device.gate == site.sum_n]
+    if not site.pair_p or not site.pair_n:
+        missing = site.sum_p if not site.pair_p else site.sum_n
+        raise StabError(f"no MOS in {where} has its gate on {missing}, so the input pair is missing")
+    if len(site.pair_p) != len(site.pair_n):
+        raise StabError(f"{where}: {len(site.pair_p)} pair devices on {site.sum_p} against {len(site.pair_n)} on {site.sum_n}")
+    tails = {device.source for device in site.pair_p + site.pair_n}
+    if len(tails) != 1:
+        raise StabError(f"{where}: the input pair has no single common source ({', '.join(sorted(tails))})")
+
+    references = [device for device in devices if device.gate == site.vcm and not is_dummy(device, site.rails)]
+    if not references:
+        raise StabError(f"no MOS in {where} has its gate on {site.vcm}, so the CMFB pair is missing")
+    common = {device.source for device in references}
+    site.sense = [device for device in devices if device.source in common and device.gate != site.vcm
+                  and not is_dummy(device, site.rails)]
+    gates = {device.gate for device in site.sense}
+    if len(gates) != 1:
+        raise StabError(f"{where}: the CMFB sense device beside the {site.vcm} device is missing or split over {len(gates)} gates")
+    site.sense_net = gates.pop()
+    if site.sense_net in (site.sum_p, site.sum_n) or site.sense_net in site.rails:
+        raise StabError(f"{where}: the CMFB sense gate is on {site.sense_net}")
+
+
+def ota_instance(lines, found, start, end):
+    """(instance name, nets on its pins) of the ota inside a cell, or None for a flat cell."""
     for index in range(start + 1, end):
         tokens = words(lines, found[index])
         if tokens[0][0].lower() == "x":
             name, nodes, model = element(tokens)
-            if model.lower() == OTA:
-                if len(nodes) < 4:
-                    raise StabError(f"the ota in {cell} has too few pins")
-                return name.lower(), ports, nodes
-    raise StabError(f"no ota instance inside .subckt {cell}")
+            if model == OTA:
+                if len(nodes) != 9:
+                    raise StabError(f"the ota instance {name} has {len(nodes)} pins, not 9")
+                return name.lower(), nodes
+    return None
+
+
+def sites(text):
+    """The Site of each integrator, keyed by cell, and the ota's ports when it is used."""
+    result = {}
+    for _, _, cell in LOOPS:
+        lines, found, blocks = subckts(text, cell)
+        if not blocks:
+            raise StabError(f"no .subckt {cell} in the netlist")
+        start, end, ports = blocks[0]
+        instance = ota_instance(lines, found, start, end)
+        if instance is None:
+            site = Site(cell, "", *SUMMING, FLAT_VCM, FLAT_RAILS)
+            find_devices(mos_devices(lines, found, start, end), site)
+        else:
+            name, nets = instance
+            if tuple(nets[:2]) != SUMMING:
+                raise StabError(f"the ota in {cell} has its inputs on {nets[0]} and {nets[1]}, not {SUMMING[0]} and {SUMMING[1]}")
+            site = Site(OTA, "." + name, "", "", "", ())
+        result[cell] = (site, ports)
+    return result
+
+
+def ota_site(ports):
+    return Site(OTA, "", ports[0], ports[1], ports[4], (ports[7], ports[8]))
+
+
+# ------------------------------------------------------------------------------
+# Surgery
+# ------------------------------------------------------------------------------
+
+def rewire_gate(lines, device, node):
+    tokens = lines[device.line].split()
+    if len(tokens) < 5 or tokens[2].lower() != device.gate:
+        raise StabError(f"the gate of {device.name} is not on the element's first line")
+    lines[device.line] = re.sub(r"^(\s*\S+\s+\S+\s+)\S+(?=\s)", rf"\g<1>{node}", lines[device.line])
+
+
+def probe_netlist(text):
+    """The netlist with every OTA's pair gates and CMFB sense gate reached through probes."""
+    flat = [cell for cell, (site, _) in sites(text).items() if site.subckt == cell]
+    lines, found, blocks = subckts(text, OTA)
+    targets = [(OTA, block) for block in blocks]
+    for cell in flat:
+        targets += [(cell, block) for block in subckts(text, cell)[2]]
+    if not blocks and len(flat) < len(LOOPS):
+        raise StabError(f"no .subckt {OTA} in the netlist")
+
+    inserts = {}
+    for name, (start, end, ports) in targets:
+        if name == OTA:
+            if len(ports) != 9:
+                raise StabError(f".subckt {OTA} has {len(ports)} ports, not 9")
+            site = ota_site(ports)
+        else:
+            site = Site(name, "", *SUMMING, FLAT_VCM, FLAT_RAILS)
+        find_devices(mos_devices(lines, found, start, end), site)
+        for device in site.pair_p:
+            rewire_gate(lines, device, "stab_gate_p")
+        for device in site.pair_n:
+            rewire_gate(lines, device, "stab_gate_n")
+        for device in site.sense:
+            rewire_gate(lines, device, "stab_gate_c")
+        inserts[found[end][0]] = PROBE.format(sum_p=site.sum_p, sum_n=site.sum_n, sense=site.sense_net)
+    return "\n".join(inserts.get(number, "") + line for number, line in enumerate(lines))
 
 
 # ------------------------------------------------------------------------------
@@ -182,70 +283,67 @@ def loop_gain(drive_voltage, injected_voltage, probe_current, injected_current):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def margin(freq, gain, what):
-    """Phase margin at the first unity crossing, wrapped into -180 to 180 degrees.
-
-    Breaking the loop at the output drains leaves a path closed through the
-    Miller caps, the integrating caps and the input pair, so the broken loop has
-    right-half-plane poles and its phase winds a full turn before the crossing.
-    The wrap keeps the angle between T and -1 at the crossing, which is what the
-    margin means there.
-    """
+def margins(freq, gain, what):
+    """Phase margin (deg) and gain margin (dB); fails where T cannot give one."""
     try:
-        unwrapped = measure.phase_margin(freq, gain)
+        return measure.loop_margins(freq, gain)
     except ValueError as error:
         raise StabError(f"{what}: {error}") from None
-    return (unwrapped + 180.0) % 360.0 - 180.0
 
 
 # ------------------------------------------------------------------------------
 # Bench deck
 # ------------------------------------------------------------------------------
 
+PORTS = {
+    "xint1": "inp inn dacp dacn v1p v1n vcm ib1 rst pd vdd 0",
+    "xint2": "v1p v1n v2p v2n vcm ib2 rst pd vdd 0",
+    "xquant": "v1p v1n v2p v2n vrefp vrefn vcm integ rdp rdn v3p v3n ib3 rst pd vdd 0",
+}
+
+# Probe sources and the vectors that each mode writes
+MODES = {
+    "dm": (("p", 0), ("n", 180)),
+    "cm": (("c", 0),),
+}
+
+
 def top_node(instance, ports, top_ports, net):
     return top_ports[ports.index(net)] if net in ports else f"{instance}.{net}"
 
 
-def deck(header, netlist, vdd, state, paths, folder):
-    """The bench at one quantizer state, with an ac pair for each loop it measures."""
+def control_lines(path, stem, mode):
+    probes = MODES[mode]
+    lines = [f"* {mode} loop of {path}"]
+    for side, phase in probes:
+        lines += [f"alter v.{path}.vstab_{side} acmag=1", f"alter v.{path}.vstab_{side} acphase={phase}"]
+    lines += [f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+              f"wrdata {stem}_v.txt " + " ".join(f"v({path}.stab_gate_{side})" for side, _ in probes)]
+    for side, phase in probes:
+        lines += [f"alter v.{path}.vstab_{side} acmag=0",
+                  f"alter v.{path}.vstab_inject_{side} acmag=1", f"alter v.{path}.vstab_inject_{side} acphase={phase}"]
+    lines += [f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+              f"wrdata {stem}_i.txt " + " ".join(f"i(v.{path}.vstab_{side})" for side, _ in probes)]
+    lines += [f"alter v.{path}.vstab_inject_{side} acmag=0" for side, _ in probes]
+    return lines + ["destroy all", ""]
+
+
+def deck(header, netlist, vdd, state, places, folder):
+    """The bench at one quantizer state, with an ac pair for each loop that it measures."""
     integ, rdp, rdn = (level * vdd for level in STATES[state])
-    ports = {
-        "xint1": "inp inn dacp dacn v1p v1n vcm ib1 rst pd vdd 0",
-        "xint2": "v1p v1n v2p v2n vcm ib2 rst pd vdd 0",
-        "xquant": "v1p v1n v2p v2n vrefp vrefn vcm integ rdp rdn v3p v3n ib3 rst pd vdd 0",
-    }
     dc_paths = []
     for _, instance, cell in LOOPS:
-        _, cell_ports, nets = paths[instance]
-        top = ports[instance].split()
-        summing_p, summing_n, out_p, out_n = (top_node(instance, cell_ports, top, net) for net in nets[:4])
+        cell_ports = places[cell][1]
+        top = PORTS[instance].split()
+        summing_p, summing_n, out_p, out_n = (top_node(instance, cell_ports, top, net) for net in (*SUMMING, "outp", "outn"))
         dc_paths.append(f"rdc_{cell}_p {summing_p} {out_n} {DC_PATH}")
         dc_paths.append(f"rdc_{cell}_n {summing_n} {out_p} {DC_PATH}")
     loops = LOOPS if state == "integ" else LOOPS[2:]
     control = []
-    for suffix, instance, _ in loops:
-        path = f"{instance}.{paths[instance][0]}"
-        for mode, phase in (("dm", 180), ("cm", 0)):
-            stem = folder / f"{state}_{mode}{suffix}"
-            control += [
-                f"* {mode} loop of {path}",
-                f"alter v.{path}.vloop_p acmag=1",
-                f"alter v.{path}.vloop_n acmag=1",
-                f"alter v.{path}.vloop_n acphase={phase}",
-                f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-                f"wrdata {stem}_v.txt v({path}.outp_drive) v({path}.outn_drive)",
-                f"alter v.{path}.vloop_p acmag=0",
-                f"alter v.{path}.vloop_n acmag=0",
-                f"alter v.{path}.vinject_p acmag=1",
-                f"alter v.{path}.vinject_n acmag=1",
-                f"alter v.{path}.vinject_n acphase={phase}",
-                f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-                f"wrdata {stem}_i.txt i(v.{path}.vloop_p) i(v.{path}.vloop_n)",
-                f"alter v.{path}.vinject_p acmag=0",
-                f"alter v.{path}.vinject_n acmag=0",
-                "destroy all",
-                "",
-            ]
+    for suffix, instance, cell in loops:
+        path = instance + places[cell][0].suffix
+        for mode in MODES:
+            control += control_lines(path, folder / f"{state}_{mode}{suffix}", mode)
     newline = "\n"
     return f"""* stab: integrator loops with the quantizer in its {state} state
 .include {header}
@@ -280,13 +378,13 @@ rrefn  vcm vrefn 1k
 * Bias, the three integrators and the comparator that loads them
 xbias  pd ok ib1 ib2 ib3 ib4 vdd 0 bias
 cok    ok 0 5f
-xint1  {ports["xint1"]} int1
-xint2  {ports["xint2"]} int2
-xquant {ports["xquant"]} quant
+xint1  {PORTS["xint1"]} int1
+xint2  {PORTS["xint2"]} int2
+xquant {PORTS["xquant"]} quant
 xcomp  v3p v3n clk out ib4 pd vdd 0 comp
 cout   out 0 5f
 
-* DC path across each integrating cap, from the ota input to the opposite output
+* DC path across each integrating cap, from the summing node to the opposite output
 {newline.join(dc_paths)}
 
 .control
@@ -304,7 +402,8 @@ quit 0
 # ------------------------------------------------------------------------------
 
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"interrupted due to error|unable to open|undefined parameter|unknown subckt")
+                   r"interrupted due to error|unable to open|undefined parameter|unknown subckt|"
+                   r"could not find|no such device|unknown device")
 
 
 def run(path):
@@ -317,29 +416,32 @@ def run(path):
         raise StabError(f"ngspice failed on {path.name} ({reason}); see {log}")
 
 
-def read_pair(path):
-    """Frequency and two complex vectors from a wrdata file with a single frequency column."""
+def read_vectors(path, count):
+    """Frequency and count complex vectors from a wrdata file with a single frequency column."""
     if not path.exists():
         raise StabError(f"{path.name} was not written, so a vector is missing")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise StabError(f"{path.name} cannot be read: {error}") from None
-    if table.shape[1] != 5 or table.shape[0] < 2:
-        raise StabError(f"{path.name} has {table.shape[1]} columns and {table.shape[0]} rows, expected 5 columns")
+    columns = 1 + 2 * count
+    if table.shape[1] != columns or table.shape[0] < 2:
+        raise StabError(f"{path.name} has {table.shape[1]} columns and {table.shape[0]} rows, expected {columns} columns")
     if not np.all(np.isfinite(table)):
         raise StabError(f"{path.name} holds a value that is not a finite number")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+    return table[:, 0], [table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index in range(count)]
 
 
 def measured_gain(folder, state, mode, suffix):
     stem = folder / f"{state}_{mode}{suffix}"
-    freq, drive_p, drive_n = read_pair(Path(f"{stem}_v.txt"))
-    freq_i, current_p, current_n = read_pair(Path(f"{stem}_i.txt"))
+    count = len(MODES[mode])
+    freq, gates = read_vectors(Path(f"{stem}_v.txt"), count)
+    freq_i, currents = read_vectors(Path(f"{stem}_i.txt"), count)
     if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
         raise StabError(f"{stem.name}: the two probe runs have different sweeps")
-    sign = -1 if mode == "dm" else 1
-    return freq, loop_gain(drive_p + sign * drive_n, 2, current_p + sign * current_n, 2)
+    if mode == "dm":
+        return freq, loop_gain(gates[0] - gates[1] + 2, 2, currents[0] - currents[1], 2)
+    return freq, loop_gain(gates[0] + 1, 1, currents[0], 1)
 
 
 def main():
@@ -352,26 +454,39 @@ def main():
 
     try:
         text = source.read_text()
+        places = sites(text)
         probed = folder / "stab_netlist.spice"
         probed.write_text(probe_netlist(text))
-        paths = {instance: ota_instance(text, cell) for _, instance, cell in LOOPS}
-
         for state in STATES:
             path = folder / f"stab_{state}.sp"
-            path.write_text(deck(header, probed, vdd, state, paths, folder))
+            path.write_text(deck(header, probed, vdd, state, places, folder))
             run(path)
-
-        figures = {}
-        for suffix, _, cell in LOOPS:
-            for mode in ("dm", "cm"):
-                states = STATES if cell == "quant" else ["integ"]
-                margins = [margin(*measured_gain(folder, state, mode, suffix), f"{cell} {mode} ({state})") for state in states]
-                figures[f"pm_{mode}{suffix}_deg"] = measure.worst(margins, largest=False)
-    except StabError as error:
+    except (StabError, OSError) as error:
         sys.exit(f"stab: {error}")
 
-    for name in ("pm_dm1_deg", "pm_cm1_deg", "pm_dm2_deg", "pm_cm2_deg", "pm_dm3_deg", "pm_cm3_deg"):
-        print(f"{name} = {figures[name]:.2f}")
+    # Each loop is read on its own. A loop whose margin cannot be read prints
+    # no figure, so its row fails as not measured while the others are still
+    # judged (an unstable differential loop also spoils the common-mode one).
+    figures, failures = {}, []
+    for suffix, _, cell in LOOPS:
+        form = "flat" if places[cell][0].subckt == cell else "schematic"
+        states = STATES if cell == "quant" else ["integ"]
+        for mode in MODES:
+            try:
+                found = {state: margins(*measured_gain(folder, state, mode, suffix), f"{cell} {mode} ({state})")
+                         for state in states}
+            except StabError as error:
+                failures.append(str(error))
+                continue
+            for state, (phase, gain) in found.items():
+                print(f"{cell:5s} {mode} {state:5s} ({form}): phase margin {phase:7.2f} deg, gain margin {gain:6.2f} dB")
+            figures[f"pm_{mode}{suffix}_deg"] = measure.worst([value[0] for value in found.values()], largest=False)
+            figures[f"gm_{mode}{suffix}_db"] = measure.worst([value[1] for value in found.values()], largest=False)
+
+    for failure in failures:
+        print(f"stab: no figure for {failure}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

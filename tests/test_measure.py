@@ -59,43 +59,86 @@ def test_mean_code_refuses_unknown_weights():
 
 
 # ------------------------------------------------------------------------------
-# Phase margin
+# Loop margins
 # ------------------------------------------------------------------------------
 
-def two_pole(freq, gain, pole1, pole2):
+# An integrator with a pure delay: |T| = 1 at exactly 1 MHz, where the delay
+# costs 30 deg, so the phase margin is 60 deg. The phase reaches -180 deg at
+# 3 MHz, where |T| = 1/3, so the gain margin is 20 log10(3) = 9.54 dB.
+UNITY = 1e6
+DELAY = (math.pi / 6) / (2 * math.pi * UNITY)
+FREQ = np.logspace(3, math.log10(3e7), 900)
+
+
+def delayed_integrator(freq, unity=UNITY, delay=DELAY):
     s = 2j * np.pi * freq
-    return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    return (2 * np.pi * unity / s) * np.exp(-s * delay)
 
 
-def test_phase_margin_of_two_pole_loop():
-    freq = np.logspace(0, 9, 9001)
-    loop = two_pole(freq, 1e4, 1e2, 1e6)
-    # |T| = 1 near 1 MHz * 0.786: solve exactly for the expected margin.
-    unity = freq[np.argmin(np.abs(np.abs(loop) - 1))]
-    expected = 180 - math.degrees(math.atan(unity / 1e2) + math.atan(unity / 1e6))
-    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.2)
-    assert 50 < expected < 55
+def test_margins_of_a_known_loop():
+    phase, gain = measure.loop_margins(FREQ, delayed_integrator(FREQ))
+    assert phase == pytest.approx(60.0, abs=0.1)
+    assert gain == pytest.approx(20 * math.log10(3), abs=0.05)
 
 
-def test_phase_margin_catches_doubled_gain_and_flipped_sign():
-    freq = np.logspace(0, 9, 9001)
-    loop = two_pole(freq, 1e4, 1e2, 1e6)
-    base = measure.phase_margin(freq, loop)
-    assert measure.phase_margin(freq, 2 * loop) < base - 5
+def test_doubled_gain_moves_both_margins():
+    phase, gain = measure.loop_margins(FREQ, 2 * delayed_integrator(FREQ))
+    assert phase == pytest.approx(30.0, abs=0.1)
+    assert gain == pytest.approx(20 * math.log10(1.5), abs=0.05)
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(ValueError, match="outside -360 to 0"):
+        measure.loop_margins(FREQ, -delayed_integrator(FREQ))
+    with pytest.raises(ValueError, match="turn is ambiguous"):
+        measure.loop_margins(FREQ, -np.abs(delayed_integrator(FREQ)))
+
+
+def test_unstable_loop_reads_negative():
+    phase, gain = measure.loop_margins(FREQ, 4 * delayed_integrator(FREQ))
+    assert phase == pytest.approx(90 - 120, abs=0.2)
+    assert gain == pytest.approx(20 * math.log10(0.75), abs=0.05)
+
+
+def test_a_turn_of_phase_is_never_folded():
+    # The same loop with a full turn of phase lead added below the crossing:
+    # the phase at unity is +240 deg, and a fold would print 60 again.
+    turn = np.exp(2j * np.pi / (1 + (1e4 / FREQ) ** 2))
+    with pytest.raises(ValueError, match="outside -360 to 0"):
+        measure.loop_margins(FREQ, delayed_integrator(FREQ) * turn)
+
+
+def test_phase_past_a_full_turn_lag_fails():
+    lag = np.exp(-2j * np.pi / (1 + (1e4 / FREQ) ** 2))
+    with pytest.raises(ValueError, match="outside -360 to 0"):
+        measure.loop_margins(FREQ, delayed_integrator(FREQ) * lag)
+
+
+def test_second_unity_crossing_fails():
+    bump = 1 + 4 * np.exp(-np.log(FREQ / 5e6) ** 2 / 0.1)
+    with pytest.raises(ValueError, match="crosses 1 3 times"):
+        measure.loop_margins(FREQ, delayed_integrator(FREQ) * bump)
+
+
+def test_coarse_sweep_fails():
+    freq = np.logspace(3, math.log10(3e7), 40)
+    with pytest.raises(ValueError, match="cannot be unwrapped"):
+        measure.loop_margins(freq, delayed_integrator(freq))
+
+
+def test_sweep_that_stops_short_fails():
+    freq = np.logspace(3, 5, 200)
+    with pytest.raises(ValueError, match="still above 1"):
+        measure.loop_margins(freq, delayed_integrator(freq))
+    freq = np.logspace(3, math.log10(2e6), 600)
+    with pytest.raises(ValueError, match="never reaches -180"):
+        measure.loop_margins(freq, delayed_integrator(freq))
+
+
+@pytest.mark.parametrize("loop", [[], [1.0, float("nan"), 0.5], [2.0, 0.5]])
+def test_margins_refuse_bad_input(loop):
     with pytest.raises(ValueError):
-        measure.phase_margin(freq, -loop * 1e-5)
-
-
-def test_phase_margin_without_crossing_fails():
-    freq = np.logspace(0, 3, 100)
-    with pytest.raises(ValueError):
-        measure.phase_margin(freq, two_pole(freq, 1e4, 1e6, 1e7))
-
-
-@pytest.mark.parametrize("loop", [[], [1.0, float("nan")], [2.0, 0.5, 0.1]])
-def test_phase_margin_refuses_bad_input(loop):
-    with pytest.raises(ValueError):
-        measure.phase_margin([1.0, 2.0], loop)
+        measure.loop_margins([1.0, 2.0, 3.0], loop)
 
 
 # ------------------------------------------------------------------------------

@@ -28,49 +28,92 @@ x9 sp sn outp outn vcm ib pd vdd vss ota
 """
 
 
-def parse(text):
+ROOT = Path(__file__).resolve().parents[1]
+FLAT_INT1 = (ROOT / "tests" / "cases" / "int1_flat.spice").read_text()
+LOADS = """.subckt int2 inp inn outp outn vcm ib rst pd vdd vss
+.ends
+.subckt quant v1p v1n v2p v2n vrefp vrefn vcm integ rdp rdn outp outn ib rst pd vdd vss
+.ends
+"""
+
+
+def found(text):
     lines = ota_sat.logical_lines(text)
-    ports, body = ota_sat.subckt(lines, "ota")
-    return lines, ports, ota_sat.mos_devices(body)
+    below, inputs, rails, devices = ota_sat.ota_of_int1(lines)
+    return below, ota_sat.find_pair_and_tail(inputs, devices, rails)
+
+
+def names(devices):
+    return sorted(device["name"] for device in devices)
 
 
 # ------------------------------------------------------------------------------
 # Pair and tail by their nets
 # ------------------------------------------------------------------------------
 
-def test_pair_and_tail_found():
-    lines, ports, devices = parse(OTA)
-    pair, tail = ota_sat.find_pair_and_tail(ports, devices)
-    assert sorted(device["name"] for device in pair) == ["x3", "x7"]
-    assert [device["name"] for device in tail] == ["x12"]
-    assert ota_sat.instance_of(lines, "int1", "ota") == "x9"
+def test_pair_and_tail_in_the_schematic():
+    below, (pair, tail) = found(OTA)
+    assert below == ".x9"
+    assert names(pair) == ["x3", "x7"]
+    assert names(tail) == ["x12"]
 
 
-def test_vector_names():
-    _, ports, devices = parse(OTA)
-    pair, _ = ota_sat.find_pair_and_tail(ports, devices)
+def test_pair_fingers_and_tail_in_the_flat_int1():
+    below, (pair, tail) = found(FLAT_INT1)
+    assert below == ""
+    assert names(pair) == ["x0", "x1", "x2", "x3"]
+    assert names(tail) == ["x6"]
+
+
+def test_vector_names_in_both_forms():
+    _, (pair, _) = found(OTA)
     device = [device for device in pair if device["name"] == "x7"][0]
     assert ota_sat.vector("xi1.x9", device, "vdsat") == "@m.xi1.x9.x7.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+    _, (pair, _) = found(FLAT_INT1)
+    device = [device for device in pair if device["name"] == "x0"][0]
+    assert ota_sat.vector("xi1", device, "vds") == "@m.xi1.x0.msky130_fd_pr__nfet_01v8_lvt[vds]"
+
+
+def test_deck_probes_the_flat_int1():
+    deck, probes, pair, tail = ota_sat.build_deck(FLAT_INT1 + LOADS, "models.spice", Path("cells.spice"), -40, 1.62)
+    assert "@m.xi1.x6.msky130_fd_pr__nfet_01v8[vdsat]" in deck
+    assert "@m.xi1.x4.msky130_fd_pr__nfet_01v8_lvt[vds]" not in deck
+    assert len(probes) == 5
 
 
 def test_missing_tail_fails():
     text = OTA.replace("X12 net9 ib vss vss", "X12 net8 ib vss vss")
-    _, ports, devices = parse(text)
     with pytest.raises(ota_sat.SatError, match="no MOS has its drain"):
-        ota_sat.find_pair_and_tail(ports, devices)
+        found(text)
+
+
+def test_flat_tail_beside_dummies_only_fails():
+    text = FLAT_INT1.replace("X6 xa_tail ib vss vss", "X6 xa_tail vss vss vss")
+    with pytest.raises(ota_sat.SatError, match="no MOS has its drain"):
+        found(text)
+
+
+def test_flat_int1_without_its_summing_net_fails():
+    with pytest.raises(ota_sat.SatError, match="gate on sp"):
+        found(FLAT_INT1.replace(" sp ", " spx "))
+
+
+def test_unequal_fingers_fail():
+    with pytest.raises(ota_sat.SatError, match="1 pair fingers on sp against 2"):
+        found(FLAT_INT1.replace("X3 xa_o1n sp xa_tail", "X3 xa_o1n vss xa_tail"))
 
 
 def test_missing_ota_fails():
     with pytest.raises(ota_sat.SatError, match="no .subckt ota"):
-        parse(OTA.replace(".subckt ota ", ".subckt amp "))
+        found(OTA.replace(".subckt ota ", ".subckt amp "))
 
 
 def test_garbled_file_fails():
     garbled = "\x00\x17 binary ]]] not a netlist\n+ stray continuation\n"
     with pytest.raises(ota_sat.SatError):
-        parse(garbled)
+        found(garbled)
     with pytest.raises(ota_sat.SatError):
-        parse(OTA[: OTA.index(".ends")])
+        found(OTA[: OTA.index(".ends")])
 
 
 # ------------------------------------------------------------------------------
