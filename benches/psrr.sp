@@ -18,9 +18,15 @@ Vrn    vrn_s  0 0.5
 Rrn    vrn_s  vrefn 10
 Vhi    hi     0 {vdd}
 Vlo    lo     0 0
-Ib1    vdd    ib1 10u
-Ib2    vdd    ib2 5u
-Ib3    vdd    ib3 5u
+Vpd    pd_s   0 0
+Rpd    pd_s   pd 1k
+
+* The bias cell sits on the rippled supply, so its own supply gain reaches
+* every OTA. The comparator is ib4's load, its clock held low.
+xbias  pd ok ib1 ib2 ib3 ib4 vdd 0 bias
+Cok    ok     0 5f
+xcomp  v3p v3n lo cout ib4 pd vdd 0 comp
+Cout   cout   0 5f
 
 * ------------------------------------------------------------------------------
 * Input and DC loop of int1
@@ -50,24 +56,29 @@ Rinn   drvn   inn 1k
 * The DAC ends sit at VCM through the dac cell's own switches (up = dn = 0).
 * int2 and quant load V1 as in the integrate phase (integ = 1); both are held
 * in reset, which keeps their summing nodes at VCM without a DC loop of their own.
-xdac   lo lo vrefp vrefn vcm dacp dacn lo vdd 0 dac
-xi1    inp inn dacp dacn v1p v1n vcm ib1 lo lo vdd 0 int1
-xi2    v1p v1n v2p v2n vcm ib2 hi lo vdd 0 int2
-xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi lo vdd 0 quant
+xdac   lo lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
+xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
+xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
+xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
 
 .control
 set num_threads=1
-save v1p v1n
+save v1p v1n inp inn ok vdd
 
 * operating point check
 op
 let cm = (v(v1p)+v(v1n))/2
 let dm = v(v1p)-v(v1n)
-if abs(cm-0.9) > 0.05 or abs(dm) > 0.1
-  echo "psrr: int1 is not at its operating point"
-  print cm dm
+if abs(cm-0.9) > 0.05 or abs(dm) > 0.1 or v(ok) < 0.5*v(vdd)
+  echo "psrr: int1 or the bias cell is not at its operating point"
+  print cm dm v(ok)
   quit 1
 end
+
+* The DC loop holds the input at the voltage that nulls int1's current with
+* the DAC at VCM, which is its input-referred offset, untrimmed.
+let offset_mv = 1000*abs(v(inp)-v(inn))
+echo "offset_mv = $&offset_mv"
 
 * gain from the input
 ac dec 20 0.1 100k
