@@ -13,7 +13,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells schematics ctrl model run model-runs plots check test clean
+.PHONY: all cells schematics ctrl model run model-runs plots check test crossings loop-step clean
 all: cells ctrl model
 
 # ------------------------------------------------------------------------------
@@ -84,6 +84,18 @@ test: all check
 	  signoff run $$config || status=1; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+# Shortest bench of each block at the corner crossings, two cores at most
+crossings: cells
+	signoff run -j 2 crossings/crossings.toml --out $(BUILD)/signoff/crossings
+
+# Closed-loop steps of the three integrators at tt, against the stab margins
+loop-step: cells
+	signoff sim crossings/loop_step.toml loop_step --corner tt --out $(BUILD)/sim/loop_step
 
 clean:
 	rm -rf $(BUILD)
