@@ -59,8 +59,10 @@ yet is listed in signoff/pending, which `make test` prints.
 
 ## Use
 
-    make run     # the whole modulator at the typical corner: mean-code error and power
-    make test    # CI: build, measurement tests, then signoff on every configuration
+    make run        # the whole modulator at the typical corner: mean-code error and power
+    make test       # CI: build, measurement tests, then signoff on every configuration
+    make crossings  # the shortest benches at the five corner crossings (not in CI)
+    make loop-step  # closed-loop steps of the three integrators at tt (not in CI)
 
 `make` builds the leaf netlists from the xschem schematics (build/cells), synthesises the control logic to
 sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
