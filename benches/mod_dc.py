@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modulator  # noqa: E402
 
 LEVEL = 0.4
-SETTLE = 32
+# Model runs from rest at +-0.4 and +-0.75 V with every RC 25% high: the
+# window after 24 periods is within 0.05% of span of the long-run mean.
+SETTLE = 24
 AVERAGE = 128
 
 

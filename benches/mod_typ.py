@@ -11,12 +11,15 @@ import measure  # noqa: E402
 import modulator  # noqa: E402
 
 LEVEL = 0.75
-SETTLE = 32
+# Model runs from rest at +-0.4 and +-0.75 V with every RC 25% high: the
+# window after 24 periods is within 0.05% of span of the long-run mean.
+SETTLE = 24
 AVERAGE = 64
 
 
 def main():
-    runs = modulator.simulate([LEVEL, -LEVEL], SETTLE + AVERAGE + 1, Path(os.environ["SIGNOFF_DIR"]))
+    # One level after the other: mod_dc's six runs already fill the cores.
+    runs = modulator.simulate([LEVEL, -LEVEL], SETTLE + AVERAGE + 1, Path(os.environ["SIGNOFF_DIR"]), jobs=1)
     means, errors, gain, offset = modulator.dc_figures(runs, LEVEL, AVERAGE, SETTLE, "sinc2")
 
     # Power over the averaging window of each level; the larger one counts

@@ -19,6 +19,7 @@ VREF_SPAN = 0.8
 LEVELS_PER_VOLT = 16 * (10 / 23) / VREF_SPAN
 CODE_BITS = ["code_4", "code_3", "code_2", "code_1", "code_0"]
 START = 4e-6
+LEAD_IN = 8e-6
 OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up", "dn",
            "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
 
@@ -61,8 +62,9 @@ def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cos
     logic = "cosim" simulates ctrl's gate-level netlist in Icarus; "transistors"
     its kit-cell SPICE netlist.
     """
-    # Bias start-up and the first code take about 15 us after the supply ramp.
-    stop = START + 15e-6 + (periods + 1) * T_SAMPLE
+    # The first code comes about 4.2 us after the clocks start (wake settles in
+    # 3.7 us at worst), so the lead-in of 8 us leaves about twice that.
+    stop = START + LEAD_IN + (periods + 1) * T_SAMPLE
     codes = " ".join(f"v({bit})" for bit in CODE_BITS)
     return f"""* roaslope whole circuit at {volts:+.4f} V DC
 .include {header}
@@ -107,6 +109,9 @@ xld drdy   0 0 vdd vdd od sky130_fd_sc_hd__buf_1
 xlv valid  0 0 vdd vdd ov sky130_fd_sc_hd__buf_1
 
 .save v(drdy) {codes} vvdd#branch vrefp#branch vrefn#branch vvcm#branch v(vdd) v(vrefp) v(vrefn) v(vcm)
+* d_cosim makes ngspice cut trtol to 1 for the whole circuit. The analog
+* blocks keep the default step control here, as in the decks without XSPICE.
+.option xtrtol=7
 .tran {tmax:.3g} {stop:.6e} 0 {tmax:.3g}
 
 .control
@@ -220,8 +225,8 @@ def dc_figures(runs, level, average, settle, weights):
     return means, errors, gain, offset
 
 
-def simulate(levels, periods, folder):
-    """One ngspice process per level, side by side. Returns {volts: (codes, edges, table)}."""
+def simulate(levels, periods, folder, jobs=None):
+    """One ngspice process per level, jobs of them side by side. Returns {volts: (codes, edges, table)}."""
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -244,6 +249,6 @@ def simulate(levels, periods, folder):
         found, edges = codes(table, vdd)
         return found, edges, table
 
-    with ThreadPoolExecutor(len(levels)) as pool:
+    with ThreadPoolExecutor(jobs or len(levels)) as pool:
         results = list(pool.map(one, levels))
     return dict(zip(levels, results))

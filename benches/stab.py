@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 VCM = 0.9
-F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e9, 40
+F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e9, 100
 DC_PATH = "1g"
 OTA = "ota"
 

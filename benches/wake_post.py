@@ -18,6 +18,10 @@ BIAS_BAND = 0.5e-3
 CM_BAND = 10e-3
 FINAL_WINDOW = 4e-6
 
+# PD release and the slow supply ramp, as in wake.sp
+RELEASE = 5e-6
+RAMP = 10e-6
+
 
 def settle(table, start):
     time = modulator.column(table, "time")
@@ -40,19 +44,31 @@ def valid_before(table, when, vdd):
     return int(np.count_nonzero((time < when) & (valid > vdd / 2)))
 
 
+def phase_errors(table, vdd):
+    """DRDY intervals after the first that do not hold 16 CLK_C rising edges, and the intervals counted."""
+    time = modulator.column(table, "time")
+    clock = modulator.rising_edges(time, modulator.column(table, "v(clk_c)"), vdd / 2)
+    ready = modulator.rising_edges(time, modulator.column(table, "v(drdy)"), vdd / 2)
+    return measure.phase_errors(clock, ready)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    release = settle(modulator.read_table(folder / "wake_release.data"), 20e-6)
+    release_table = modulator.read_table(folder / "wake_release.data")
+    release = settle(release_table, RELEASE)
     powerup_table = modulator.read_table(folder / "wake_powerup.data")
-    powerup = settle(powerup_table, 10e-6)
+    powerup = settle(powerup_table, RAMP)
     for name, value in release.items():
         print(f"release_{name}_us = {value * 1e6:.3f}")
     for name, value in powerup.items():
         print(f"powerup_{name}_us = {value * 1e6:.3f}")
+    errors, intervals = (sum(pair) for pair in zip(phase_errors(release_table, vdd), phase_errors(powerup_table, vdd)))
+    print(f"phase_intervals = {intervals}")
+    print(f"phase_errors = {errors}")
     latest = max(powerup.values())
     print(f"powerup_settle_us = {latest * 1e6:.3f}")
-    print(f"valid_early_points = {valid_before(powerup_table, 10e-6 + latest, vdd)}")
+    print(f"valid_early_points = {valid_before(powerup_table, RAMP + latest, vdd)}")
     print(f"settle_us = {measure.worst(list(release.values())) * 1e6:.3f}")
 
 

@@ -144,32 +144,61 @@ On a machine of 2 cores the same run would take about three times as long.
 5 Transistor logic inside the loop
 ==================================
 
-With the header gone, ctrl's transistor netlist still miscounts inside the
-whole circuit. A run of 46 us at +0.4 V (tt, TMAX 20 ns) that saved ctrl's
-phase register and its next-state inputs showed the register taking a wrong
-value at 12 of 133 CLK_C rising edges, although its next-state inputs, read
-5 ns before each of those edges, held the right value (for example 3 to 0
-where 4 was due, 7 to 9 where 8 was due), one or two bits wrong each time. The same
-netlist alone, in 12 us runs with TMAX 20 ns and the same 2 ns clock edges,
-counted correctly with a toggling comparator input, with 300 fF on every
-output and a 0.5 Ohm supply, and with the clock through 50 Ohm; with the PD
-header added it failed in the same way as in the loop. The gate-level
-netlist of the same synthesis converts correctly inside the loop (mod_typ,
-mod_dc). In the runs with the header, gear integration and a 2 ns TMAX did
-not change the failure. In the run without the header, VDD stayed within
-1.2 mV of 1.8 V, ctrl's internal reset net within 4 mV of the rail, CLK_C had
-exactly one rising edge a period, and CLK_S and ok were clean, so neither the
-supply, the reset nor the clock explains it. Two more runs of the same
-case followed. With 0.2 ns edges on CLK_C and CLK_S the register stepped
-correctly at all 134 edges and the codes were sensible (2, 2, 3, 3, 5, 5, 5,
-5, 4, 4 from rest at +0.4 V). With 2 ns edges and a sky130_fd_sc_hd__clkbuf_4
-between CLK_C and ctrl, which gives the flip-flops sharp edges too, it went
-wrong at 54 of 134 edges, so the buffer was not kept. The cause is not found
-yet. The failure depends on the clock edge in a way that a plain hold race
-does not explain, and a numerical fault of the large transient is the other
-lead. The item stays open in
-signoff/pending; wake and pd, whose figures do not depend on the codes,
-keep the transistor netlist.
+ctrl's kit-cell netlist miscounted inside the whole circuit: the phase
+register took a wrong value at some clock edges although its next-state
+inputs were right 5 ns before. The cause is numerical. The kit's cell
+netlists carry no wiring or junction capacitance, so the internal nodes of
+the flip-flops hold almost no charge and add almost nothing to the
+truncation-error estimate. Inside the large circuit ngspice then crosses a
+2 ns clock edge in steps of 0.4 to 0.8 ns, and a flip-flop can miss or
+half-take the edge. The wake bench now places breakpoints every 0.25 ns
+through each CLK_C edge (seven pulse sources on 1 GOhm loads, the deck says
+why), and counts the CLK_C rising edges between successive DRDY rises
+(phase_errors, held to 0 by the project's row of that name).
+
+The search was run at tt with +0.4 V in, PD released at 2 us, 45 us in all,
+TMAX 20 ns, 2 ns clock edges through 50 Ohm, saving ctrl's inputs, supply and
+phase register at every time point (decks outside the repository, written
+from the sign-off's own header and cell library). The table gives each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Result
+     - Reading
+   * - Whole circuit, trapezoidal (as the benches)
+     - 8 wrong phase steps in 175 edges (6 to 6, 8 to 8, 7 to 4, 5 to 4),
+       DRDY intervals of 0.5 to 1.94 periods; 525 s, 11,303 points
+     - The register fails to take, or half takes, an edge; no double clock
+   * - The same with method=gear
+     - 82 wrong steps in 175; 837 s
+     - The integration method changes the outcome, so the cause is
+       numerical
+   * - ctrl alone, its four inputs and its supply replayed as PWL from the
+       first run
+     - 0 wrong steps in 175
+     - The waveforms that ctrl sees in the loop are good; the circuit has no
+       real fault there
+   * - Whole circuit, clock sources as PWL with a point every 0.25 ns
+       through each edge
+     - 0 wrong steps in 175, DRDY intervals all exactly one period; 891 s,
+       22,240 points
+     - The steps across the edges were the cause
+   * - wake at tt with the breakpoint sources (`signoff sim`)
+     - see section 13
+     -
+
+The steps of the bisection that the first runs made unnecessary were not
+run: ctrl on a supply of its own in the loop, a window with a 0.5 ns TMAX,
+and each input held in turn. The earlier runs of this section (the PD
+header, 0.2 ns clock edges that counted correctly, a clkbuf_4 at the clock
+input that made it worse, and chgtol=1e-17 that did not help) all fit the
+same cause: sharp edges force small steps, while a buffer adds one more
+fast internal transition to step over. The d_cosim runs (mod_typ, mod_dc)
+keep ctrl's gate-level netlist in Icarus, because the transistor netlist
+with the breakpoints costs about 20 s of CPU a microsecond at tt.
 
 6 Design failures
 =================
@@ -271,13 +300,838 @@ Each failure met on the way is kept here with its cause and its fix.
 7 Open points from the block work
 =================================
 
-These stay open for the corners work. The differential loops have 53 to 58
-degrees of phase margin (limit 45, target 60), set by the pole of the nulling
-resistor with the first-stage output. The OTA's DC gain is 70 to 74 dB
-unloaded but 62 to 67 dB in int1 with R31 on its output and 58 to 62 dB in
-int2 and quant. With 5 uA of bias the quantizer integrator's OTA has only
-about 1.2 MHz of bandwidth, so its integrate slope is about 19% below ideal
-at tt, which lowers A' and B by about that much; the run-down is within
-2.5%. The loop stays stable with A' = 0.4 (section 1), and the whole-circuit
-runs convert correctly, but the model must carry this figure once it takes
-block parameters.
+The 53 to 58 degrees of differential phase margin first recorded here were
+read from a loop broken at the OTA's output drains, which has right-half-plane
+poles, so they meant nothing (design review R12). With the loop broken at the
+pair gates the margins are 74.6 to 109.5 degrees (section 9). The OTA's DC
+gain is 70 to 74 dB unloaded but 62 to 67 dB in int1 with R31 on its output
+and 58 to 62 dB in int2 and quant. With 5 uA of bias the quantizer
+integrator's OTA has only about 1.2 MHz of bandwidth, so its integrate slope
+is about 19% below ideal at tt, which lowers A' and B by about that much; the
+run-down is within 2.5%. The loop stays stable with A' = 0.4 (section 1), and
+the whole-circuit runs convert correctly, but the model must carry this
+figure once it takes block parameters.
+
+8 Leaf schematics as sources
+============================
+
+8.1 Drawing
+-----------
+
+The seven leaf cells (ota, int1, int2, quant, comp, dac, bias) are xschem schematics in cells/ and are
+the sources of the leaf netlists. They are edited in xschem, and no script writes them. Each sheet is
+placed in signal order: in ota the pair sits over its tail with the loads and degeneration resistors
+above, the second stages and Miller networks on either side, and the common-mode sense and amplifier
+apart on the right. In the integrators the input and DAC strings are on the left, the OTA in the middle,
+and each integrating cap is drawn with its reset switch beside it. quant draws its eight phase switches
+as transmission gates between the string nodes and the summing-node buses. The reason for each size is a
+short text beside the device, carried over from the former sheets.
+
+The conventions below hold on every sheet.
+
+==============================  =========================================================================
+Item                            Convention
+==============================  =========================================================================
+MOS symbols                     The kit's 3-terminal symbols (nfet3_01v8, pfet3_01v8_lvt and so on)
+                                with body=vss or body=vdd. They netlist exactly as the 4-terminal ones.
+Unit strings                    One vector instance per string, for example RINP[22:0] between
+                                inp,rinp[21:0] and rinp[21:0],sp, and R_sense[1:8] in bias.
+Net names                       Set by a pin, lab_pin or lab_wire. The lab= attribute of a wire does
+                                not name a net in xschem.
+Labels                          Only for nets that run far or leave the cell, the supplies, and the
+                                two ends of each vector string.
+Wire loads                      A capa group per cell, values unchanged from the last commit on main.
+==============================  =========================================================================
+
+The former writer (scripts/schematics) and the Makefile target that ran it are gone. The planted fault
+tests/faults/ota_miller_cap.patch now patches cells/ota.sch (CCP and CCN at W=L=6 instead of 60), and
+its build in signoff/roaslope.toml is `make cells`.
+
+8.2 Equivalence
+---------------
+
+Each new netlist (`make cells`) was compared with the netlist built from main at 7c60d4f, kept in a folder
+outside the repository. Two checks were run on every cell. The first counted devices by model and full
+parameter set and compared every device without a bus index by name, nodes and parameters. The second
+was `netgen -batch lvs "old.spice CELL" "new.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`,
+which also compares device properties. The table gives the result.
+
+=======  =======  ===============================================  ================================
+Cell     Devices  Devices by model (old = new)                     netgen
+=======  =======  ===============================================  ================================
+ota      82       nfet 9, pfet 5, nfet_lvt 4, pfet_lvt 6,          Circuits match uniquely
+                  res_high_po 52, cap_mim 6
+int1     75       ota 1, cap_mim 2, nfet 1, pfet 1, nfet_lvt 2,    Circuits match uniquely
+                  pfet_lvt 2, res_high_po 66
+int2     181      as int1 with res_high_po 168, C 4                Circuits match uniquely
+quant    263      ota 1, cap_mim 2, nfet 4, pfet 4, nfet_lvt 10,   Circuits match uniquely
+                  pfet_lvt 10, res_high_po 222, C 10
+comp     55       nfet 20, pfet_hvt 19, nfet_lvt 2,                Circuits match uniquely
+                  res_high_po 2, cap_mim 2, C 10
+dac      135      nfet 63, pfet_hvt 50, nfet_lvt 6, pfet_lvt 6,    Circuits match uniquely
+                  cap_mim 2, C 8
+bias     42       pfet 7, nfet 9, pfet_lvt 7, res_high_po 9, C 10  Circuits match uniquely
+=======  =======  ===============================================  ================================
+
+Port lines and every device outside a vector instance are identical by name, nodes and parameters. Inside
+a vector instance the names change from XRINP1 and rinp_1 to XRINP[22] and rinp[21]. Each element keeps
+W, L, mult=1 and m=1, and the chain runs in the same direction, so xschem's vector netlisting gives the
+same string. No bench or test refers to a string's internal node.
+
+8.3 Benches before and after
+----------------------------
+
+One tt run of stab, noise and dac_pulse was made on main (7c60d4f, unpacked with git archive into a
+folder outside the worktrees) and on the redrawn cells (d76ab8a), each with
+`signoff sim signoff/roaslope.toml BENCH --corner tt --out build/sim/NAME`. The table lists the figures.
+
+=============================  ==========  ==========
+Figure (tt)                    Before      After
+=============================  ==========  ==========
+stab pm_dm1 (deg)              55.19       55.19
+stab pm_cm1 (deg)              60.55       60.55
+stab pm_dm2 (deg)              55.46       55.46
+stab pm_cm2 (deg)              66.12       66.12
+stab pm_dm3 (deg)              56.01       56.01
+stab pm_cm3 (deg)              62.06       62.06
+noise vn (uVrms)               16.532      16.532
+dac_pulse centroid (ns)        1.2788      1.2788
+dac_pulse area_diff (ns)       0.01        0.01025
+dac_pulse width_offset (ns)    0.028464    0.028415
+=============================  ==========  ==========
+
+The two dac_pulse differences come from the order of the netlist lines, not from the circuit. Two mixed
+runs showed it. With the old dac netlist and the new int1 and ota netlists, area_diff was 0.009 ns and
+width_offset 0.028661 ns. With the new dac and the old int1 and ota, they were 0.010125 ns and
+0.02844 ns. Each netlist pair matches in netgen, so the spread of about 1 ps is the transient's numerical
+noise when ngspice orders its matrix differently. The limits are 0.2 ns for both rows.
+
+The patched copy (fault applied with `patch -p1`, then `make cells`) netlists XCCP and XCCN at W=6 L=6.
+A stab run at tt on it gave pm_dm1 -8.7 deg, pm_dm2 -11.54 deg and pm_dm3 -9.57 deg, so spec:pm_dm1
+fails as the fault entry expects.
+
+8.4 Surprises
+-------------
+
+* The first ota netlist had net1 to net11 where the old one had o1n, tail, cms and so on. The lab=
+  attribute on a wire is ignored by the netlister, and the lab_pin "o1n" on MPD4's drain formed a
+  separate net, which left MPD4 open. A lab_wire on each internal net fixed it. The name-by-name
+  comparison and netgen caught it at once.
+* In comp, Cfp's vss wire ended on the midpoint of Msar3's drain wire, and the op wire ended on
+  Msar3's source wire. xschem joins a wire end that lies on another wire, so xa was shorted to vss and op
+  to vdd. netgen reported the pin mismatch, and moving Cfp above the op wire fixed it.
+* ngspice accepts node names such as x1.rinp[21], but `print v(x1.n[1])` in a control block reads the
+  bracket as a vector index. A bench that probes a string node must use another route. None does today.
+* The xschem build here has no --png option in its help. A picture is taken under Xvfb (Debian package
+  xvfb) with `xvfb-run -a xschem --rcfile xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+  --command 'xschem zoom_full; xschem print png FILE 2800 1400; exit' cells/CELL.sch`. The build does not
+  need it.
+
+The sheets were written by hand as text: the placement, wiring, labels and notes. The kit's MOS property
+block was pasted from the kit template for each device, and dac's six switch rows were drawn once and
+copied with their names and offsets changed. No snippet or script is kept in the repository.
+
+9 Loop margins
+==============
+
+The figures of this section and the next two are from the schematic netlists, before int1 was drawn; section 13 gives them with the extracted int1.
+
+stab breaks the differential loop of each integrator at the gates of the
+input pair, and the common-mode loop at the gate of the CMFB sense device
+(the device beside the one gated by vcm). With the pair's gates cut, every
+loop through Cc, the integrating caps and the pair is open, so the open loop
+has no right-half-plane pole. The CMFB loop sets the output common mode, and
+every path from the sense resistors to the loads passes the sense gate. The
+other common-mode path, through the integrating caps and the pair, works
+against the tail current source and stays well below unity gain, and a
+differential signal is null at the sense node. Both breaks use Tian's double
+injection, so the driving impedance does not disturb the figure.
+
+The phase of T is unwrapped from 1 kHz and never folded. The bench prints no
+figure for a loop whose phase at 1 kHz lies outside -150 to +150 degrees,
+whose phase moves more than 20 degrees between two of its 100 points a decade,
+which crosses \|T\| = 1 more or fewer than once, whose phase at the crossing
+lies outside -360 to 0 degrees, or whose phase never reaches -180 degrees
+below 1 GHz. That row then fails as not measured. The gain margin is the
+least 1/\|T\| at any crossing of -180 degrees. The devices are found by their
+nets: the pair as every MOS gated by the integrator's summing nets (sp, sn)
+and the sense device as every MOS beside the vcm device, dummies (gate on a
+rail or on its own source) left out. The same code serves the schematic
+netlist and a flat extracted int1.
+
+The table gives the new figures at the three corners (`signoff sim
+signoff/roaslope.toml stab --corner C`, quant in its worse state, about 10 s
+a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - int1 differential
+     - 106.9 deg, 18.6 dB
+     - 109.5 deg, 18.1 dB
+     - 104.6 deg, 19.0 dB
+   * - int1 common mode
+     - 98.2 deg, 24.7 dB
+     - 103.2 deg, 25.4 dB
+     - 93.1 deg, 24.3 dB
+   * - int2 differential
+     - 87.5 deg, 26.8 dB
+     - 91.7 deg, 26.0 dB
+     - 84.3 deg, 27.0 dB
+   * - int2 common mode
+     - 79.4 deg, 33.3 dB
+     - 83.0 deg, 35.1 dB
+     - 76.1 deg, 31.7 dB
+   * - quant differential (rdp)
+     - 87.4 deg, 28.4 dB
+     - 91.9 deg, 27.4 dB
+     - 84.1 deg, 28.7 dB
+   * - quant common mode (integ)
+     - 78.0 deg, 33.1 dB
+     - 81.7 deg, 35.0 dB
+     - 74.6 deg, 31.2 dB
+
+The same bench at tt with the drain break gave 55.2, 55.5 and 56.0 degrees
+for the differential loops and 60.6, 66.1 and 62.1 for the common-mode ones.
+Those were folded readings of a loop with right-half-plane poles and have no
+meaning.
+
+The figures were checked once at tt with closed-loop steps
+(`make loop-step`, benches/loop_step.sp, 28 s). A 0.25 pF charge step into
+each summing node moves the outputs by 10 mV differential (17 and 19 mV in
+quant), and a 10 mV step on the OTAs' own vcm reference drives the CMFB
+loop alone. The table gives the overshoot and the number of excursions past
+the final value by more than 1% of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Differential step
+     - Common-mode step
+   * - int1
+     - 0.03 %, none, 1% in 347 ns
+     - 10.4 %, one, 1% in 2.99 us
+   * - int2
+     - 7.11 %, one, 1% in 699 ns
+     - 10.4 %, one, 1% in 2.99 us
+   * - quant, integ
+     - 0.44 %, none, 1% in 361 ns
+     - 9.9 %, one, 1% in 2.99 us
+   * - quant, rdp
+     - 0.28 %, none, 1% in 401 ns
+     - 10.5 %, one, 1% in 3.16 us
+
+No step rings. The closed-loop gain T/(1+T) computed from the measured T
+peaks at 0.14 dB at most in any loop. A two-pole loop of 55 degrees would
+overshoot by about 13% and ring. int2's 7% overshoot is a single slow
+excursion (peak 0.33 us after the step, then a monotonic decay), the mark of
+a pole-zero doublet. The common-mode overshoot peaks about 1 us after the
+step, far slower than the 1 MHz loop, and comes from the lead of the sense
+network on the reference path (23 units, about 1.0 MOhm, a side with
+0.8 pF across each, about 0.8 us).
+
+The planted fault ota_miller_cap (Miller cap 6 um square), applied to a copy
+of the project and built with its own build command, gives pm_dm1_deg =
+-9.05 and gm_dm1_db = -5.27 at tt with the new stab (`signoff sim
+signoff/roaslope.toml stab --corner tt` on the copy), so the row pm_dm1 fails
+on a figure. The common-mode loops print no figure there, because the
+unstable differential loop is closed inside their open loop (phase at unity
++128 to +133 degrees).
+
+9.1 Flat netlists
+-----------------
+
+stab.py and ota_sat.py read int1 either as the schematic (an ota instance XA)
+or flat, as `signoff extract` writes it: OTA nets as xa_<net>, renumbered
+devices, the pair and loads split into fingers with dummies. The fixture
+tests/cases/int1_flat.spice was written by hand from the schematic netlist
+and flattened the same way. Its resistor strings are single resistors of the
+whole length, and it carries a few parasitic caps. tests/test_stab.py and
+tests/test_ota_sat.py test both forms, and a missing summing net, a missing
+finger, a missing CMFB device and a missing tail must fail.
+
+The fixture was also simulated in place of int1 (stab.py and ota_sat.py run
+by hand with the signoff header and the cell library of the same corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Flat fixture
+   * - pm_dm1 at tt
+     - 106.92 deg, 18.59 dB
+     - 104.87 deg, 20.10 dB
+   * - pm_cm1 at tt
+     - 98.17 deg, 24.65 dB
+     - 92.40 deg, 25.68 dB
+   * - headroom at ss_cold, 1.62 V, -40 C
+     - 208.78 mV
+     - 208.84 mV
+
+The extracted int1 must keep the labels sp and sn on its summing nets, since
+both benches look for the pair there, and every dummy beside the pair must
+have its gate on a rail or on its own source.
+
+10 Bias in the supply-rejection and noise benches
+=================================================
+
+psrr.sp and noise.sp now bias int1, int2 and quant from the bias cell, PD
+low, on the same VDD that carries the ripple, with the comparator as ib4's
+load. psrr also prints offset_mv, int1's input-referred offset, untrimmed:
+the DC loop of the bench holds int1's inputs at the voltage that nulls its
+current with the DAC at VCM. noise.sp first compares one res_high_po unit
+with an ideal resistor in .noise and fails unless the noise power follows
+the resistance within 10% (at tt: 0.9996 of the ideal one's noise for
+0.9996 of its resistance).
+
+The table gives both versions at the three corners (`signoff sim -j 2
+signoff/roaslope.toml noise psrr --corner tt,ss_cold,ff_hot`, 10 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bias
+     - tt
+     - ss_cold
+     - ff_hot
+   * - psrr, worst of 10 samples
+     - ideal sources
+     - 59.56 dB
+     - 57.81 dB (sample 3)
+     - 59.17 dB
+   * - psrr, worst of 10 samples
+     - bias cell
+     - 62.76 dB
+     - 56.21 dB (sample 1)
+     - 61.46 dB
+   * - offset, worst of 10 samples
+     - bias cell
+     - 2.16 mV
+     - 2.04 mV
+     - 2.12 mV
+   * - noise
+     - ideal sources
+     - 16.53 uVrms
+     - 15.28 uVrms
+     - 18.15 uVrms
+   * - noise
+     - bias cell
+     - 16.53 uVrms
+     - 15.43 uVrms
+     - 18.20 uVrms
+
+The worst psrr sample falls by 1.6 dB, to 56.2 dB against the 46 dB limit.
+The mismatch draws follow the order of the devices in the netlist, so a
+sample number names a different draw once the bias cell and comparator are
+added, and the samples cannot be compared one by one. The review's 54.98 dB
+came from its own version of the bench, which was not available here.
+
+11 Crossings
+============
+
+crossings/crossings.toml holds the five crossings and the rows of the
+shortest benches. CI does not run it. `make crossings` runs it with two
+cores (`signoff run -j 2`). Each row is judged at the crossing's own supply
+and temperature, so the headroom row drops its 1.62 V, -40 C setting there.
+psrr takes two mismatch samples, because signoff refuses a sampled row of
+fewer. The comparator bench comp_lsb.sp biases comp from the bias cell,
+strobes it at the top's timing (latch high while CLK_C is low, through a
+kit buffer, read 1 ns before the CLK_C rising edge) and gives it +60 mV,
+then +-3.75 mV (a sixteenth of the 60 mV LSB) in turn, with one -60 mV in
+the middle. It counts wrong decisions and times each output edge from the
+strobe. It was checked once at tt with its inputs swapped (10 errors of 10)
+and at zero input (11 errors).
+
+The crossings are the following corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process, R and C
+     - Supply, temperature
+   * - ff_low_vdd_hot
+     - ff, nominal
+     - 1.62 V, 125 C
+   * - ss_low_rc_cold
+     - ss, low
+     - 1.62 V, -40 C
+   * - ff_high_rc_hot
+     - ff, high
+     - 1.98 V, 125 C
+   * - sf_cold
+     - sf, nominal
+     - 1.62 V, -40 C
+   * - fs_cold
+     - fs, nominal
+     - 1.62 V, -40 C
+
+The next table gives the figures of each bench run alone at each crossing
+(`signoff sim -j 1 crossings/crossings.toml BENCH --corner C`), with its wall
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff_low_vdd_hot
+     - ss_low_rc_cold
+     - ff_high_rc_hot
+     - sf_cold
+     - fs_cold
+   * - pm_dm1, 2, 3 (45 deg)
+     - 106.1, 87.1, 86.8
+     - 106.9, 85.2, 85.8
+     - 105.6, 92.5, 91.9
+     - 109.1, 89.7, 90.1
+     - 106.9, 82.7, 83.2
+   * - pm_cm1, 2, 3 (45 deg)
+     - 96.5, 78.5, 77.1
+     - 95.5, 78.3, 76.9
+     - 102.0, 82.3, 81.0
+     - 100.5, 81.6, 80.3
+     - 94.5, 76.7, 75.2
+   * - headroom (0 mV)
+     - 255.4 mV
+     - 208.8 mV
+     - 257.0 mV
+     - 248.4 mV
+     - 203.4 mV
+   * - noise (60 uVrms)
+     - 18.74
+     - 14.46
+     - 19.38
+     - 15.14
+     - 15.04
+   * - psrr, 2 samples (46 dB)
+     - 64.01 dB
+     - 64.03 dB
+     - 56.82 dB
+     - 57.78 dB
+     - 61.25 dB
+   * - offset, 2 samples
+     - 0.59 mV
+     - 0.49 mV
+     - 0.63 mV
+     - 0.56 mV
+     - 0.55 mV
+   * - startup settle (30 us), match (1 %)
+     - 0 us, 0.00007 %
+     - 0 us, 0.00003 %
+     - 0 us, 0.00016 %
+     - 0 us, 0.00006 %
+     - 0 us, 0.00004 %
+   * - dac centroid (50 ns)
+     - 1.35 ns
+     - 2.12 ns
+     - 1.01 ns
+     - 1.79 ns
+     - 1.66 ns
+   * - dac area difference (0.2 ns)
+     - 0.003 ns
+     - 0.008 ns
+     - 0.001 ns
+     - 0.005 ns
+     - 0.003 ns
+   * - dac width offset (0.2 ns)
+     - 0.145 ns
+     - 0.135 ns
+     - 0.022 ns
+     - **0.402 ns**
+     - 0.147 ns
+   * - comparator errors (0), delay
+     - 0, 14.3 ns
+     - 0, 13.0 ns
+     - 0, 9.7 ns
+     - 0, 10.8 ns
+     - 0, 11.5 ns
+
+The wall times of those runs, one ngspice process at a time, are in the next
+table (seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_low_vdd_hot
+     - ss_low_rc_cold
+     - ff_high_rc_hot
+     - sf_cold
+     - fs_cold
+   * - stab
+     - 14.4
+     - 8.5
+     - 16.2
+     - 8.4
+     - 8.9
+   * - ota_sat
+     - 1.3
+     - 2.0
+     - 1.4
+     - 1.4
+     - 1.4
+   * - noise
+     - 3.3
+     - 4.4
+     - 3.3
+     - 5.0
+     - 3.5
+   * - psrr (2 samples)
+     - 5.9
+     - 6.8
+     - 6.4
+     - 7.5
+     - 6.2
+   * - startup
+     - 6.1
+     - 6.8
+     - 6.2
+     - 6.1
+     - 6.0
+   * - dac_pulse
+     - 9.0
+     - 10.4
+     - 9.1
+     - 10.2
+     - 10.1
+   * - comp_lsb
+     - 2.3
+     - 2.3
+     - 2.3
+     - 2.3
+     - 2.2
+
+At the three corners of the limits, with `-j 2`, noise took 3.3 to 4.0 s,
+psrr with 10 samples 13.8 to 17.1 s, ota_sat 1.4 to 1.5 s and stab 9.3 to
+16.2 s a corner. The whole `make crossings` (final commit, psrr at every
+crossing) took 94 s and gave the same figures, with the one miss below.
+
+Every block works at every crossing, and only the DAC misses a row: the
+pulse-width offset is 0.40 ns at sf_cold against the project's 0.2 ns. The
+first +1 pulse, timed in the same bench at sf_cold, shows where it comes
+from: the kit buffer that drives up (sky130_fd_sc_hd__buf_2, standing in for
+ctrl's output) widens the 244.14 ns pulse to 244.69 ns, and the DAC's make
+path (1.33 ns) is 0.16 ns slower than its break path (1.17 ns). At fs_cold
+the buffer adds 0.05 ns and the DAC takes off 0.15 ns. The slow NMOS and fast
+PMOS of sf make the buffer's rising edge early and its falling edge late.
+The proposed fix is in the DAC: start and stop each pulse with edges of the
+same sense (for example, a set and a reset input each taken on a rising
+edge, or the DAC's own retiming of up and dn on CLK_C), so that a rise-fall
+asymmetry of the logic cancels instead of adding to every pulse. The dac
+cell was not changed here. From the model runs (0.2 ns gives 84.2 dB and
+1 ns 70.9 dB at -3 dBFS), 0.4 ns still leaves the SNDR row met, but the
+project's row misses.
+
+11.1 Design failures of the bench work
+--------------------------------------
+
+The next table keeps each failure met in this work, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - stab printed 55 degrees for loops whose phase passed 180 degrees at
+       \|T\| of 2.6 to 3.6 (R12)
+     - The loop was broken at the OTA's output drains, which left a positive
+       loop closed through Cc, C1 and the pair, and the phase was folded.
+     - Breaks at the pair gates and the CMFB sense gate, phase never folded,
+       a loop that cannot be read prints no figure.
+   * - The first margin check refused sound loops (int1 CM at -99.5 degrees
+       at 1 kHz, the faulted int1 DM at +84.7 degrees)
+     - The phase window at the first frequency was -90 to +90 degrees.
+     - Window of -150 to +150 degrees, which still refuses a phase near
+       180 degrees.
+   * - A bench exit on any unreadable loop hid the faulted pm_dm1 (-9 deg)
+       behind a failed run
+     - With the Miller cap 100 times too small the differential loop is
+       unstable inside the common-mode loop's open loop, so the common-mode
+       margin cannot be read.
+     - Each loop is read on its own, and an unreadable one prints no figure,
+       so its row fails as not measured and the others are still judged.
+   * - The flat fixture's int1 common-mode phase reached 263 degrees at unity
+     - A pair dummy with its gate and one end on the tail and the other end
+       on VSS is a diode across the tail source, which takes away the pair's
+       common-mode rejection and closes a positive loop through C1.
+     - The dummy has all its terminals on the tail. The extracted int1 must
+       not have such a dummy.
+   * - The first common-mode steps overshot by 8 to 19%, and two runs of the
+       same deck differed
+     - The step on the shared vcm also reached the summing nodes through the
+       input resistors and C1.
+     - The OTAs take a separate vcm_ref, so the step drives the CMFB loop
+       alone.
+   * - The first common-mode final value was read 3 us after the step
+     - The sense network's lead (about 0.8 us) had not settled.
+     - Final value read 8 to 9 us after the step.
+   * - comp_lsb counted 6 errors at tt with every decision right
+     - The output's state before the first strobe is unknown, and a low
+       output of -4 uV failed a check against a -1 sentinel.
+     - The first strobe is not timed, and the sentinel check is below -0.5 V.
+   * - The sampled psrr row of the crossings ran at the first crossing only
+     - A row with samples runs at the first corner unless it lists corners.
+     - corners lists all five crossings.
+   * - No common-mode figure for the extracted int1 at tt: the phase moved
+       23.6 degrees between two points near 126 MHz
+     - A sharp feature of the extracted layout far above the unity crossing,
+       sampled at 40 points a decade.
+     - 100 points a decade: 92.1 degrees at tt, read as before.
+   * - DAC pulse-width offset 0.40 ns at sf_cold (0.2 ns row)
+     - The driving kit buffer widens each pulse by 0.55 ns at sf, and the
+       DAC's make path is 0.16 ns slower than its break path.
+     - Open: pulse edges of one sense in the DAC (section 4). Not changed.
+
+12 Layout of int1
+=================
+
+int1 and its OTA are drawn by one Magic Tcl script, layout/int1.tcl, which ``make layout`` runs
+to write build/layout/int1.gds and the picture doc/plots/int1_layout.png. The transistors and MIM
+capacitors come from the PDK's Magic generators; the poly resistor unit, the guard rings' contacts
+and all wiring are painted by the script. The drawn cell measures 472.9 um by 529.4 um
+(250,339 um2).
+
+12.1 Floorplan
+--------------
+
+The blocks are stacked in one column, with a column of vertical metal3 trunks on their left.
+From the bottom they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - Resistor arrays
+     - OTA resistors (Rz, the two CMFB sense strings, the load degenerations) and the Rin/Rdac
+       array, inside one p-tap guard ring
+   * - nMOS row
+     - input pair, bleeders, tail and bias mirrors, CMFB pair, reset and power-down switches,
+       inside a p-tap ring, with a second ring around the input pair
+   * - pMOS row
+     - loads, output stage, CMFB mirror, power-down and reset switches, in one n-well with an
+       n-tap ring
+   * - C1 array
+     - C1P and C1N, 4 + 4 MIM units in a row of 10 between 22 dummy units
+   * - OTA capacitors
+     - Cc, CL and CS of both sides
+
+Between the blocks lie routing channels. Each net gets a horizontal metal2 track in a channel
+(tracks are shared along x where nets do not overlap), and every terminal reaches its track by a
+vertical metal1 stub and a via (metal3 from the capacitors). A net that appears in more than one
+channel, and every port, also gets a metal3 trunk on the left, where the ports are labelled.
+Every track and every trunk lies between grounded (vss) metal2 or metal3 shield lines.
+
+12.2 Matching
+-------------
+
+The matched devices are placed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - M1/M2, four fingers of W = 15 um, L = 4 um each
+     - D A B B A A B B A D, dummies with every terminal on vss, own p-tap ring
+   * - M3/M4, four fingers of W = 8 um, L = 4 um each
+     - D A B B A A B B A D, dummies with every terminal on vdd
+   * - M11 and M12
+     - four fingers of W = 8 um each, side by side
+   * - Rin and Rdac, 23 + 23 + 10 + 10 units
+     - one row of 66 units between two dummies at each end; each string's units sit in pairs
+       mirrored about the centre (the single unpaired unit of each Rin string is at the centre),
+       so every string, and so the Rdac/Rin ratio of each side, has its centroid at the centre
+   * - CMFB sense strings, 23 + 23 units
+     - alternating, with Rz before them and the four degeneration resistors after them
+   * - C1P/C1N, 4 + 4 units of 35.2 um by 35.2 um
+     - A B B A B A A B between end dummies, with full dummy rows above and below
+
+The dummy resistors, transistors and capacitors have their terminals shorted, so LVS drops them.
+
+12.3 Resistor unit
+------------------
+
+The PDK's Magic generators draw res_high_po only at the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um,
+so the W = 1 um unit (and the W = 2 um load degeneration) is painted by the script: an xhrpoly body
+between xpc heads 2.16 um long, with li and metal1 contacts on the heads. Magic adds the implant
+and marker layers when it writes the GDS. Magic extracts the length as the drawn body plus
+0.16 um, so the body is drawn 132.54 um long. One unit was drawn alone and extracted before the
+array: Magic gave w = 1, l = 132.7, the schematic's unit, and ngspice gave 42.47 kOhm for both the
+extracted and the schematic unit at tt and 27 C with 1 V across it. In the whole cell the extracted
+resistors are 120 units of w = 1, l = 132.7, two Rz of w = 1, l = 90 and four of w = 2, l = 132.7.
+
+12.4 Sign-off
+-------------
+
+signoff/int1.toml signs off the drawn int1 on its own against build/cells/int1.spice, at tt,
+ss_cold and ff_hot. ``signoff run signoff/int1.toml`` passes every check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic's full rules)
+     - no violation
+   * - LVS
+     - 156 devices and 12 ports match
+   * - Extraction (capacitance only)
+     - 4,376 fF of wiring capacitance
+   * - Row noise, int1 alone, extracted (benches/int1_noise.sp)
+     - 16.58 uVrms at tt, 15.33 at ss_cold, 18.21 at ff_hot (limit 60)
+   * - Fault int1_rdac_strap
+     - caught by LVS
+
+The noise bench is benches/noise.sp with int1 alone: the DAC resistor ends sit at VCM and the
+outputs carry 0.5 pF each. The schematic gives 16.57 uVrms at tt on the same bench. The planted
+fault copies the Rin line for the Rdac string's node names, which straps nine Rdac units into the
+positive Rin string.
+
+12.5 Extracted netlist
+----------------------
+
+``signoff extract signoff/int1.toml int1`` writes the flat netlist build/extracted/int1.spice with
+the ports ``inp inn dacp dacn outp outn vcm ib rst pd vdd vss``. It holds 214 devices and 842
+capacitors. Devices are numbered X0, X1 and so on, so benches must find them by their nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Count
+     - Of which shorted dummies
+   * - sky130_fd_pr__res_high_po
+     - 126
+     - 8
+   * - sky130_fd_pr__cap_mim_m3_1
+     - 36
+     - 22
+   * - sky130_fd_pr__nfet_01v8
+     - 10
+     - 0
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - 14
+     - 2
+   * - sky130_fd_pr__pfet_01v8
+     - 6
+     - 0
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - 22
+     - 2
+
+The OTA's nets keep their schematic names with the prefix xa\_ (xa_tail, xa_o1p, xa_o1n, xa_cms,
+xa_cmfb, xa_cmr, xa_tailc, xa_zp, xa_zn, xa_s3, xa_s4, xa_s11, xa_s12, xa_pdb). The OTA's inputs
+are int1's own nets sp and sn, and its outputs are the ports outp and outn. Each of M1, M2, M3, M4,
+M11 and M12 appears as four fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source in the extracted netlist
+   * - M1, 4 x nfet_01v8_lvt W = 15 um
+     - xa_o1n, sp, xa_tail
+   * - M2, 4 x nfet_01v8_lvt W = 15 um
+     - xa_o1p, sn, xa_tail
+   * - MT (tail), nfet_01v8 W = 12 um
+     - xa_tail, ib, vss
+   * - M3 and M4, 4 x pfet_01v8_lvt W = 8 um each
+     - xa_o1n and xa_o1p, xa_cmfb, xa_s3 and xa_s4
+   * - M5 and M7 (outp)
+     - outp, xa_o1n, vdd and outp, ib, vss
+   * - M6 and M8 (outn)
+     - outn, xa_o1p, vdd and outn, ib, vss
+   * - M9 and M10
+     - xa_cmfb, xa_cms, xa_tailc and xa_cmr, vcm, xa_tailc
+
+The reset switches also touch outp and outn (one end on sp or sn, the other on outn or outp), so a
+bench that looks for the output drivers must take the devices gated by xa_o1p, xa_o1n or ib.
+
+The largest wiring loads in the extracted netlist are 114 fF and 117 fF on xa_o1n and xa_o1p,
+about 141 fF and 150 fF on xa_zp and xa_zn, 550 fF and 546 fF on outp and outn (mostly the MIM
+bottom plates to the substrate) and 366 fF and 373 fF on sp and sn. The schematics had carried
+estimates of 5 fF, 30 fF and 20 fF on these nets.
+
+12.6 First runs of the extracted int1
+-------------------------------------
+
+Some benches of the modulator's configuration were run with int1's layout key added in a
+scratch copy of signoff/roaslope.toml (not committed). stab and ota_sat stop with the flat int1
+because they look for an ota instance inside int1; for the figures below, a scratch copy of
+benches/stab.py (not committed) found the output drivers in the flat int1 instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic int1
+     - Extracted int1
+   * - noise.vn_uvrms, worst of three corners
+     - 18.15
+     - 18.15
+   * - psrr.psrr_db, worst of ten samples, tt / ss_cold / ff_hot
+     - 59.6 at tt
+     - 55.4 / 54.3 / 56.6
+   * - stab.pm_dm1_deg, tt / ss_cold / ff_hot
+     - 55.2 / 56.9 / 53.5
+     - 52.9 / 54.6 / 51.3
+   * - stab.pm_cm1_deg, tt / ss_cold / ff_hot
+     - 60.6 / 60.9 / 61.0
+     - 61.2 / 61.6 / 61.8
+   * - dac_pulse.width_offset_ns, worst of three corners
+     - 0.133
+     - 0.137
+   * - dac_pulse.centroid_ns, worst of three corners
+     - 2.16
+     - 2.19
+
+12.7 Design failures of the layout
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause and fix
+   * - LVS: the first Rdac units extracted as W = 2 um
+     - The script chose the 2 um width for names matching RD*, which also matched RDACP and
+       RDACN. The pattern now takes RD and a digit.
+   * - Magic DRC capm.11 (40 errors)
+     - A MIM cap must be 1.34 um from unrelated metal3. The C1 array's escape wires ran 1.15 um
+       from the neighbouring unit's capm in 4 um gaps; the gaps are now 5 um.
+   * - Port labels moved onto via2
+     - A label placed on a trunk's via is moved by Magic to the via layer. The labels now sit
+       1 um below the lowest via.
+   * - A stale GDS passed LVS under the planted fault
+     - Magic exits with 0 even when the script fails, so the old GDS stayed in place and the
+       fault was not caught. ``make layout`` now deletes the GDS first and fails when none is
+       written.
+   * - 4 % of parasitic across every MIM
+     - Magic counts the metal4 over a MIM's bottom plate as 84 aF/um2 of wiring, although the
+       capm plate shields it: 105 fF across each C1 unit and 310 fF across each Cc. The active
+       units now take 10 % contact cover (ccov), which cuts this to about 10 fF per C1 unit.
+       The dummies keep full cover.
+   * - PSRR 41 dB at 100 kHz (limit 46 dB)
+     - Uneven coupling from nets that follow the supply into one side only (12.8 fF from xa_cmr
+       into xa_o1n, 21 fF from xa_s11 into outp) gave a differential supply gain even without
+       mismatch. Every track and trunk now lies between vss shields: 54.3 dB worst over three
+       corners and ten samples.
+   * - Phase margin of the differential loop 50 degrees at tt (schematic 55)
+     - The shields had raised xa_o1n and xa_o1p to 193 fF. Rz was moved next to the trunks with
+       its o1 end towards the nMOS row, the o1 nets were given the trunks nearest the blocks, and
+       the pair and the loads were placed first in their rows: 114 fF and 52.9 degrees.
+   * - A floating shield comb, seen in the extracted netlist only
+     - The strap that joins the trunk shields stopped short of the vss trunk when vss became the
+       last trunk. LVS does not see a floating wire, so the strap is now drawn to the vss trunk
+       itself.
+

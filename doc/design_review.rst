@@ -7,7 +7,7 @@ Roaslope design review
 
 The plan was reviewed before any design work by reading and arithmetic, each
 finding backed by a failing case. A second review of the plan added R10 and
-R11. The table gives each finding with its failing case, its severity, the fix
+R11, and a review of the first landing R12 to R15. The table gives each finding with its failing case, its severity, the fix
 taken in the design, and the test or run in this project that covers it. The
 state column says what has been run so far.
 
@@ -111,6 +111,62 @@ state column says what has been run so far.
      - Model runs wake_fast_rc, wake_slow_rc and their negative twins with
        clipping integrators.
      - Run
+
+   * - R12
+     - stab broke each loop at the OTA's output drains, leaving a positive
+       loop closed through Cc, C1 and the pair, so T had right-half-plane
+       poles. Its phase passed 180 degrees at \|T\| = 3.56 (int1 DM, tt), 2.62
+       (int2 DM, ff_hot) and 2.68 (quant rdp, ff_hot), and 415 degrees was
+       printed as 55.
+     - The six stability rows could pass an unstable loop
+     - Differential loop broken at the pair gates, common-mode loop at the
+       CMFB sense gate, both by Tian's double injection; the phase is never
+       folded, a loop with an unreadable margin prints no figure, and the
+       gain margin is printed beside each phase margin.
+     - tests/test_measure.py and tests/test_stab.py (known margins, a
+       folded turn, a second crossing, a missing net),
+       tests/test_loop_step_post.py; stab at every corner and crossing;
+       loop_step at tt; fault ota_miller_cap.
+     - Run: 74.6 to 109.5 deg, 18.1 to 35.1 dB at tt, ss_cold, ff_hot;
+       steps ring at no loop; the fault gives -9.05 deg
+   * - R13
+     - psrr.sp and noise.sp biased int1, int2 and quant from ideal current
+       sources on VDD, with no supply gain or noise of the bias; the worst
+       psrr sample was 57.81 dB (ss_cold).
+     - The psrr row read optimistic
+     - Both benches bias every block from the bias cell on the rippled VDD,
+       PD low, with comp as ib4's load; psrr prints the untrimmed offset;
+       noise checks that the poly resistors make thermal noise.
+     - psrr, 10 samples at tt, ss_cold and ff_hot; noise at the same
+       corners.
+     - Run: psrr worst 56.21 dB (ss_cold); noise 15.43 to 18.20 uVrms;
+       offset 2.16 mV worst
+   * - R14
+     - ctrl's transistor netlist took wrong states inside the whole circuit
+       (DRDY intervals of 0.16 to 1.94 periods at tt, +0.4 V);
+       chgtol=1e-17 did not mend it.
+     - No run showed the real logic converting
+     - The cause is numerical: the kit cells carry no node capacitance, so
+       ngspice crossed each 2 ns clock edge in 0.4 to 0.8 ns steps. The
+       wake deck puts breakpoints every 0.25 ns through each CLK_C edge
+       and counts the CLK_C edges between DRDY rises.
+     - Bisection in the design notes (section 5): gear, ctrl alone on
+       replayed inputs, breakpoints; wake prints phase_errors at every
+       corner, held to 0 by the project's row.
+     - Run: 8 errors in 175 edges before, 0 with the breakpoints; wake at
+       every corner in the whole run (design notes, section 13)
+   * - R15
+     - The leaf schematics were written by Python as grids of symbols
+       joined by labels (66 resistor symbols in int1, 222 in quant), so
+       the sheet was not the source and showed no signal path.
+     - The schematic view was unreadable at review
+     - The .sch files are the sources, placed in signal order, unit strings
+       as vector instances, sizes explained beside the devices; the writer
+       is removed.
+     - netgen of the old against the new netlist for all seven cells; stab,
+       noise and dac_pulse at tt before and after.
+     - Run: every cell matches uniquely; stab and noise equal to the
+       printed digits, dac_pulse within 1 ps (design notes, section 8)
 
 2 Runs behind the table
 =======================

@@ -54,3 +54,26 @@ def test_missing_column_fails():
     del data["v(xdut.v2n)"]
     with pytest.raises(ValueError):
         wake_post.settle(data, 20e-6)
+
+
+def clocked(ready_every):
+    """CLK_C at 4 samples a period, DRDY rising once every ready_every clock periods."""
+    period = 244.140625e-9
+    time = np.arange(0, 200 * period, period / 4)
+    phase = np.round(time / period * 4).astype(int)
+    clock = np.where(phase % 4 < 2, 0.0, 1.8)
+    ready = np.where((phase // 4) % ready_every == ready_every - 1, 1.8, 0.0)
+    return {"time": time, "v(clk_c)": clock, "v(drdy)": ready}
+
+
+def test_phase_errors_of_steady_and_wrong_counts():
+    assert wake_post.phase_errors(clocked(16), 1.8)[0] == 0
+    errors, intervals = wake_post.phase_errors(clocked(15), 1.8)
+    assert errors == intervals > 2
+
+
+def test_phase_errors_without_drdy_fails():
+    data = clocked(16)
+    data["v(drdy)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        wake_post.phase_errors(data, 1.8)
