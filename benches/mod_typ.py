@@ -18,8 +18,7 @@ AVERAGE = 64
 
 
 def main():
-    # One level after the other: mod_dc's six runs already fill the cores.
-    runs = modulator.simulate([LEVEL, -LEVEL], SETTLE + AVERAGE + 1, Path(os.environ["SIGNOFF_DIR"]), jobs=1)
+    runs = modulator.simulate([LEVEL, -LEVEL], SETTLE + AVERAGE + 1, Path(os.environ["SIGNOFF_DIR"]))
     means, errors, gain, offset = modulator.dc_figures(runs, LEVEL, AVERAGE, SETTLE, "sinc2")
 
     # Power over the averaging window of each level; the larger one counts

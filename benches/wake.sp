@@ -1,4 +1,4 @@
-* wake: whole modulator from power-down release, and from power-up with PD low
+* wake: whole modulator from power-down release
 * ==============================================================================
 * wake.sp         bias and integrator common modes after PD release
 * ==============================================================================
@@ -6,62 +6,16 @@
 .include ../build/ctrl/ctrl.spice
 .include ../netlist/roaslope.spice
 
-* PD release at 5 us and the end of the slow ramp at 10 us, each 24 us before the end
+* PD release at 5 us, 24 us before the end
 .param tramp=2u tpd=5u
-.param tc=244.140625n ts=3.90625u
-
-* Supply ramp, references and inputs through real source impedances
-vvdd   vdd_src   0 pwl(0 0 {tramp} {vdd})
-rvdd   vdd_src   vdd 0.5
-vrefp  vrefp_src 0 1.3
-rrefp  vrefp_src vrefp 10
-vrefn  vrefn_src 0 0.5
-rrefn  vrefn_src vrefn 10
-vvcm   vcm_src   0 0.9
-rvcm   vcm_src   vcm 10
-vinp   inp_src   0 0.95
-rinp   inp_src   inp 100
-vinn   inn_src   0 0.85
-rinn   inn_src   inn 100
-
-* Clocks running throughout; PD high until tpd (tpd = 0: PD low from the start).
-* CLK_C carries a point every 0.25 ns through each 2 ns edge, and CLK_S edges
-* lie on its falling edges. The kit cells' netlists have no wiring or junction
-* capacitance, so ngspice's step control otherwise crosses an edge in 0.4 to
-* 0.8 ns steps and ctrl's flip-flops miss or half-take it (design review R14).
-vclkc  clkc_src  0 pwl(0 0 0.25n {vdd/8} 0.5n {vdd/4} 0.75n {3*vdd/8} 1n {vdd/2} 1.25n {5*vdd/8}
-+ 1.5n {3*vdd/4} 1.75n {7*vdd/8} 2n {vdd} {tc/2} {vdd} {tc/2+0.25n} {7*vdd/8} {tc/2+0.5n} {3*vdd/4}
-+ {tc/2+0.75n} {5*vdd/8} {tc/2+1n} {vdd/2} {tc/2+1.25n} {3*vdd/8} {tc/2+1.5n} {vdd/4}
-+ {tc/2+1.75n} {vdd/8} {tc/2+2n} 0 {tc} 0 r=0 td=1u)
-rclkc  clkc_src  clk_c 50
-vclks  clks_src  0 pulse(0 {vdd} {1u+tc/2} 2n 2n {ts/2-2n} {ts})
-rclks  clks_src  clk_s 50
-
-vpd    pd_src    0 pwl(0 0 {tramp} {vdd*(tpd>0)} {max(tpd,tramp+1n)} {vdd*(tpd>0)} {max(tpd,tramp+1n)+2n} 0)
-rpd    pd_src    pd 50
-
-xdut vdd 0 inp inn vrefp vrefn vcm clk_c clk_s pd c4 c3 c2 c1 c0 drdy valid roaslope
-xlv valid 0 0 vdd vdd ov sky130_fd_sc_hd__buf_1
-xld drdy  0 0 vdd vdd od sky130_fd_sc_hd__buf_1
-
-.save v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(valid) v(clk_c) v(drdy)
+.include wake.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* PD release
 tran 20n 29u 0 20n
 wrdata wake_release.data v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(valid) v(clk_c) v(drdy)
-
-* Power-up with PD held low, 10 us ramp
-reset
-alterparam tramp=10u
-alterparam tpd=0
-reset
-tran 20n 34u 0 20n
-wrdata wake_powerup.data v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(valid) v(clk_c) v(drdy)
 quit 0
 .endc
 .end

@@ -52,25 +52,36 @@ def phase_errors(table, vdd):
     return measure.phase_errors(clock, ready)
 
 
-def main():
+def release(folder, vdd):
+    table = modulator.read_table(folder / "wake_release.data")
+    times = settle(table, RELEASE)
+    for name, value in times.items():
+        print(f"release_{name}_us = {value * 1e6:.3f}")
+    return table, measure.worst(list(times.values()))
+
+
+def powerup(folder, vdd):
+    table = modulator.read_table(folder / "wake_powerup.data")
+    times = settle(table, RAMP)
+    for name, value in times.items():
+        print(f"powerup_{name}_us = {value * 1e6:.3f}")
+    latest = max(times.values())
+    print(f"valid_early_points = {valid_before(table, RAMP + latest, vdd)}")
+    return table, latest
+
+
+def main(case):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    release_table = modulator.read_table(folder / "wake_release.data")
-    release = settle(release_table, RELEASE)
-    powerup_table = modulator.read_table(folder / "wake_powerup.data")
-    powerup = settle(powerup_table, RAMP)
-    for name, value in release.items():
-        print(f"release_{name}_us = {value * 1e6:.3f}")
-    for name, value in powerup.items():
-        print(f"powerup_{name}_us = {value * 1e6:.3f}")
-    errors, intervals = (sum(pair) for pair in zip(phase_errors(release_table, vdd), phase_errors(powerup_table, vdd)))
+    cases = {"release": release, "powerup": powerup}
+    if case not in cases:
+        raise SystemExit(f"unknown case {case!r}; expected release or powerup")
+    table, latest = cases[case](folder, vdd)
+    errors, intervals = phase_errors(table, vdd)
     print(f"phase_intervals = {intervals}")
     print(f"phase_errors = {errors}")
-    latest = max(powerup.values())
-    print(f"powerup_settle_us = {latest * 1e6:.3f}")
-    print(f"valid_early_points = {valid_before(powerup_table, RAMP + latest, vdd)}")
-    print(f"settle_us = {measure.worst(list(release.values())) * 1e6:.3f}")
+    print(f"settle_us = {latest * 1e6:.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "")

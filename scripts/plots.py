@@ -60,7 +60,7 @@ def whole_circuit_codes(signoff, out):
         plt.axhline(level * modulator.LEVELS_PER_VOLT, color="grey", linestyle="--", linewidth=0.6)
     plt.xlabel("Sampling period")
     plt.ylabel("Code")
-    plt.title("Whole circuit at tt, schematic (signoff run, bench mod_typ)", fontsize=8)
+    plt.title("Whole circuit at tt, int1 extracted, other blocks schematic (signoff run, bench mod_typ)", fontsize=8)
     plt.legend(fontsize=7)
     plt.grid(True, linewidth=0.3)
     plt.tight_layout()
