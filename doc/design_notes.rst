@@ -141,6 +141,114 @@ ngspice processes sharing the eight cores (about 35 minutes of CPU each).
 That is past both the 30-minute CI target and the plan's 20 minutes a run.
 On a machine of 2 cores the same run would take about three times as long.
 
+4.1 CI time with int1 extracted
+-------------------------------
+
+Three changes cut the work of the whole-circuit runs without dropping a row,
+a corner or a period of a locked window.
+
+- `.option xtrtol=7` in the d_cosim decks gives the analog blocks ngspice's
+  default step control back. mod_dc's runs need 1.7 times fewer time points
+  (about 190,000 against 320,000).
+- The settle window is 24 periods (was 32) and the lead-in 8 us (was 15 us),
+  sized from the model's runs from rest at +-0.4 V and +-0.75 V with every RC
+  25% high (window within 0.05% of span of the long-run mean after 24
+  periods) and from the wake figures (first code about 4.2 us after the
+  clocks start, wake 4.1 us at worst).
+- The wake bench runs 24 us after PD release (was 40), and the power-up case
+  is its own bench (powerup), so the two run side by side.
+
+xtrtol was kept after the full windows were compared at every corner on the
+final circuit (int1 extracted). The reference runs were the same tree with
+the option removed, run with `signoff sim` outside CI; the other side is the
+whole CI run. The table gives the mean codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Default trtol (reference)
+     - xtrtol = 7 (CI)
+     - Difference, % of span
+   * - mod_dc, tt
+     - +-3.48438
+     - +-3.48438
+     - 0
+   * - mod_dc, ss_cold
+     - +-3.49219
+     - +-3.49219
+     - 0
+   * - mod_dc, ff_hot
+     - +-3.48438
+     - +-3.47656
+     - 0.056 (one code in 128)
+   * - mod_typ, tt
+     - 6.5312, -6.5308
+     - 6.53125, -6.53125
+     - 0.003
+
+The largest difference is 5.6% of the 1% limit. Note that with xtrtol = 7
+the d_cosim shim prints "time reversal" errors: ngspice rejects a step after
+Icarus has already advanced, and the digital side cannot step back. The CI
+run's mod_dc logs hold 707 to 1,104 of them per run at tt and ss_cold, 0 and
+8 at ff_hot, each of a few tens of picoseconds; the runs with the default
+trtol hold none. The mean codes above are the evidence that they do not move
+the figures, and modulator.py does not treat these lines as a failed run.
+
+The whole CI run on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing
+else running, 2026-12-23) took 2,194 s (36.6 minutes) of wall time and ended
+SIGNOFF OPEN with only the next step's rows open. int1's configuration took
+30 s and the modulator's spec check 2,133 s. A first clean-clone run of the
+step before the power-up split and with mod_typ's levels one after the other
+took 2,345 s (39 minutes) and failed on the planted fault (section 13.1).
+The table gives the profile of the final run: the wall time of each bench's
+slowest point and the CPU minutes of all its ngspice processes, sampled every
+15 s with ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Slowest point, wall
+     - CPU, all points
+     - minutes limit
+   * - mod_dc
+     - 3 corners, 2 levels each
+     - 32.9 min
+     - 144 min
+     - 75
+   * - mod_typ
+     - tt, 2 levels
+     - 20.1 min
+     - 26.6 min
+     - 75
+   * - wake
+     - 3 corners
+     - 19.4 min
+     - 35.5 min
+     - 60
+   * - powerup
+     - 3 corners
+     - 16.8 min
+     - 42.5 min
+     - 60
+   * - pd
+     - ff_hot
+     - 12.0 min
+     - 7.8 min
+     - 30
+   * - stab, dac_pulse, psrr, startup, noise, ota_sat
+     - 3 corners (psrr 30 samples)
+     - 33 s or less
+     - under 2 min
+     - 10 to 20
+
+In all about 257 CPU minutes. The 30-minute aim is missed (ci-time stays in
+signoff/pending), and a machine of 2 cores would need over two hours, past
+the 120-minute limit of a CI run. With thirteen whole-circuit processes on
+eight cores in the first 20 minutes, each got about two thirds of a core.
+
 5 Transistor logic inside the loop
 ==================================
 
@@ -186,9 +294,9 @@ from the sign-off's own header and cell library). The table gives each step.
      - 0 wrong steps in 175, DRDY intervals all exactly one period; 891 s,
        22,240 points
      - The steps across the edges were the cause
-   * - wake at tt with the breakpoint sources (`signoff sim`)
-     - see section 13
-     -
+   * - wake and powerup in the whole CI run, every corner
+     - 0 phase errors in 7 to 8 DRDY intervals a run
+     - Section 13
 
 The steps of the bisection that the first runs made unnecessary were not
 run: ctrl on a supply of its own in the loop, a window with a 0.5 ns TMAX,
@@ -1135,3 +1243,60 @@ benches/stab.py (not committed) found the output drivers in the flat int1 instea
        last trunk. LVS does not see a floating wire, so the strap is now drawn to the vss trunk
        itself.
 
+13 The whole run with int1 extracted
+====================================
+
+Every bench that holds int1 (mod_typ, mod_dc, noise, psrr, ota_sat, stab,
+wake, powerup, pd, dac_pulse) simulated the extracted int1 in the final
+clean-clone CI run (section 4.1); the other blocks are schematics with their
+estimated wire loads. The table gives the worst figure over tt, ss_cold and
+ff_hot unless the row states a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - typical, +-0.75 V, tt
+     - 1%
+     - 0.0684%, power 239.7 uW
+   * - dc_pos, dc_neg
+     - 1%
+     - 0.1001% (ss_cold), from 0.0122% (ff_hot)
+   * - noise
+     - 60 uVrms
+     - 18.20 uVrms (ff_hot)
+   * - psrr, 10 samples a corner
+     - 46 dB
+     - 57.48 dB (ss_cold, sample 1)
+   * - headroom, 1.62 V, -40 C
+     - 0 mV
+     - 208.5 mV (ss)
+   * - pm_dm1, pm_cm1
+     - 45 deg
+     - 98.9, 86.7 deg (ff_hot), gain margins 21.5 and 24.2 dB
+   * - pm_dm2, pm_cm2, pm_dm3, pm_cm3
+     - 45 deg
+     - 84.3, 76.1, 84.1, 74.6 deg (ff_hot)
+   * - wake, powerup_settle
+     - 30 us
+     - 4.06 us, 0.60 us (ss_cold)
+   * - phase_errors, powerup_phase_errors
+     - 0
+     - 0 at every corner
+   * - pd_current, ff_hot
+     - 5 uA
+     - 2.49 uA
+   * - dac_centroid, dac_area_diff, dac_width_offset
+     - 50, 0.2, 0.2 ns
+     - 2.19, 0.010, 0.137 ns (ss_cold)
+
+13.1 The planted Miller-cap fault after the layout
+--------------------------------------------------
+
+The first clean-clone run with int1 extracted failed its fault check: the
+patch types int1's OTA Miller caps in cells/ota.sch 6 um instead of 60, but
+int1 is now simulated from its layout, so pm_dm1 stayed at 99 to 105 degrees.
+int2 and quant still use the schematic OTA, where the same patch gives
+pm_dm2 of -11.4 to -12.3 degrees. The fault is now judged on spec:pm_dm2.

@@ -21,37 +21,48 @@ modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential ful
 ## Results
 
 The figures below come from two runs, named in the last column: the whole sign-off run that CI makes
-(`make test`, which runs `signoff run signoff/roaslope.toml`, here on a clean clone on 2026-12-23), and the
-ideal real-number model (`make model-runs`). Every circuit figure is from the schematic, with junction areas
-and estimated wire loads; no block is drawn yet, so nothing here is extracted. The worst value over the
-corners tt, ss_cold and ff_hot is given unless the row states a corner.
+(`make test`, which runs `signoff run` on signoff/int1.toml and signoff/roaslope.toml, here on a clean clone
+on 2026-12-23, 36.6 minutes on 8 cores), and the ideal real-number model (`make model-runs`). int1 is drawn
+(layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
+schematics with junction areas and estimated wire loads. The worst value over the corners tt, ss_cold and
+ff_hot is given unless the row states a corner.
 
 | Row | Limit | Result | Source | Run |
 |-----|-------|--------|--------|-----|
-| Mean-code error at +-0.75 V, sinc2 over 64 periods, tt | 1 % of span | 0.054 % | schematic | make test |
-| Mean-code error at +0.4 V, 128 periods | 1 % of span | 0.044 % | schematic | make test |
-| Mean-code error at -0.4 V, 128 periods | 1 % of span | 0.044 % | schematic | make test |
+| Mean-code error at +-0.75 V, sinc2 over 64 periods, tt | 1 % of span | 0.068 % | int1 extracted | make test |
+| Mean-code error at +0.4 V, 128 periods | 1 % of span | 0.100 % | int1 extracted | make test |
+| Mean-code error at -0.4 V, 128 periods | 1 % of span | 0.100 % | int1 extracted | make test |
 | Model against transistors | 0.5 % of span | not measured yet | | |
-| int1 input-referred noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.1 uVrms | schematic | make test |
-| int1 supply rejection, DC to 100 kHz, 10 mismatch samples | 46 dB | 57.8 dB | schematic | make test |
-| OTA pair and tail headroom at 1.62 V, -40 C | 0 mV | 208.8 mV | schematic | make test |
-| Phase margin, differential loops (int1, int2, quant) | 45 deg | 53.3, 53.1, 53.9 deg | schematic | make test |
-| Phase margin, common-mode loops (int1, int2, quant) | 45 deg | 60.2, 65.2, 60.7 deg | schematic | make test |
+| int1 input-referred noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted | make test |
+| int1 alone, the same noise (signoff/int1.toml) | 60 uVrms | 18.2 uVrms | extracted | make test |
+| int1 supply rejection, DC to 100 kHz, 10 mismatch samples | 46 dB | 57.5 dB | extracted | make test |
+| OTA pair and tail headroom at 1.62 V, -40 C | 0 mV | 208.5 mV | extracted | make test |
+| Phase margin, differential loops (int1, int2, quant) | 45 deg | 98.9, 84.3, 84.1 deg | int1 extracted | make test |
+| Phase margin, common-mode loops (int1, int2, quant) | 45 deg | 86.7, 76.1, 74.6 deg | int1 extracted | make test |
 | Bias start-up, settling after a 10 us or 1 ms ramp | 30 us | 0.005 us | schematic | make test |
 | Bias start-up, slow against fast ramp | 1 % | 0.0001 % | schematic | make test |
-| Wake from PD release | 30 us | 3.7 us | schematic | make test |
-| Power-down current at ff_hot, logic included | 5 uA | 2.49 uA | schematic | make test |
-| Active power at tt, references included | 700 uW | 240 uW | schematic | make test |
+| Wake from PD release | 30 us | 4.06 us | int1 extracted | make test |
+| Settling after power-up with PD low (the project's row) | 30 us | 0.60 us | int1 extracted | make test |
+| Wrong conversion phases of the transistor logic (the project's rows) | 0 | 0 | int1 extracted | make test |
+| Power-down current at ff_hot, logic included | 5 uA | 2.49 uA | int1 extracted | make test |
+| Active power at tt, references included | 700 uW | 240 uW | int1 extracted | make test |
 | SNDR at -3 dBFS, model with block parameters | 72 dB | not measured yet | | |
 | SNDR at -3 dBFS, 332 Hz, ideal model | (72 dB) | 95.7 dB | model | make model-runs |
-| DAC pulse centre from k = 8 (the project's row) | 50 ns | 2.2 ns | schematic | make test |
-| DAC area difference between signs (the project's row) | 0.2 ns | 0.015 ns | schematic | make test |
-| DAC pulse-width offset (the project's row) | 0.2 ns | 0.13 ns | schematic | make test |
+| DAC pulse centre from k = 8 (the project's row) | 50 ns | 2.2 ns | int1 extracted | make test |
+| DAC area difference between signs (the project's row) | 0.2 ns | 0.010 ns | int1 extracted | make test |
+| DAC pulse-width offset (the project's row) | 0.2 ns | 0.137 ns | int1 extracted | make test |
 
-The long whole-circuit runs (mean-code error, power) simulate the control logic's gate-level netlist through
-ngspice's d_cosim, because its transistor netlist costs five times as much time and still miscounts inside
-the loop (Roaslope design notes, sections 4 and 5). Every analog block is transistors in every run. What is not met or not built
-yet is listed in signoff/pending, which `make test` prints.
+int1 passes KLayout's and Magic's DRC and LVS (156 devices) in signoff/int1.toml. The long whole-circuit runs
+(mean-code error, power) simulate the control logic's gate-level netlist through ngspice's d_cosim; wake,
+powerup and pd simulate its transistor netlist (Roaslope design notes, sections 4 and 5). Every analog block
+is transistors in every run. The crossings of the corners (`make crossings`, outside CI, schematic int1) are
+in the design notes, section 11; the DAC's pulse-width offset misses there at sf. What is not met or not
+built yet is listed in signoff/pending, which `make test` prints.
+
+![int1 layout](doc/plots/int1_layout.png)
+
+The codes plot is from the sign-off run of the previous landing, with int1 as a schematic (`make plots`
+rewrites it from the last run).
 
 ![Codes of the whole circuit at +-0.75 V](doc/plots/mod_typ_codes.png)
 
@@ -63,6 +74,7 @@ yet is listed in signoff/pending, which `make test` prints.
     make test       # CI: build, measurement tests, then signoff on every configuration
     make crossings  # the shortest benches at the five corner crossings (not in CI)
     make loop-step  # closed-loop steps of the three integrators at tt (not in CI)
+    make layout     # int1's GDS (build/layout) and its picture
 
 `make` builds the leaf netlists from the xschem schematics (build/cells), synthesises the control logic to
 sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
@@ -89,5 +101,7 @@ The folders follow the blocks, as the table shows.
 | benches/  | one deck or script per bench, the measurement code, ctrl's d_cosim wrapper |
 | scripts/  | ctrl's synthesis and SPICE writer, the plots                       |
 | signoff/  | the sign-off configuration, the locked limits and the pending list   |
-| tests/    | tests of the measurement code, and the planted fault                |
+| layout/   | int1.tcl, the Magic script that draws int1                          |
+| crossings/| the crossings configuration, run by make crossings outside CI       |
+| tests/    | tests of the measurement code, test cases and the planted faults    |
 | doc/      | design review, design notes, plots                                  |
