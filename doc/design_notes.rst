@@ -196,7 +196,8 @@ trtol hold none. The mean codes above are the evidence that they do not move
 the figures, and modulator.py does not treat these lines as a failed run.
 
 The whole CI run on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing
-else running, 2026-12-23) took 2,194 s (36.6 minutes) of wall time and ended
+else running, 2026-12-23, commit d574cc1, after which only these notes, the
+README and two pending reasons changed) took 2,194 s (36.6 minutes) of wall time and ended
 SIGNOFF OPEN with only the next step's rows open. int1's configuration took
 30 s and the modulator's spec check 2,133 s. A first clean-clone run of the
 step before the power-up split and with mod_typ's levels one after the other
