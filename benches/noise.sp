@@ -103,6 +103,10 @@ end
 
 * input-referred noise
 noise v(v1p,v1n) Vsig dec 25 0.5 1k
+
+* density for the datasheet
+setplot noise5
+wrdata noise_density.txt inoise_spectrum
 setplot noise6
 let vn_uvrms = 1e6*inoise_total
 if vn_uvrms > 0 and vn_uvrms < 1e6

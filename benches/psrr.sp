@@ -95,6 +95,10 @@ let hsupply = mag(v(v1p)-v(v1n))
 * 1e-12 of the input gain (240 dB) to keep the figure finite.
 let ratio = ac1.hin/(hsupply+1e-12*ac1.hin)
 let psrr_db = vecmin(db(ratio))
+
+* curve for the datasheet
+let psrr_curve = db(ratio)
+wrdata psrr_curve.txt psrr_curve
 if length(ratio) = length(ac1.hin) and psrr_db > -100 and psrr_db < 300
   echo "psrr_db = $&psrr_db"
 else

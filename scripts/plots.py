@@ -1,12 +1,13 @@
 # ==============================================================================
 # plots.py        datasheet plots from recorded runs
 # ==============================================================================
-"""Write doc/plots/*.png from the model runs and a sign-off run's records.
+"""Write doc/plots/*.png from the model runs and a sign-off run's folders.
 
 Usage: python3 scripts/plots.py MODEL_RUNS SIGNOFF_OUT
-The PNG files are generated: rerun this script, never edit them.
+The PNG files are generated: rerun this script (make plots), never edit them.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +22,40 @@ sys.path.insert(0, str(ROOT / "benches"))
 import modulator  # noqa: E402
 
 RATE = 256e3
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+FIGSIZE = (6, 3.2)
+DPI = 110
 
+
+def printed(log_path):
+    """The "name = number" lines of one run's log."""
+    values = {}
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def finish(out, name, title):
+    plt.title(title, fontsize=8)
+    plt.grid(True, which="both", linewidth=0.3)
+    plt.tight_layout()
+    plt.savefig(out / name, dpi=DPI)
+    plt.close()
+    print(f"wrote {out / name}")
+
+
+def require(path):
+    if not Path(path).exists():
+        raise SystemExit(f"plots: missing {path}")
+    return Path(path)
+
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
 
 def spectrum(codes):
     count = codes.size
@@ -34,45 +68,108 @@ def spectrum(codes):
 
 
 def model_spectrum(runs, out):
-    codes = np.loadtxt(runs / "sine_332.txt")[-65536:]
-    freq, level = spectrum(codes)
-    plt.figure(figsize=(6, 3.2))
-    plt.semilogx(freq[1:], level[1:], linewidth=0.6)
+    plt.figure(figsize=FIGSIZE)
+    for corner in CORNERS:
+        codes = np.loadtxt(require(runs / corner / "sine.txt"))
+        freq, level = spectrum(codes[-65536:] if codes.size >= 65536 else codes)
+        plt.semilogx(freq[1:], level[1:], linewidth=0.5, color=COLOURS[corner], label=corner)
     plt.axvline(1e3, color="grey", linestyle="--", linewidth=0.8)
     plt.xlim(10, RATE / 2)
     plt.ylim(-180, 5)
     plt.xlabel("Frequency (Hz)")
     plt.ylabel("dBFS")
-    plt.title("Ideal model, -3 dBFS at 332 Hz, 65,536 periods (model/runs.py)", fontsize=8)
-    plt.grid(True, which="both", linewidth=0.3)
-    plt.tight_layout()
-    plt.savefig(out / "model_spectrum.png", dpi=110)
-    plt.close()
+    plt.legend(fontsize=7)
+    finish(out, "spectrum.png", "Model with block parameters, -3 dBFS sine (make model-runs)")
+
+
+def model_sndr_level(runs, out):
+    plt.figure(figsize=FIGSIZE)
+    for corner in CORNERS:
+        table = np.loadtxt(require(runs / corner / "sndr_level.csv"), delimiter=",", skiprows=1, ndmin=2)
+        plt.plot(table[:, 0], table[:, 1], marker=".", linewidth=0.8, color=COLOURS[corner], label=corner)
+    plt.axhline(72, color="grey", linestyle="--", linewidth=0.8)
+    plt.xlabel("Input level (dBFS)")
+    plt.ylabel("SNDR in 1 kHz (dB)")
+    plt.legend(fontsize=7)
+    finish(out, "sndr_level.png", "Model with block parameters, SNDR against input level (make model-runs)")
+
+
+# ------------------------------------------------------------------------------
+# Sign-off run records
+# ------------------------------------------------------------------------------
+
+def dc_error(runs, signoff, out):
+    plt.figure(figsize=FIGSIZE)
+    for corner in CORNERS:
+        line = require(runs / corner / "dc_sweep.csv")
+        table = np.loadtxt(line, delimiter=",", skiprows=1, ndmin=2)
+        plt.plot(table[:, 0], table[:, 1], linewidth=0.8, color=COLOURS[corner], label=f"model, {corner}")
+        figures = printed(require(signoff / "spec/mod_dc" / corner / "run.log"))
+        points = [(0.4, figures["err_pos_signed_pct"]), (-0.4, figures["err_neg_signed_pct"])]
+        if corner == "tt":
+            typical = printed(require(signoff / "spec/mod_typ/tt/run.log"))
+            points += [(0.75, typical["err_pos_signed_pct"]), (-0.75, typical["err_neg_signed_pct"])]
+        volts, errors = zip(*points)
+        plt.plot(volts, errors, "o", color=COLOURS[corner], markersize=5, label=f"transistors, {corner}")
+    plt.xlabel("Differential DC input (V)")
+    plt.ylabel("Mean-code error (% of span)")
+    plt.legend(fontsize=6, ncol=2)
+    finish(out, "dc_error.png", "DC error: transistors (make test) over the model (make model-runs)")
+
+
+def supply_rejection(signoff, out):
+    plt.figure(figsize=FIGSIZE)
+    for corner in CORNERS:
+        curves = sorted((signoff / "spec/psrr").glob(f"{corner}_sample_*/psrr_curve.txt"))
+        if not curves:
+            raise SystemExit(f"plots: no psrr curves at {corner}")
+        for index, path in enumerate(curves):
+            table = np.loadtxt(path, ndmin=2)
+            plt.semilogx(table[:, 0], table[:, 1], linewidth=0.5, color=COLOURS[corner],
+                         label=corner if index == 0 else None)
+    plt.axhline(46, color="grey", linestyle="--", linewidth=0.8)
+    plt.xlabel("Frequency (Hz)")
+    plt.ylabel("Input gain / supply gain (dB)")
+    plt.legend(fontsize=7)
+    finish(out, "psrr.png", "int1 supply rejection, extracted, 10 mismatch samples a corner (make test)")
+
+
+def noise_density(signoff, out):
+    plt.figure(figsize=FIGSIZE)
+    for corner in CORNERS:
+        table = np.loadtxt(require(signoff / "spec/noise" / corner / "noise_density.txt"), ndmin=2)
+        plt.loglog(table[:, 0], table[:, 1] * 1e9, linewidth=0.8, color=COLOURS[corner], label=corner)
+    plt.xlabel("Frequency (Hz)")
+    plt.ylabel("Input-referred noise (nV/rtHz)")
+    plt.legend(fontsize=7)
+    finish(out, "noise_density.png", "int1 input-referred noise, .noise estimate, extracted (make test)")
 
 
 def whole_circuit_codes(signoff, out):
     folder = signoff / "spec/mod_typ/tt"
-    plt.figure(figsize=(6, 3.2))
+    plt.figure(figsize=FIGSIZE)
     for name, label in (("dcp0_750", "+0.75 V"), ("dcm0_750", "-0.75 V")):
-        codes, edges = modulator.codes(modulator.read_table(folder / f"{name}.data"), 1.8)
+        codes, edges = modulator.codes(modulator.read_table(require(folder / f"{name}.data")), 1.8)
         plt.step(np.arange(codes.size), codes, where="mid", linewidth=0.8, label=label)
     for level in (0.75, -0.75):
         plt.axhline(level * modulator.LEVELS_PER_VOLT, color="grey", linestyle="--", linewidth=0.6)
     plt.xlabel("Sampling period")
     plt.ylabel("Code")
-    plt.title("Whole circuit at tt, int1 extracted, other blocks schematic (signoff run, bench mod_typ)", fontsize=8)
     plt.legend(fontsize=7)
-    plt.grid(True, linewidth=0.3)
-    plt.tight_layout()
-    plt.savefig(out / "mod_typ_codes.png", dpi=110)
-    plt.close()
+    finish(out, "mod_typ_codes.png", "Whole circuit at tt, int1 extracted (make test, bench mod_typ)")
 
 
 def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
     runs, signoff = Path(sys.argv[1]), Path(sys.argv[2])
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     model_spectrum(runs, out)
+    model_sndr_level(runs, out)
+    dc_error(runs, signoff, out)
+    supply_rejection(signoff, out)
+    noise_density(signoff, out)
     whole_circuit_codes(signoff, out)
 
 
