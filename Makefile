@@ -13,7 +13,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells ctrl model layout run model-runs plots check test crossings loop-step clean
+.PHONY: all cells ctrl model layout run model-runs plots logic check test crossings loop-step clean
 all: cells ctrl model
 
 # ------------------------------------------------------------------------------
@@ -69,6 +69,14 @@ $(BUILD)/ctrl/ctrl_cosim.vvp: $(BUILD)/ctrl/ctrl.spice benches/ctrl_cosim.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(BUILD)/ctrl/ctrl.v benches/ctrl_cosim.v \
 	  > $(BUILD)/ctrl/iverilog.log 2>&1 || { cat $(BUILD)/ctrl/iverilog.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic testbench and reset test
+# ------------------------------------------------------------------------------
+
+# benches/logic.py names the gate-level netlist that the reset test reads.
+logic: ctrl
+	SIGNOFF_DIR=$(BUILD)/logic $(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------
 # Real-number model

@@ -38,10 +38,19 @@ def settle(table, start):
     return times
 
 
-def valid_before(table, when, vdd):
-    time = modulator.column(table, "time")
-    valid = modulator.column(table, "v(valid)")
-    return int(np.count_nonzero((time < when) & (valid > vdd / 2)))
+def valid_high_time(table, vdd):
+    """Time over the whole run with VALID above VDD/2, crossings interpolated."""
+    time = measure._vector(modulator.column(table, "time"), "time")
+    valid = measure._vector(modulator.column(table, "v(valid)"), "v(valid)", time.size)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time is not rising")
+    level = valid - vdd / 2
+    start, end, step = level[:-1], level[1:], np.diff(time)
+    both = (start > 0) & (end > 0)
+    total = float(np.sum(step[both]))
+    crossing = (start > 0) != (end > 0)
+    share = np.where(start[crossing] > 0, start[crossing], end[crossing]) / np.abs(end[crossing] - start[crossing])
+    return total + float(np.sum(share * step[crossing]))
 
 
 def phase_errors(table, vdd):
@@ -65,9 +74,7 @@ def powerup(folder, vdd):
     times = settle(table, RAMP)
     for name, value in times.items():
         print(f"powerup_{name}_us = {value * 1e6:.3f}")
-    latest = max(times.values())
-    print(f"valid_early_points = {valid_before(table, RAMP + latest, vdd)}")
-    return table, latest
+    return table, max(times.values())
 
 
 def main(case):
@@ -81,6 +88,7 @@ def main(case):
     print(f"phase_intervals = {intervals}")
     print(f"phase_errors = {errors}")
     print(f"settle_us = {latest * 1e6:.3f}")
+    print(f"valid_high_us = {valid_high_time(table, vdd) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -78,7 +78,7 @@ about 15) for over 130 periods before it settled; at nominal RC it left the
 limit at period 25. The fix is the dump output: after a run-down that ends
 at phase 12 without a trip, the quantizer integrator's caps are shorted in
 phases 13 to 15. With it the same cases settle by period 32 (section 1).
-The valid count will be set from the slowest of these runs.
+The held count of VALID is set from the slowest of these runs (section 14.2).
 
 3 Logic leakage
 ===============
@@ -1301,3 +1301,200 @@ patch types int1's OTA Miller caps in cells/ota.sch 6 um instead of 60, but
 int1 is now simulated from its layout, so pm_dm1 stayed at 99 to 105 degrees.
 int2 and quant still use the schematic OTA, where the same patch gives
 pm_dm2 of -11.4 to -12.3 degrees. The fault is now judged on spec:pm_dm2.
+
+14 Conversion control after reset
+==================================
+
+14.1 Reset and VALID
+--------------------
+
+rst asserts every register of ctrl at once and is released on the second
+CLK_C rising edge after it falls, through two flip-flops. rst comes from PD
+and from the bias generator's ok, which have no relation to CLK_C, and a
+release close to a clock edge could otherwise leave part of the registers
+in reset for one more period. In reset the CLK_S synchroniser is set, so a
+release while CLK_S is high is not taken for its rising edge, and the phase
+counter holds phase 13, where every output is idle. The counter leaves it on
+the first CLK_S rising edge, so the first conversion after reset is a whole
+sampling period with the phase timing of every later one.
+
+VALID is low for the first 96 codes after reset and rises together with the
+97th code, one counter period before its DRDY. It stays high until rst is
+asserted again. From rst falling to VALID rising is therefore between 97.1
+and 98.1 sampling periods (379 to 383 us), depending on where the release
+falls against CLK_S. The testbench's two releases gave 97.80 and 98.02
+periods. The counter (seven bits) and VALID sit
+behind the same clock gate as the DAC magnitude and sign. The registers of
+ctrl are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Clock
+     - In reset
+   * - rst synchroniser
+     - 2
+     - CLK_C rising
+     - 0
+   * - CLK_S synchroniser
+     - 3
+     - CLK_C rising
+     - 1
+   * - phase, started
+     - 5
+     - CLK_C rising
+     - 13, 0
+   * - run-down (sign, running, tripped, count), rdp, rdn, integ, strobe, dump, drdy
+     - 13
+     - CLK_C rising
+     - 0
+   * - up_rise, dn_rise
+     - 2
+     - CLK_C rising
+     - 0
+   * - up_fall, dn_fall
+     - 2
+     - CLK_C falling
+     - 0
+   * - DAC magnitude and sign, held-code counter, VALID
+     - 13
+     - gated CLK_C, once a period
+     - 0
+
+The synthesised netlist has 161 kit cells, 40 of them flip-flops (29 before
+the reset synchroniser, the idle wait and VALID were added).
+
+14.2 The held count
+-------------------
+
+The count was set from the four wake cases of the ideal model (model/runs.py:
++-0.8 V from rest, every RC product 25% low or high, clipping integrators),
+run for 300 periods with this ctrl by a one-off script outside the
+repository. A case is taken as settled from the last code at which the mean
+of the 16 codes up to it is more than a quarter level from the final mean
+(the mean of the last 128 codes). The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - At the limit until code
+     - Settled at code
+     - Final mean
+   * - wake_fast_rc, wake_fast_rc_neg
+     - 23
+     - 41
+     - +-6.961
+   * - wake_slow_rc, wake_slow_rc_neg
+     - 21
+     - 30
+     - +-6.953
+
+The slowest case settles at code 41, so 96 held codes leave more than twice
+that. With a window of eight codes and a band of half a level the same runs
+settle at codes 32 and 24. The idle wait after reset moves these runs by one
+to three periods against section 1, whose table was not run again. The model
+was run with its ideal parameters. When it takes its block parameters the
+same four cases must be run again against the count.
+
+14.3 Testbench
+--------------
+
+benches/logic_tb.sv runs ctrl's RTL inside the real-number model and checks
+it against a scoreboard of its own. The scoreboard counts CLK_C rising edges
+from the clocks and starts k = 0 on the third edge after each CLK_S rise. It
+reads only the model's ports, its comparator output comp and its input vin,
+and ctrl's ports inside the model. It samples every output a quarter and
+three quarters into each counter period, and each DAC pulse again at its
+edges. Every check that fails adds one to the failures figure. The checks
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Expected
+   * - integ
+     - high in k = 0 to 3
+   * - latch
+     - high in the CLK_C low half of k = 4 to 12
+   * - rdp, rdn
+     - from k = 5, rdp for a negative sign of V3 at k = 4 and rdn for a positive one,
+       until the rising edge after the first comparator decision of the other sign,
+       or to the end of k = 12
+   * - code
+     - +-m from k = 13, m the number of run-down periods (1 to 8), positive for
+       rdn, held until the next k = 13
+   * - dump
+     - high in k = 13 to 15 after a run-down without a trip
+   * - drdy
+     - high in k = 14 and 15
+   * - up, dn
+     - one pulse of the last code a period, |q| counter periods wide, centred exactly
+       on the rising edge that starts k = 8, up for a positive code
+   * - valid
+     - low for the first 96 codes after reset, then high
+   * - every output
+     - low while rst is high, one unit after rst rises, and from the release until
+       the first k = 0, which comes on the first CLK_S rise that the synchronisers
+       can take
+
+The input is a 1.7 kHz sine whose amplitude rises from 0.3 to 0.8 V over the
+run, held at +0.8 V for periods 270 to 302 and at -0.8 V for periods 303 to
+339. rst is released 2.2 periods into the run while CLK_S is high, asserted
+again in k = 7 of period 300, during a run-down and a DAC pulse, and released
+20 units before a CLK_S rise that the reset synchroniser must miss. The run
+is 520 periods. After it, each of the codes +-1 to +-8 that was never seen
+at DRDY, or never carried by a checked DAC pulse, adds one failure.
+
+14.4 Reset test
+---------------
+
+benches/logic_reset.sv runs ctrl's gate-level netlist with the kit's cell
+models (primitives.v and sky130_fd_sc_hd.v, FUNCTIONAL with unit delays) in
+Icarus. The clocks run at 4.096 MHz and 256 kHz, and comp is a fixed-seed
+pseudo-random decision at each rise of latch. rst is high from time 0, falls
+at 3.3 periods, rises again at 43.75 periods, mid-conversion, and falls at
+45.95 periods. The run is 160 periods. From the first CLK_C rising edge on,
+every output bit is read at each change of any output and a quarter period
+after every CLK_C edge, and each X or Z adds one to unknown_outputs. The
+test must see DRDY after the last release, or the bench fails. The netlist
+path is benches/logic.py's default (build/ctrl/ctrl.v) and can be given as
+--netlist.
+
+14.5 Planted fault
+------------------
+
+tests/faults/ctrl_odd_window.patch moves the window of the odd codes one
+counter period late, so every odd DAC pulse is centred on k = 9. It is
+judged on the logic_fail row.
+
+14.6 Runs
+---------
+
+The table below gives the runs made on this version of ctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``signoff sim signoff/roaslope.toml logic --corner tt``
+     - failures = 0 in 165,510 checks, unknown_outputs = 0, 112 DRDY after the
+       last release, every code +-1 to +-8 seen (11 to 61 times each)
+   * - The same bench on a copy patched with ctrl_odd_window (``make ctrl`` in
+       the copy, then benches/logic.py)
+     - failures = 1170, unknown_outputs = 0
+   * - ``signoff sim signoff/roaslope.toml wake --corner tt -j 1``, int1
+       extracted, the other blocks schematics, ctrl as kit-cell transistors
+     - valid_high_us = 0, phase_errors = 0 in 3 intervals, settle_us = 3.135
+       (bias 0.452, cm1 2.714, cm2 3.135 us)
+
+The first DRDY after PD release in that wake run came at 12.96 us, 7.96 us
+after the release, because ctrl waits for a CLK_S rise that it can take and
+then converts a whole period. The bench's 24 us after the release therefore
+hold five DRDY rises and three checked intervals. VALID stayed below 0.4 V
+over the whole run, and above 0.05 V only in the first microsecond of the
+supply ramp.

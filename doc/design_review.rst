@@ -90,7 +90,7 @@ state column says what has been run so far.
      - bias gives ok; rst = PD or not ok holds ctrl in reset and shorts the
        integrating caps.
      - wake bench, power-up run with PD low.
-     - Run: wake power-up case at tt, CMs settled 0.4 us after the ramp; VALID is still held low (valid-flag pending)
+     - Run: wake power-up case at tt, CMs settled 0.4 us after the ramp; VALID is held low for 96 codes after reset (design notes, section 14), valid_high_us = 0 in the wake run at tt
    * - R10
      - Equal rise and fall errors in both DAC paths make every pulse 1 ns
        long. The area difference between signs stays 0 and meets its budget,

@@ -19,29 +19,43 @@ module ctrl (
   output logic       valid
 );
 
-  // Every register resets asynchronously through one inverter.
-  logic rst_n;
+  // Reset synchroniser
+  // rst comes from PD and the bias monitor, with no relation to CLK_C, so it
+  // asserts at once and releases on the second CLK_C rising edge.
+  logic rst_meta, rst_n;
 
-  assign rst_n = ~rst;
+  always_ff @(posedge clk_c or posedge rst)
+    if (rst) {rst_meta, rst_n} <= 2'b00;
+    else     {rst_meta, rst_n} <= {1'b1, rst_meta};
 
   // Sampling clock synchroniser
+  // Set in reset, so that a release while CLK_S is high is not taken for its
+  // rising edge.
   logic       sync_meta, sync_now, sync_last;
   logic       period_start;
 
   always_ff @(posedge clk_c or negedge rst_n)
-    if (!rst_n) {sync_meta, sync_now, sync_last} <= '0;
+    if (!rst_n) {sync_meta, sync_now, sync_last} <= '1;
     else     {sync_meta, sync_now, sync_last} <= {clk_s, sync_meta, sync_now};
 
   assign period_start = sync_now & ~sync_last;
 
   // Phase counter
+  // After reset the counter waits at phase 13, where every output is idle,
+  // for the first CLK_S rising edge, so the first conversion is a whole period.
   logic [3:0] phase, phase_next;
+  logic       started;
 
-  assign phase_next = period_start ? 4'd0 : phase + 4'd1;
+  assign phase_next = period_start ? 4'd0 : (started ? phase + 4'd1 : phase);
 
   always_ff @(posedge clk_c or negedge rst_n)
-    if (!rst_n) phase <= 4'd0;
-    else     phase <= phase_next;
+    if (!rst_n) begin
+      phase   <= 4'd13;
+      started <= 1'b0;
+    end else begin
+      phase   <= phase_next;
+      started <= started | period_start;
+    end
 
   // Integrate window and comparator strobe
   logic strobe_on;
@@ -98,12 +112,19 @@ module ctrl (
       rdn <= 1'b0;
     end
 
-  // DAC magnitude and sign, once a period behind a clock gate
+  // DAC magnitude and sign, held-code count and VALID, once a period behind a
+  // clock gate. VALID rises with the first code after HELD_CODES. The slowest
+  // wake of the model (+-0.8 V, every RC 25% low) takes 41 codes until its
+  // 16-code mean stays within a quarter level of the final one, so 96 leaves
+  // over twice that.
+  localparam logic [6:0] HELD_CODES = 7'd96;
+
   logic       code_clk, code_load;
   logic [3:0] last_count;
   logic       last_trip;
   logic [3:0] pulse_count;
   logic       pulse_sign;
+  logic [6:0] held_codes;
 
   // At phase 12 a run-down still going takes one more period at this edge.
   assign code_load  = phase == 4'd12;
@@ -116,9 +137,13 @@ module ctrl (
     if (!rst_n) begin
       pulse_count <= 4'd0;
       pulse_sign  <= 1'b0;
+      held_codes  <= 7'd0;
+      valid       <= 1'b0;
     end else begin
       pulse_count <= last_count;
       pulse_sign  <= sign;
+      held_codes  <= held_codes + {6'd0, !valid};
+      valid       <= valid | held_codes == HELD_CODES;
     end
 
   // The code is the DAC's magnitude and sign in two's complement; it settles
@@ -166,9 +191,6 @@ module ctrl (
 
   assign up = up_rise | up_fall;
   assign dn = dn_rise | dn_fall;
-
-  // The valid counter comes with the wake sequencing.
-  assign valid = 1'b0;
 
 endmodule
 

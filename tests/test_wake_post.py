@@ -42,11 +42,34 @@ def test_unsettled_run_fails():
         wake_post.settle(table(30e-6, 3e-6, stop=30e-6), 20e-6)
 
 
-def test_valid_high_before_settling_is_counted():
+def test_valid_high_time_of_known_pulses():
     data = table(1e-6, 3e-6)
-    data["v(valid)"][(data["time"] > 21e-6) & (data["time"] < 22e-6)] = 1.8
-    assert wake_post.valid_before(data, 25e-6, 1.8) > 0
-    assert wake_post.valid_before(table(1e-6, 3e-6), 25e-6, 1.8) == 0
+    assert wake_post.valid_high_time(data, 1.8) == 0.0
+    high = (data["time"] > 21e-6) & (data["time"] < 22e-6)
+    data["v(valid)"][high] = 1.8
+    assert wake_post.valid_high_time(data, 1.8) == pytest.approx(1e-6, rel=2e-3)
+    data["v(valid)"][(data["time"] > 40e-6) & (data["time"] < 42e-6)] = 1.8
+    assert wake_post.valid_high_time(data, 1.8) == pytest.approx(3e-6, rel=2e-3)
+
+
+def test_valid_high_time_interpolates_slow_edges():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    data = {"time": time, "v(valid)": np.array([0.0, 1.8, 1.8, 0.0])}
+    # Crossings of 0.9 V at 0.5 us and 2.5 us
+    assert wake_post.valid_high_time(data, 1.8) == pytest.approx(2e-6)
+    # Half the supply: the same edges cross at 0.25 us and 2.75 us
+    assert wake_post.valid_high_time(data, 0.9) == pytest.approx(2.5e-6)
+
+
+def test_valid_high_time_without_valid_or_with_garbage_fails():
+    data = table(1e-6, 3e-6)
+    del data["v(valid)"]
+    with pytest.raises(ValueError):
+        wake_post.valid_high_time(data, 1.8)
+    data = table(1e-6, 3e-6)
+    data["v(valid)"][100] = np.nan
+    with pytest.raises(ValueError):
+        wake_post.valid_high_time(data, 1.8)
 
 
 def test_missing_column_fails():

@@ -1,0 +1,101 @@
+// =============================================================================
+// logic_reset.sv  reset test of ctrl's gate-level netlist
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module logic_reset;
+
+  localparam real T_COUNT   = 1e9 / 4.096e6;
+  localparam real T_SAMPLE  = 16 * T_COUNT;
+  localparam int  PERIODS   = 160;
+
+  logic       clk_c = 1'b0;
+  logic       clk_s = 1'b0;
+  logic       rst;
+  logic       comp  = 1'b0;
+  wire        integ, rdp, rdn, latch, dump, up, dn, drdy, valid;
+  wire  [4:0] code;
+
+  ctrl core (
+    .clk_c(clk_c), .clk_s(clk_s), .rst(rst), .comp(comp),
+    .integ(integ), .rdp(rdp), .rdn(rdn), .latch(latch), .dump(dump),
+    .up(up), .dn(dn), .code(code), .drdy(drdy), .valid(valid)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Clocks and inputs
+  // ---------------------------------------------------------------------------
+
+  always #(T_COUNT / 2) clk_c = ~clk_c;
+
+  // CLK_S edges on CLK_C falling edges
+  initial begin
+    #(T_COUNT);
+    forever begin
+      clk_s = 1'b1;
+      #(T_SAMPLE / 2);
+      clk_s = 1'b0;
+      #(T_SAMPLE / 2);
+    end
+  end
+
+  // Comparator: a fixed-seed pseudo-random decision on each latch rise
+  logic [15:0] lfsr = 16'hace1;
+
+  always @(posedge latch) begin
+    #3;
+    lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    comp = lfsr[0];
+  end
+
+  // Reset from time 0, released, then asserted again mid-conversion
+  initial begin
+    rst = 1'b1;
+    #(3.3 * T_SAMPLE)  rst = 1'b0;
+    #(40.45 * T_SAMPLE) rst = 1'b1;
+    #(2.2 * T_SAMPLE)  rst = 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Unknown outputs
+  // ---------------------------------------------------------------------------
+
+  wire [16:0] outputs = {integ, rdp, rdn, latch, dump, up, dn, code, drdy, valid};
+  integer     unknown = 0;
+  integer     ready_after = 0;
+  bit         watching = 1'b0;
+
+  function automatic integer unknown_bits(input logic [16:0] value);
+    integer count = 0;
+    for (int bit_index = 0; bit_index < 17; bit_index++)
+      if ($isunknown(value[bit_index])) count++;
+    return count;
+  endfunction
+
+  // Watching starts on the first CLK_C rising edge with rst asserted.
+  initial begin
+    @(posedge clk_c);
+    watching = 1'b1;
+    unknown  = unknown + unknown_bits(outputs);
+  end
+
+  always @(outputs) if (watching) unknown = unknown + unknown_bits(outputs);
+
+  always @(posedge clk_c or negedge clk_c) if (watching) begin
+    #(T_COUNT / 4);
+    unknown = unknown + unknown_bits(outputs);
+  end
+
+  always @(posedge rst) ready_after = 0;
+  always @(posedge drdy) if (!rst) ready_after++;
+
+  initial begin
+    #(PERIODS * T_SAMPLE);
+    $display("reset_ready_codes = %0d", ready_after);
+    $display("reset_valid = %b", valid);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -20,9 +20,12 @@ modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential ful
 
 ## Results
 
-The figures below come from two runs, named in the last column: the whole sign-off run that CI makes
+The figures below come from the runs named in the last column: the whole sign-off run that CI makes
 (`make test`, which runs `signoff run` on signoff/int1.toml and signoff/roaslope.toml, here on a clean clone
-on 2026-12-23, 36.6 minutes on 8 cores), and the ideal real-number model (`make model-runs`). int1 is drawn
+on 2026-12-23, 36.6 minutes on 8 cores), the ideal real-number model (`make model-runs`), and single benches
+run with `signoff sim` after ctrl gained its reset synchroniser and VALID count (design notes, section 14).
+The rows of the sign-off run that hold ctrl as transistors (phase errors, power-down current) come from the
+ctrl before that change. int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. The worst value over the corners tt, ss_cold and
 ff_hot is given unless the row states a corner.
@@ -51,6 +54,9 @@ ff_hot is given unless the row states a corner.
 | DAC pulse centre from k = 8 (the project's row) | 50 ns | 2.2 ns | int1 extracted | make test |
 | DAC area difference between signs (the project's row) | 0.2 ns | 0.010 ns | int1 extracted | make test |
 | DAC pulse-width offset (the project's row) | 0.2 ns | 0.137 ns | int1 extracted | make test |
+| Self-checking testbench of ctrl around the model: failed checks | 0 | 0 (165,510 checks) | RTL in the ideal model | signoff sim, logic |
+| Reset test of ctrl's gate-level netlist: unknown outputs | 0 | 0 | kit cell models in Icarus | signoff sim, logic |
+| VALID high over the wake run (the project's row) | 0 us | 0 us at tt | int1 extracted | signoff sim, wake at tt |
 
 int1 passes KLayout's and Magic's DRC and LVS (156 devices) in signoff/int1.toml. The long whole-circuit runs
 (mean-code error, power) simulate the control logic's gate-level netlist through ngspice's d_cosim; wake,
@@ -75,6 +81,7 @@ rewrites it from the last run).
     make crossings  # the shortest benches at the five corner crossings (not in CI)
     make loop-step  # closed-loop steps of the three integrators at tt (not in CI)
     make layout     # int1's GDS (build/layout) and its picture
+    make logic      # ctrl's self-checking testbench and its gate-level reset test
 
 `make` builds the leaf netlists from the xschem schematics (build/cells), synthesises the control logic to
 sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
