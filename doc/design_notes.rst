@@ -1371,9 +1371,9 @@ the reset synchroniser, the idle wait and VALID were added).
 
 The count was set from the four wake cases of the ideal model (model/runs.py:
 +-0.8 V from rest, every RC product 25% low or high, clipping integrators),
-run for 300 periods with this ctrl by a one-off script outside the
-repository. A case is taken as settled from the last code at which the mean
-of the 16 codes up to it is more than a quarter level from the final mean
+run for 300 periods with this ctrl by ``python3 scripts/valid_count.py
+build/logic/valid_count``. A case settles at the last code at which the mean
+of the 16 codes up to it lies more than a quarter level from the final mean
 (the mean of the last 128 codes). The results are given in the table below.
 
 .. list-table::
@@ -1381,7 +1381,7 @@ of the 16 codes up to it is more than a quarter level from the final mean
 
    * - Case
      - At the limit until code
-     - Settled at code
+     - Settles at code
      - Final mean
    * - wake_fast_rc, wake_fast_rc_neg
      - 23
@@ -1393,8 +1393,8 @@ of the 16 codes up to it is more than a quarter level from the final mean
      - +-6.953
 
 The slowest case settles at code 41, so 96 held codes leave more than twice
-that. With a window of eight codes and a band of half a level the same runs
-settle at codes 32 and 24. The idle wait after reset moves these runs by one
+that. The same measure with a window of eight codes and a band of half a
+level gives codes 32 and 24. The idle wait after reset moves these runs by one
 to three periods against section 1, whose table was not run again. The model
 was run with its ideal parameters. When it takes its block parameters the
 same four cases must be run again against the count.

@@ -106,7 +106,7 @@ The folders follow the blocks, as the table shows.
 | rtl/      | ctrl.sv, the conversion control                                     |
 | model/    | the real-number model, its bench and the coefficient runs           |
 | benches/  | one deck or script per bench, the measurement code, ctrl's d_cosim wrapper |
-| scripts/  | ctrl's synthesis and SPICE writer, the plots                       |
+| scripts/  | ctrl's synthesis and SPICE writer, the plots, VALID's held count    |
 | signoff/  | the sign-off configuration, the locked limits and the pending list   |
 | layout/   | int1.tcl, the Magic script that draws int1                          |
 | crossings/| the crossings configuration, run by make crossings outside CI       |
