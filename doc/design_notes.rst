@@ -92,6 +92,9 @@ power-down current is 2.49 uA against its 5 uA limit, so the logic runs from
 VDD with 2 pF of MIM decoupling beside it. The PD-controlled header that was
 tried first is described in section 6. ctrl's registers that change once a
 period (the DAC magnitude and sign) sit behind a latch-based clock gate.
+With the reset synchroniser and VALID (161 cells, 40 flip-flops, section 14)
+the pd bench at ff_hot gives 2.27 uA from the logic and 2.72 uA in all
+(``signoff sim signoff/roaslope.toml pd --corner ff_hot``, int1 extracted).
 
 4 CPU time of the whole circuit
 ===============================
@@ -1483,7 +1486,7 @@ The table below gives the runs made on this version of ctrl.
      - Result
    * - ``signoff sim signoff/roaslope.toml logic --corner tt``
      - failures = 0 in 165,510 checks, unknown_outputs = 0, 112 DRDY after the
-       last release, every code +-1 to +-8 seen (11 to 61 times each)
+       last release, every code +-1 to +-8 seen (11 to 66 times each)
    * - The same bench on a copy patched with ctrl_odd_window (``make ctrl`` in
        the copy, then benches/logic.py)
      - failures = 1170, unknown_outputs = 0
@@ -1491,6 +1494,12 @@ The table below gives the runs made on this version of ctrl.
        extracted, the other blocks schematics, ctrl as kit-cell transistors
      - valid_high_us = 0, phase_errors = 0 in 3 intervals, settle_us = 3.135
        (bias 0.452, cm1 2.714, cm2 3.135 us)
+   * - ``signoff sim signoff/roaslope.toml powerup --corner tt -j 1``, the same
+       netlists
+     - valid_high_us = 0, phase_errors = 0 in 3 intervals, settle_us = 0.388
+   * - ``signoff sim signoff/roaslope.toml pd --corner ff_hot -j 1``, the same
+       netlists
+     - ipd_ua = 2.717 (logic 2.270, references 0.039) against the 5 uA limit
 
 The first DRDY after PD release in that wake run came at 12.96 us, 7.96 us
 after the release, because ctrl waits for a CLK_S rise that it can take and

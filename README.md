@@ -24,8 +24,7 @@ The figures below come from the runs named in the last column: the whole sign-of
 (`make test`, which runs `signoff run` on signoff/int1.toml and signoff/roaslope.toml, here on a clean clone
 on 2026-12-23, 36.6 minutes on 8 cores), the ideal real-number model (`make model-runs`), and single benches
 run with `signoff sim` after ctrl gained its reset synchroniser and VALID count (design notes, section 14).
-The rows of the sign-off run that hold ctrl as transistors (phase errors, power-down current) come from the
-ctrl before that change. int1 is drawn
+The other rows of the sign-off run that hold ctrl as transistors come from the ctrl before that change. int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. The worst value over the corners tt, ss_cold and
 ff_hot is given unless the row states a corner.
@@ -56,7 +55,8 @@ ff_hot is given unless the row states a corner.
 | DAC pulse-width offset (the project's row) | 0.2 ns | 0.137 ns | int1 extracted | make test |
 | Self-checking testbench of ctrl around the model: failed checks | 0 | 0 (165,510 checks) | RTL in the ideal model | signoff sim, logic |
 | Reset test of ctrl's gate-level netlist: unknown outputs | 0 | 0 | kit cell models in Icarus | signoff sim, logic |
-| VALID high over the wake run (the project's row) | 0 us | 0 us at tt | int1 extracted | signoff sim, wake at tt |
+| VALID high over the wake and power-up runs (the project's rows) | 0 us | 0 us at tt | int1 extracted | signoff sim, wake and powerup at tt |
+| Power-down current at ff_hot with the present ctrl | 5 uA | 2.72 uA | int1 extracted | signoff sim, pd at ff_hot |
 
 int1 passes KLayout's and Magic's DRC and LVS (156 devices) in signoff/int1.toml. The long whole-circuit runs
 (mean-code error, power) simulate the control logic's gate-level netlist through ngspice's d_cosim; wake,
