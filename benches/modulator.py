@@ -19,7 +19,7 @@ VREF_SPAN = 0.8
 LEVELS_PER_VOLT = 16 * (10 / 23) / VREF_SPAN
 CODE_BITS = ["code_4", "code_3", "code_2", "code_1", "code_0"]
 START = 4e-6
-LEAD_IN = 8e-6
+LEAD_IN = 12e-6
 OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up", "dn",
            "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
 
@@ -62,8 +62,9 @@ def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cos
     logic = "cosim" simulates ctrl's gate-level netlist in Icarus; "transistors"
     its kit-cell SPICE netlist.
     """
-    # The first code comes about 4.2 us after the clocks start (wake settles in
-    # 3.7 us at worst), so the lead-in of 8 us leaves about twice that.
+    # ctrl waits for the first CLK_S rising edge after its reset releases, so
+    # the first code comes one or two sampling periods after the clocks start
+    # (up to about 8.2 us); the lead-in of 12 us covers the later case.
     stop = START + LEAD_IN + (periods + 1) * T_SAMPLE
     codes = " ".join(f"v({bit})" for bit in CODE_BITS)
     return f"""* roaslope whole circuit at {volts:+.4f} V DC
