@@ -80,8 +80,14 @@ $(BUILD)/model/tb.vvp: $(MODEL_SRC)
 	@mkdir -p $(BUILD)/model
 	iverilog -g2012 -Wall -o $@ $(MODEL_SRC)
 
+# Long model records with the block parameters of each corner, two cores at most
+MODEL_CORNERS ?= tt
 model-runs: model
-	$(PYTHON) model/runs.py $(BUILD)/model/runs --periods 65536 --jobs 3 | tee $(BUILD)/model/runs.txt
+	@set -e -o pipefail; for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/roaslope.toml model --corner $$corner -j 2 --out $(BUILD)/model/sim/$$corner; \
+	  $(PYTHON) model/runs.py $(BUILD)/model/runs/$$corner --jobs 2 \
+	    --parameters $(BUILD)/model/sim/$$corner/spec/model/$$corner/command.log | tee $(BUILD)/model/runs/$$corner.txt; \
+	done
 
 # Datasheet plots from the model runs and the last sign-off run
 plots:

@@ -242,3 +242,123 @@ def phase_errors(clock_edges, ready_edges, per_period=16, skip=1):
         raise ValueError("the clock edges do not cover the DRDY intervals")
     counts = [np.count_nonzero((clock_edges >= start) & (clock_edges < stop)) for start, stop in intervals]
     return sum(count != per_period for count in counts), len(intervals)
+
+
+# ------------------------------------------------------------------------------
+# Block figures for the model
+# ------------------------------------------------------------------------------
+
+def path_conductances(s, drives, errors, caps, imaginary_share=0.1):
+    """Conductances g_j = 1/(R_j C) of an integrator's input paths from AC runs.
+
+    Run k gives s caps[k] = sum_j g_j (drives[k][j] - errors[k]), with the
+    differential cap voltage, the summing-node error and each path's drive
+    at one complex frequency s. One run per path.
+    """
+    drives = np.asarray(drives, dtype=complex)
+    errors = _complex_vector(errors, "errors")
+    caps = _complex_vector(caps, "cap voltages", errors.size)
+    if drives.shape != (errors.size, errors.size):
+        raise ValueError(f"drives are {drives.shape}, expected one row of {errors.size} paths per run")
+    if not np.all(np.isfinite(drives)):
+        raise ValueError("a drive is not a finite number")
+    matrix = drives - errors[:, None]
+    try:
+        solved = np.linalg.solve(matrix, s * caps)
+    except np.linalg.LinAlgError:
+        raise ValueError("the runs do not separate the paths") from None
+    if np.any(solved.real <= 0):
+        raise ValueError(f"a path conductance is not positive: {solved}")
+    if np.any(np.abs(solved.imag) > imaginary_share * solved.real):
+        raise ValueError(f"a path conductance is not resistive: {solved}")
+    return solved.real
+
+
+def single_pole(low_hz, gain_low, high_hz, gain_high):
+    """DC gain and unity-gain frequency of a single-pole amplifier, A = A0 / (1 + j f A0 / GBW)."""
+    inverse_low, inverse_high = 1.0 / complex(gain_low), 1.0 / complex(gain_high)
+    if not (math.isfinite(inverse_low.real) and math.isfinite(inverse_high.imag)):
+        raise ValueError("an OTA gain is not a finite number")
+    if inverse_low.real <= 0 or inverse_high.imag <= 0:
+        raise ValueError(f"the OTA gains {gain_low} and {gain_high} are not those of a lagging amplifier")
+    gain = 1.0 / inverse_low.real
+    if gain <= 1:
+        raise ValueError(f"the OTA's DC gain is {gain}")
+    return float(gain), float(high_hz / inverse_high.imag)
+
+
+def trip_point(levels, decided, rising):
+    """Offset and hysteresis of a comparator from decisions on a rising, then falling ramp.
+
+    The first rising decisions see the input go up, the rest see it come down.
+    """
+    levels = _vector(levels, "levels")
+    decided = np.asarray(decided, dtype=bool)
+    if decided.shape != levels.shape or not 2 < rising < levels.size - 2:
+        raise ValueError("decisions and levels do not match the ramp")
+    up, down = decided[:rising], decided[rising:]
+    if up[0] or not up[-1] or not down[0] or down[-1]:
+        raise ValueError("the comparator does not trip inside the ramp")
+    first_high = int(np.argmax(up))
+    first_low = rising + int(np.argmax(~down))
+    trip_up = (levels[first_high] + levels[first_high - 1]) / 2
+    trip_down = (levels[first_low] + levels[first_low - 1]) / 2
+    return float((trip_up + trip_down) / 2), float(trip_up - trip_down)
+
+
+def window_integral(time, values, start, stop):
+    time = _vector(time, "time")
+    values = _vector(values, "values", time.size)
+    if np.any(np.diff(time) < 0) or start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"the window {start:g} to {stop:g} is not inside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def rundown_tau(time, drive, charge, start, stop):
+    """RC product of a path from its drive (far end less summing node) and the cap voltage."""
+    time = _vector(time, "time")
+    charge = _vector(charge, "charge", time.size)
+    moved = np.interp(stop, time, charge) - np.interp(start, time, charge)
+    if moved == 0:
+        raise ValueError("the cap voltage does not move in the window")
+    tau = window_integral(time, drive, start, stop) / moved
+    if tau <= 0:
+        raise ValueError(f"the run-down moves the wrong way (RC {tau:g} s)")
+    return float(tau)
+
+
+def pulse_figures(time, vdiff, period, count, vref, codes=8, centre=8):
+    """DAC figures from one period per code, +1 -1 +2 -2 ... +8 -8.
+
+    Widths are areas over vref. Returns the worst centroid from centre counts,
+    the worst and the mean half difference between signs, and the straight
+    line of the mean width against the code (offset and width per code), in s.
+    """
+    time = _vector(time, "time")
+    vdiff = _vector(vdiff, "vdiff", time.size)
+    widths, centroids = [], []
+    for index in range(2 * codes):
+        start = index * period
+        stop = start + period
+        area = window_integral(time, vdiff, start, stop)
+        moment = window_integral(time, vdiff * time, start, stop)
+        if area == 0:
+            raise ValueError(f"no pulse in period {index}")
+        magnitude = index // 2 + 1
+        width = area / vref * (1 if index % 2 == 0 else -1)
+        centroid = moment / area - start - centre * count
+        if not (magnitude - 0.5) * count < width < (magnitude + 0.5) * count or abs(centroid) > count:
+            raise ValueError(f"code {magnitude} ({'+' if index % 2 == 0 else '-'}) is {width:.4g} s long "
+                             f"with its centre {centroid:.4g} s off")
+        widths.append(width)
+        centroids.append(centroid)
+    positive, negative = np.array(widths[0::2]), np.array(widths[1::2])
+    magnitudes = np.arange(1, codes + 1)
+    slope, intercept = np.polyfit(magnitudes, (positive + negative) / 2, 1)
+    return {"centroid": float(np.max(np.abs(centroids))),
+            "area_diff": float(np.max(np.abs(positive - negative))),
+            "sign_error": float(np.mean(positive - negative) / 2),
+            "width_offset": float(intercept),
+            "width_per_code": float(slope)}

@@ -12,20 +12,29 @@ module tb_model;
   localparam real PI           = 3.141592653589793;
 
   // Parameter overrides come from the build (-P), one set per run.
-  parameter real R_IN        = 23 * 43.5e3;
-  parameter real R_DAC       = 10 * 43.5e3;
-  parameter real C1          = 10e-12;
-  parameter real R2          = 84 * 43.5e3;
-  parameter real C2          = 10e-12;
-  parameter real R31         = 292e3;
-  parameter real R32         = 260e3;
-  parameter real R_REF       = 650e3;
-  parameter real C3          = 5e-12;
-  parameter real SWING       = 1.2;
-  parameter real COMP_OFFSET = 0.0;
-  parameter real OFFSET1     = 0.0;
-  parameter real WIDTH_ERROR = 0.0;
-  parameter real SIGN_ERROR  = 0.0;
+  parameter real TAU_IN       = 23 * 43.5e3 * 10e-12;
+  parameter real TAU_DAC      = 10 * 43.5e3 * 10e-12;
+  parameter real TAU_2        = 84 * 43.5e3 * 10e-12;
+  parameter real TAU_31       = 292e3 * 5e-12;
+  parameter real TAU_32       = 260e3 * 5e-12;
+  parameter real TAU_REF      = 650e3 * 5e-12;
+  parameter real GAIN1        = 1e6;
+  parameter real GAIN2        = 1e6;
+  parameter real GAIN3        = 1e6;
+  parameter real FUNITY1      = 1e11;
+  parameter real FUNITY2      = 1e11;
+  parameter real FUNITY3      = 1e11;
+  parameter real SWING        = 1.2;
+  parameter real COMP_OFFSET  = 0.0;
+  parameter real OFFSET1      = 0.0;
+  parameter real DAC_GAIN     = 1.0;
+  parameter real WIDTH_ERROR  = 0.0;
+  parameter real SIGN_ERROR   = 0.0;
+  parameter real NOISE1       = 0.0;
+  parameter int  NOISE_SEED   = 1;
+  parameter real SUPPLY_GAIN1 = 0.0;
+  parameter real SUPPLY_GAIN2 = 0.0;
+  parameter real SUPPLY_GAIN3 = 0.0;
 
   logic       clk_c = 1'b1;
   logic       clk_s = 1'b0;
@@ -34,10 +43,14 @@ module tb_model;
   logic       drdy, valid;
 
   roaslope_model #(
-    .R_IN(R_IN), .R_DAC(R_DAC), .C1(C1), .R2(R2), .C2(C2),
-    .R31(R31), .R32(R32), .R_REF(R_REF), .C3(C3), .SWING(SWING),
-    .COMP_OFFSET(COMP_OFFSET), .OFFSET1(OFFSET1),
-    .WIDTH_ERROR(WIDTH_ERROR), .SIGN_ERROR(SIGN_ERROR)
+    .TAU_IN(TAU_IN), .TAU_DAC(TAU_DAC), .TAU_2(TAU_2),
+    .TAU_31(TAU_31), .TAU_32(TAU_32), .TAU_REF(TAU_REF),
+    .GAIN1(GAIN1), .GAIN2(GAIN2), .GAIN3(GAIN3),
+    .FUNITY1(FUNITY1), .FUNITY2(FUNITY2), .FUNITY3(FUNITY3),
+    .SWING(SWING), .COMP_OFFSET(COMP_OFFSET), .OFFSET1(OFFSET1),
+    .DAC_GAIN(DAC_GAIN), .WIDTH_ERROR(WIDTH_ERROR), .SIGN_ERROR(SIGN_ERROR),
+    .NOISE1(NOISE1), .NOISE_SEED(NOISE_SEED),
+    .SUPPLY_GAIN1(SUPPLY_GAIN1), .SUPPLY_GAIN2(SUPPLY_GAIN2), .SUPPLY_GAIN3(SUPPLY_GAIN3)
   ) dut (.*);
 
   // Clocks: CLK_S rises on CLK_C falling edges
@@ -53,8 +66,8 @@ module tb_model;
     end
   end
 
-  // Stimulus: DC level, step, or sine, all differential
-  real    dc_volts, step_volts, amplitude, frequency, seconds;
+  // Stimulus: DC level, step, or sine, all differential, and supply ripple
+  real    dc_volts, step_volts, amplitude, frequency, ripple, ripple_hz, seconds;
   integer periods, release_periods, file, taken;
   string  path;
 
@@ -63,12 +76,15 @@ module tb_model;
     if (!$value$plusargs("step=%f", step_volts))     step_volts = 0.0;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
     if (!$value$plusargs("frequency=%f", frequency)) frequency = 0.0;
+    if (!$value$plusargs("ripple=%f", ripple))       ripple = 0.0;
+    if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 0.0;
     if (!$value$plusargs("periods=%d", periods))     periods = 256;
     if (!$value$plusargs("release=%d", release_periods)) release_periods = 2;
     if (!$value$plusargs("out=%s", path))            path = "codes.txt";
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "cannot open %s", path);
     dut.vin = 0.0;
+    dut.vsupply = 0.0;
   end
 
   // The input is updated on even units; the model samples it in between.
@@ -78,6 +94,7 @@ module tb_model;
       seconds = ($realtime + 2.0) * T_COUNT / COUNT_UNITS;
       dut.vin = dc_volts + amplitude * $sin(2.0 * PI * frequency * seconds);
       if (!rst) dut.vin = dut.vin + step_volts;
+      dut.vsupply = ripple * $sin(2.0 * PI * ripple_hz * seconds);
       #2;
     end
   end
