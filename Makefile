@@ -83,7 +83,7 @@ $(BUILD)/model/tb.vvp: $(MODEL_SRC)
 # Long model records with the block parameters of each corner, two cores at most
 MODEL_CORNERS ?= tt
 model-runs: model
-	@set -e -o pipefail; for corner in $(MODEL_CORNERS); do \
+	@set -e -o pipefail; mkdir -p $(BUILD)/model/runs; for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/roaslope.toml model --corner $$corner -j 2 --out $(BUILD)/model/sim/$$corner; \
 	  $(PYTHON) model/runs.py $(BUILD)/model/runs/$$corner --jobs 2 \
 	    --parameters $(BUILD)/model/sim/$$corner/spec/model/$$corner/command.log | tee $(BUILD)/model/runs/$$corner.txt; \
@@ -91,7 +91,7 @@ model-runs: model
 
 # Datasheet plots from the model runs and the last sign-off run
 plots:
-	$(PYTHON) scripts/plots.py $(BUILD)/model/runs $(BUILD)/signoff/roaslope
+	$(PYTHON) scripts/plots.py $(BUILD)/model/runs/tt $(BUILD)/signoff/roaslope
 
 # ------------------------------------------------------------------------------
 # Runs and CI

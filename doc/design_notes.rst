@@ -1301,3 +1301,295 @@ patch types int1's OTA Miller caps in cells/ota.sch 6 um instead of 60, but
 int1 is now simulated from its layout, so pm_dm1 stayed at 99 to 105 degrees.
 int2 and quant still use the schematic OTA, where the same patch gives
 pm_dm2 of -11.4 to -12.3 degrees. The fault is now judged on spec:pm_dm2.
+
+14 Model with block parameters
+==============================
+
+The real-number model (model/roaslope_model.sv) runs ctrl's RTL around
+three integrators, the comparator and the DAC. Each integrator holds two
+states per differential side pair: the voltage q across its integrating
+caps and its OTA output w, with the summing-node error x = q - w. For input
+paths of RC product tau_j driven at v_j,
+
+    dq/dt = sum v_j / tau_j - G x,        G = sum 1 / tau_j over the paths that are connected
+    dw/dt = 2 pi f_u x - w / tau_a,       tau_a = A0 / (2 pi f_u)
+
+which is a single-pole OTA of DC gain A0 and unity-gain frequency f_u. The
+inputs are held over each model step (15.3 ns, a sixteenth of a counter
+period), and the step is the exact zero-order-hold solution of this linear
+system, so it is stable at any OTA speed. int1 always has Rin and Rdac
+connected, and the quantizer integrator has R31 and R32 while integrating,
+Rref while running down, and no path while holding. The OTA output clips at
++-1.2 V while the cap voltage goes on, so a clipped integrator recovers
+through its own summing node. The DAC pulse carries its width offset, its
+sign-dependent area and its level (width per code over Tc), the comparator
+its offset, int1 its input-referred offset and its noise, and each
+integrator output a supply gain times the supply ripple, which is an input
+of the model beside vin. The noise is a seeded white sequence held for one
+counter period and sized so that its rms from 0.5 Hz to 1 kHz is the .noise
+figure. The defaults are the ideal loop of section 1.
+
+14.1 Block benches
+------------------
+
+benches/blocks.py holds the block benches that both the model bench and
+mod_dc run at their corner, through the corner's header and cell netlist
+(int1 extracted), at most two ngspice processes side by side. Every block
+is biased from the bias cell and loaded by its next stage. The integrators
+hold their DC point through their driven input pins, as the noise and psrr
+decks do. Each AC run drives one input path. At 10 kHz the differential cap
+voltage, the summing-node error and the drive of every path give one linear
+equation per run, s Vcap = sum (v_j - x) / tau_j, which are solved for the
+tau of every path. The OTA's A0 is taken from the real part of 1/A at 1 kHz
+and f_u from the imaginary part at 100 kHz, with A = vo / x. Rref comes from
+a quantizer transient, as the integral of the run-down drive over the change
+of the cap voltage. The DAC figures come from dac_pulse.sp's stimulus and
+load, measured in Python (measure.pulse_figures), and the comparator offset
+from decisions on an input that ramps by 0.125 mV a strobe up and then down.
+The noise is noise.sp itself. The supply gain is the AC gain from VDD to
+each integrator output at 1.0245 MHz, with int2 and the quantizer held in
+reset as in the psrr deck, where the caps are nearly a short at that
+frequency anyway.
+
+The table gives the figures at tt (`signoff sim signoff/roaslope.toml model
+--corner tt -j 2`, commit 62310a4) against the nominal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Nominal
+   * - Rin C1, Rdac C1
+     - 10.063 us, 4.375 us
+     - 10.005 us, 4.350 us
+   * - R2 C2
+     - 36.58 us
+     - 36.54 us
+   * - R31 C3, R32 C3, Rref C3
+     - 1.468 us, 1.305 us, 3.252 us
+     - 1.460 us, 1.300 us, 3.250 us
+   * - OTA A0 in int1, int2, quant
+     - 2,055, 1,264, 3,735 (66.3, 62.0, 71.4 dB)
+     - ideal
+   * - OTA f_u in int1, int2, quant
+     - 2.13, 1.15, 1.24 MHz
+     - ideal
+   * - Quantizer charge after 4 Tc and 1 Tc of hold, 0.3 V on V1
+     - 0.863 of ideal (transistors), 0.843 (model equations with the fitted OTA)
+     - 1
+   * - Run-down slope against VREF / (Rref C3)
+     - 0.970
+     - 1
+   * - DAC width offset, sign error, width per code
+     - 0.019 ns, 0.0003 ns, 243.89 ns
+     - 0, 0, 244.14 ns
+   * - Comparator offset, int1 offset
+     - 0.00 mV, 0.00 mV (no mismatch)
+     - 0
+   * - int1 noise, 0.5 Hz to 1 kHz (.noise estimate)
+     - 16.54 uVrms
+     - 0
+   * - Supply gain to V1, V2, V3 at 1.0245 MHz
+     - 4e-5, 1e-7, 1e-6
+     - 0
+
+The slope deficit that section 7 reports comes out of the OTA figures alone:
+the model loses 15.7% of the quantizer's integrate charge where the
+transistors lose 13.7%. The difference, 2.3% of the charge, lowers A' and B
+by the same share and is left as is. Without mismatch the supply gains are
+the solver's numerical floor (the psrr deck floors them the same way), so
+the supply-tone figure at a corner without mismatch is the model's own noise
+at 500 Hz.
+
+14.2 Results
+------------
+
+The model bench (benches/model.py, bench model) runs the block benches, prints
+every figure and parameter, and then runs the model twice side by side for
+16,384 periods after 64 of settling: a -3 dBFS sine at 328.125 Hz (an odd bin
+below 333 Hz) and a 20 mV supply tone at 1.0245 MHz with no input. sndr_db is
+taken over a 1 kHz band with a Blackman-Harris window, and tone_dbfs is the
+level at the 500 Hz alias. The table gives the figures at tt from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - sndr_db, -3 dBFS at 328.125 Hz
+     - 72 dB (stretch 78 dB)
+     - 88.43 dB
+   * - tone_dbfs, 20 mV at 1.0245 MHz
+     - -80 dBFS (stretch)
+     - -99.62 dBFS
+   * - Wall time, two cores
+     - 15 minutes (bench limit)
+     - 106 s, 201 s of CPU
+
+The model bench was run once at each corner in the same way. The table gives
+the figures that differ most between corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - sndr_db
+     - 86.90 dB
+     - 88.43 dB
+     - 88.76 dB
+   * - tone_dbfs
+     - -100.17 dBFS
+     - -99.62 dBFS
+     - -98.76 dBFS
+   * - Quantizer f_u, charge ratio (transistors, model)
+     - 0.92 MHz, 0.838, 0.820
+     - 1.24 MHz, 0.863, 0.843
+     - 1.61 MHz, 0.872, 0.855
+   * - DAC width offset
+     - 0.137 ns
+     - 0.019 ns
+     - -0.017 ns
+   * - int1 noise (.noise estimate)
+     - 15.45 uVrms
+     - 16.54 uVrms
+     - 18.20 uVrms
+
+The DAC width offset at ss_cold and the noise at ff_hot are those of the
+dac_pulse and noise rows (section 13), as they must be, since both benches
+share their decks with those rows.
+
+14.3 Agreement with the transistors
+-----------------------------------
+
+mod_dc runs the block benches on one core beside its two whole-circuit
+runs and then the model at +-0.4 V over the same window (24 periods of
+settling, then a plain mean over 128). It was run once at tt (`signoff sim
+signoff/roaslope.toml mod_dc --corner tt -j 2`, commit 62310a4, 26.7 minutes
+of wall time on two cores shared with other work). The table gives the mean
+codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Transistors
+     - Model
+     - Difference, % of span
+   * - +0.4 V
+     - 3.48438
+     - 3.47656
+     - -0.056 (one code in 128)
+   * - -0.4 V
+     - -3.48438
+     - -3.48438
+     - 0
+
+agree_pct is 0.056% against the 0.5% limit at tt. ss_cold and ff_hot were
+not run, so the row stays in signoff/pending.
+
+14.4 Planted fault on a model figure
+------------------------------------
+
+tests/faults/quant_rref_unit.patch draws both quantizer reference strings
+(RREFP, RREFN in cells/quant.sch) with int1's full resistor unit, L = 132.7 um,
+in place of the quarter unit of 32.3 um. The quantizer transient then reads
+Rref C3 as 9.34 us (against 3.25 us), so A' and B rise by a factor of 2.9.
+The [[fault]] entry quant_rref_unit judges it on spec:sndr. It was shown once
+at tt on a patched copy of the tree, rebuilt with `make cells`: sndr_db
+64.10 dB against 88.43 dB for the clean tree. The fault was not run through
+signoff's own fault check, which reruns the model bench at every corner.
+
+14.5 Long records at tt
+-----------------------
+
+`make model-runs` runs the model bench at each corner of MODEL_CORNERS and
+then model/runs.py with the parameters that the bench printed. Each sine
+and the idle record run 16,384 periods after 64 of settling. The data
+(codes of every case, sndr_level.csv, sndr_tones.csv, spectrum_idle.csv,
+spectrum_sine_332.csv, wakes.csv) are written to build/model/runs/CORNER.
+It was run at tt only: the model bench through `make model-runs`, then
+model/runs.py again on that bench's parameters after two fixes to its
+figures (the settling criterion and a tone below the band's lowest bins),
+on the tree of the commit that adds this section. The first table gives the
+SNDR against the input level at 328.125 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - -80
+     - -60
+     - -40
+     - -20
+     - -10
+     - -6
+     - -3
+     - 0 dBFS
+   * - SNDR, dB
+     - 12.7
+     - 33.0
+     - 53.0
+     - 73.0
+     - 82.2
+     - 86.8
+     - 88.4
+     - 90.4
+
+The SNDR follows the level with a slope of one up to -10 dBFS, so the
+in-band error is noise-like at about -93 dBFS. The next table gives the
+-3 dBFS tones across the band, each on the odd bin at or next to its
+nominal frequency. The cases for 100 Hz and 113 Hz fall on the same bin,
+so the first column stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone, Hz
+     - 109.375
+     - 203.125
+     - 328.125
+     - 515.625
+     - 703.125
+     - 890.625
+   * - SNDR, dB
+     - 89.1
+     - 89.8
+     - 88.4
+     - 90.3
+     - 90.5
+     - 89.8
+
+With no input the largest in-band bin of the spectrum (above the fifth bin)
+is at -102.1 dBFS. The wakes start from rest at +-0.8 V with the RC
+products of the tt parameters, and with all of them 25% low or high, the
+integrators clipping at +-1.2 V. A case has settled once every mean over 32
+periods stays within 0.1 codes of the mean of the last 128. The table gives
+the periods from the start of conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - At the limit until
+     - Settled by
+   * - +-0.75 V (dc_pos, dc_neg, step_pos, step_neg)
+     - 14
+     - 42, 43
+   * - +-0.8 V, tt RC
+     - 25
+     - 59, 58
+   * - +-0.8 V, RC 25% low
+     - 23
+     - 57
+   * - +-0.8 V, RC 25% high
+     - 26
+     - 59, 58
+
+The model with block parameters settles later than the 32 periods recorded
+for the ideal model in section 1. The two figures use different criteria,
+and the valid count is not chosen here.

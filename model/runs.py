@@ -35,9 +35,9 @@ RC_SCALED = ("TAU_IN", "TAU_DAC", "TAU_2", "TAU_31", "TAU_32", "TAU_REF")
 NOMINAL = {"TAU_IN": 23 * 43.5e3 * 10e-12, "TAU_DAC": 10 * 43.5e3 * 10e-12, "TAU_2": 84 * 43.5e3 * 10e-12,
            "TAU_31": 292e3 * 5e-12, "TAU_32": 260e3 * 5e-12, "TAU_REF": 650e3 * 5e-12}
 LEVELS_DBFS = (-80, -60, -40, -20, -10, -6, -3, 0)
-TONES_HZ = (50, 113, 200, 332, 500, 700, 900)
+TONES_HZ = (100, 113, 200, 332, 500, 700, 900)
 WAKE_PERIODS = 200
-SETTLED_CODES = 0.05
+SETTLED_CODES = 0.1
 
 
 def read_parameters(path):
@@ -63,7 +63,7 @@ def periods_at_limit(codes):
     return int(reached[0] + left[0])
 
 
-def settled_periods(codes, window=16, tolerance=SETTLED_CODES):
+def settled_periods(codes, window=32, tolerance=SETTLED_CODES):
     """First period after which every mean over window periods stays within tolerance codes of the last 128."""
     final = measure.mean_code(codes[-128:])
     means = np.convolve(codes, np.ones(window) / window, mode="valid")

@@ -43,7 +43,7 @@ def model_spectrum(runs, out):
     plt.ylim(-180, 5)
     plt.xlabel("Frequency (Hz)")
     plt.ylabel("dBFS")
-    plt.title("Ideal model, -3 dBFS at 332 Hz, 65,536 periods (model/runs.py)", fontsize=8)
+    plt.title(f"Model with the tt block parameters, -3 dBFS at 332 Hz, {codes.size:,} periods (model/runs.py)", fontsize=8)
     plt.grid(True, which="both", linewidth=0.3)
     plt.tight_layout()
     plt.savefig(out / "model_spectrum.png", dpi=110)

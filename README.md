@@ -20,9 +20,11 @@ modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential ful
 
 ## Results
 
-The figures below come from two runs, named in the last column: the whole sign-off run that CI makes
+The figures below come from the runs named in the last column: the whole sign-off run that CI makes
 (`make test`, which runs `signoff run` on signoff/int1.toml and signoff/roaslope.toml, here on a clean clone
-on 2026-12-23, 36.6 minutes on 8 cores), and the ideal real-number model (`make model-runs`). int1 is drawn
+on 2026-12-23, 36.6 minutes on 8 cores), the ideal real-number model before it took block parameters
+(`make model-runs` of that time), and single benches run with `signoff sim` for the model with block
+parameters, which the whole run has not yet included. int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. The worst value over the corners tt, ss_cold and
 ff_hot is given unless the row states a corner.
@@ -32,7 +34,7 @@ ff_hot is given unless the row states a corner.
 | Mean-code error at +-0.75 V, sinc2 over 64 periods, tt | 1 % of span | 0.068 % | int1 extracted | make test |
 | Mean-code error at +0.4 V, 128 periods | 1 % of span | 0.100 % | int1 extracted | make test |
 | Mean-code error at -0.4 V, 128 periods | 1 % of span | 0.100 % | int1 extracted | make test |
-| Model against transistors | 0.5 % of span | not measured yet | | |
+| Model against transistors, mean code at +-0.4 V, tt only | 0.5 % of span | 0.056 % | int1 extracted, model | signoff sim mod_dc --corner tt |
 | int1 input-referred noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted | make test |
 | int1 alone, the same noise (signoff/int1.toml) | 60 uVrms | 18.2 uVrms | extracted | make test |
 | int1 supply rejection, DC to 100 kHz, 10 mismatch samples | 46 dB | 57.5 dB | extracted | make test |
@@ -46,8 +48,9 @@ ff_hot is given unless the row states a corner.
 | Wrong conversion phases of the transistor logic (the project's rows) | 0 | 0 | int1 extracted | make test |
 | Power-down current at ff_hot, logic included | 5 uA | 2.49 uA | int1 extracted | make test |
 | Active power at tt, references included | 700 uW | 240 uW | int1 extracted | make test |
-| SNDR at -3 dBFS, model with block parameters | 72 dB | not measured yet | | |
-| SNDR at -3 dBFS, 332 Hz, ideal model | (72 dB) | 95.7 dB | model | make model-runs |
+| SNDR at -3 dBFS, 328 Hz, model with block parameters | 72 dB | 86.9 dB (ss_cold), 88.4 dB (tt) | model, int1 extracted | signoff sim model, each corner |
+| Supply tone 20 mV at 1.0245 MHz, in band, model (no mismatch) | (-80 dBFS) | -98.8 dBFS (ff_hot) | model, int1 extracted | signoff sim model, each corner |
+| SNDR at -3 dBFS, 332 Hz, ideal model | (72 dB) | 95.7 dB | model | make model-runs, before block parameters |
 | DAC pulse centre from k = 8 (the project's row) | 50 ns | 2.2 ns | int1 extracted | make test |
 | DAC area difference between signs (the project's row) | 0.2 ns | 0.010 ns | int1 extracted | make test |
 | DAC pulse-width offset (the project's row) | 0.2 ns | 0.137 ns | int1 extracted | make test |
@@ -78,7 +81,8 @@ rewrites it from the last run).
 
 `make` builds the leaf netlists from the xschem schematics (build/cells), synthesises the control logic to
 sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
-(build/model). `make model-runs` repeats the model runs that chose the loop coefficients.
+(build/model). `make model-runs` runs the model bench at each corner in MODEL_CORNERS (tt unless set) and then the
+long model records with that corner's block parameters (Roaslope design notes, section 14).
 
 The schematics in cells/ are the sources of the leaf cells and are edited in xschem. `make plots` writes the
 two plots above from the model runs and the last sign-off run. The benches and tests import numpy and pytest,
