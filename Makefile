@@ -8,13 +8,12 @@ BUILD      := build
 CELLS      := ota int1 int2 quant comp dac bias
 CELL_NETS  := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells ctrl model layout run model-runs plots check test crossings loop-step clean
-all: cells ctrl model
+.PHONY: all cells flow ctrl model layout run model-runs plots check test crossings loop-step clean
+all: cells flow ctrl model
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -55,19 +54,27 @@ doc/plots/int1_layout.png: $(BUILD)/layout/int1.gds scripts/layout_png.py
 # Control logic
 # ------------------------------------------------------------------------------
 
+# ctrl goes through the stock ORFS flow; the transistor and d_cosim runs take
+# its routed netlist, clock tree, hold buffers and taps included.
+FLOW_NET := $(BUILD)/flow/ctrl_final.v
+
+flow: $(FLOW_NET)
+
+$(FLOW_NET): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/run.sh
+	flow/run.sh
+
 ctrl: $(BUILD)/ctrl/ctrl.spice $(BUILD)/ctrl/ctrl_cosim.vvp
 
-$(BUILD)/ctrl/ctrl.spice: rtl/ctrl.sv scripts/synth_ctrl.ys scripts/ctrl_spice.py
+$(BUILD)/ctrl/ctrl.spice: $(FLOW_NET) scripts/ctrl_spice.py
 	@mkdir -p $(BUILD)/ctrl
-	cp $(KIT_LIB) $(BUILD)/ctrl/cells.lib
-	yosys -q -l $(BUILD)/ctrl/yosys.log -s scripts/synth_ctrl.ys
-	$(PYTHON) scripts/ctrl_spice.py $(BUILD)/ctrl/ctrl.json $@
+	$(PYTHON) scripts/ctrl_spice.py $(FLOW_NET) $@
 
-# The same gate-level netlist for the long runs, simulated by Icarus inside ngspice
+# The same netlist for the long runs, simulated by Icarus inside ngspice
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-$(BUILD)/ctrl/ctrl_cosim.vvp: $(BUILD)/ctrl/ctrl.spice benches/ctrl_cosim.v
+$(BUILD)/ctrl/ctrl_cosim.vvp: $(FLOW_NET) benches/ctrl_cosim.v
+	@mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ \
-	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(BUILD)/ctrl/ctrl.v benches/ctrl_cosim.v \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(FLOW_NET) benches/ctrl_cosim.v \
 	  > $(BUILD)/ctrl/iverilog.log 2>&1 || { cat $(BUILD)/ctrl/iverilog.log; exit 1; }
 
 # ------------------------------------------------------------------------------

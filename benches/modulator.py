@@ -29,7 +29,7 @@ OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up", "dn",
 # ------------------------------------------------------------------------------
 
 def cosim_ctrl(vdd, program="./ctrl_cosim.vvp"):
-    """A drop-in .subckt ctrl: the synthesised gate-level netlist in Icarus.
+    """A drop-in .subckt ctrl: the routed gate-level netlist in Icarus.
 
     Its outputs are re-driven by kit buffers, so the analog
     blocks see real edges and drive. ngspice lowers the case of sim_args, so

@@ -124,7 +124,8 @@ devices evaluated at every time point, not by how many of them switch (a run
 held in reset cost the same).
 
 The long runs (mod_typ, mod_dc) therefore simulate ctrl's gate-level netlist,
-the same Yosys output from which the transistor subcircuit is written, in
+the same netlist from which the transistor subcircuit is written (since
+section 14 the flow's routed netlist), in
 Icarus through ngspice's d_cosim, with the kit's functional cell models. Its
 outputs are re-driven by sky130_fd_sc_hd__buf_2 cells, so
 every analog block still sees real edges and drive. Eight periods at tt then
@@ -1301,3 +1302,93 @@ patch types int1's OTA Miller caps in cells/ota.sch 6 um instead of 60, but
 int1 is now simulated from its layout, so pm_dm1 stayed at 99 to 105 degrees.
 int2 and quant still use the schematic OTA, where the same patch gives
 pm_dm2 of -11.4 to -12.3 degrees. The fault is now judged on spec:pm_dm2.
+
+14 ctrl through the stock flow
+==============================
+
+ctrl is taken through the stock OpenROAD-flow-scripts flow on sky130hd by
+flow/run.sh (`make flow`, part of `make all`), which writes everything under
+build/flow. The flow reads rtl/ctrl.sv through its slang front end, so it
+takes whatever RTL is there. The settings below are those of flow/config.mk
+and flow/ctrl.sdc.
+
+=========================  ==================================================
+Setting                    Value
+=========================  ==================================================
+Clock                      CLK_C, 244.14 ns (4.096 MHz), propagated after CTS
+Corners                    slow: ss, 100 C, 1.60 V; fast: ff, -40 C, 1.95 V
+Derate                     late 1.05, early 0.95, at both corners
+Clock uncertainty          0.5 ns setup, 0.1 ns hold
+comp                       from the CLK_C falling edge, 0 to 60 ns
+CLK_S                      from the CLK_C falling edge, 0 to 10 ns
+rst                        false path (asynchronous)
+Outputs                    settled 20 ns after either CLK_C edge, 20 fF load
+Core utilisation           30%, aspect ratio 1, density 0.55
+Clock buffers              clkbuf_2 and clkbuf_4
+Repair margins             0.1 ns hold, 0.2 ns setup
+=========================  ==================================================
+
+The slow Liberty is slower than the ss_cold corner and the fast one faster
+than ff_hot, so each bounds its corner. Registers on both CLK_C edges feed
+the outputs, so the output budget is set against both edges. Setting it
+against the rising edge alone gave -105 ns on the paths launched at the
+falling edge (up_fall, dn_fall, latch).
+
+The flow's own LVS (`make lvs`) fails as installed and is not run. Its
+6_final.v leaves out the physical cells, so flow/run.sh writes the netlist
+again from 6_final.odb (build/flow/ctrl_final.v). scripts/ctrl_spice.py turns
+that into build/ctrl/ctrl.spice in the port order of netlist/roaslope.spice,
+and the same file is compiled for d_cosim (build/ctrl/ctrl_cosim.vvp). Fill
+and tap cells hold no device in the kit's netlist and are left out of the
+SPICE. The stock sky130hd flow places no decap cells. The Yosys script that
+synthesised ctrl for the transistor runs is gone.
+
+14.1 Results
+------------
+
+The table gives the figures of the run of `make flow` on this machine
+(1 min 28 s wall, 2 cores) and of the flow bench on its database
+(`signoff sim signoff/roaslope.toml flow --corner tt`). The bench times
+6_final.odb with 6_final.spef and 6_final.sdc at each corner alone, and
+counts routing DRC, antenna and unrouted-net violations together.
+
+==============================  ==============================================
+Figure                          Value
+==============================  ==============================================
+Die                             79.3 um x 79.3 um
+Cell area                       1,879 um2 (39% of the core)
+Cells                           178, and 67 taps and 467 fill cells
+Flip-flops and latch            29 and 1
+Clock-tree buffers              21 (3 of them dummy loads, 8 for latency)
+Hold buffers                    16 clkdlybuf4s15_1
+Setup slack, slow and fast      16.437 ns, 18.441 ns (the latch output)
+Hold slack, slow and fast       0.561 ns, 0.100 ns
+Violations                      0 DRC, 0 antenna, 0 unrouted
+==============================  ==============================================
+
+An Icarus run outside the repository compared the routed netlist (unit
+delays) with rtl/ctrl.sv over 400 us with a random comparator and CLK_S on
+CLK_C falling edges: every output agreed 100 ns after each of 3,274 CLK_C
+edges after reset.
+
+14.2 The routed netlist in the transistor runs
+----------------------------------------------
+
+The table compares the transistor benches on the routed netlist with the
+last CI run (section 13). Both runs are `signoff sim` with -j 1, int1
+extracted.
+
+=================================  ==========  ============  ============
+Row                                Limit       CI run        Routed ctrl
+=================================  ==========  ============  ============
+pd_current, ff_hot                 5 uA        2.49 uA       4.27 uA
+logic share of pd, ff_hot          (2 uA)      2.04 uA       3.81 uA
+wake, tt                           30 us       (4.06 worst)  3.08 us
+phase_errors, tt                   0           0             0 (4 intervals)
+=================================  ==========  ============  ============
+
+The power-down current is still met, but the logic's leakage has nearly
+doubled with the clock tree and the hold buffers (59 cells more than the
+plain synthesis). ctrl's pd copy runs about 12 minutes at ff_hot and wake
+24 minutes at tt on one core each. powerup and the d_cosim runs (mod_typ,
+mod_dc) were not run on the routed netlist.

@@ -1,74 +1,129 @@
 # ==============================================================================
-# ctrl_spice.py   synthesised ctrl as a SPICE subcircuit of kit cells
+# ctrl_spice.py   routed ctrl netlist as a SPICE subcircuit of kit cells
 # ==============================================================================
-"""Write build/ctrl/ctrl.spice from Yosys's JSON netlist.
+"""Write build/ctrl/ctrl.spice from the flow's final Verilog netlist.
 
 The output is generated: run `make ctrl`, never edit it.
 """
 
-import json
 import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
+# Output pins of the kit's cells, which may be left open (the tree's dummy loads, tie cells)
+OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "SUM", "COUT", "GCLK"}
 
-def kit_ports(path):
-    ports = {}
+# netlist/roaslope.spice instantiates ctrl with exactly these pins, in this order
+PORTS = ["clk_c", "clk_s", "rst", "comp", "integ", "rdp", "rdn", "latch", "dump", "up", "dn",
+         "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?)"
+INSTANCE = re.compile(rf"^\s*(sky130_fd_sc_hd__\w+)\s+({IDENTIFIER})\s*\((.*?)\)\s*;", re.M | re.S)
+CONNECTION = re.compile(rf"\.(\w+)\s*\(\s*({IDENTIFIER})?\s*\)")
+DECLARATION = re.compile(r"^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", re.M)
+
+
+def kit_cells(path):
+    """Pins of every kit subcircuit, and whether it holds any device."""
+    cells = {}
+    name = None
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = words[2:]
-    return ports
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1]
+            cells[name] = {"pins": words[2:], "devices": 0}
+        elif keyword == ".ends":
+            name = None
+        elif name and keyword[0] in "xm":
+            cells[name]["devices"] += 1
+    return cells
 
 
 def net_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", "")).strip("_")
+    name = name.strip().lstrip("\\")
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", "")).strip("_")
+    return f"n{name}" if name[:1].isdigit() else name
 
 
-def main(json_path, spice_path):
-    design = json.loads(Path(json_path).read_text())
-    module = design["modules"]["ctrl"]
-    cells = kit_ports(KIT_SPICE)
+def read_netlist(text):
+    """Ports (bit names) and instances (cell, name, pin to net) of a flat Verilog netlist."""
+    text = re.sub(r"//.*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise SystemExit("the netlist holds an assign; only kit-cell instances can be written")
+    ports = []
+    for _direction, msb, lsb, name in DECLARATION.findall(text):
+        if msb:
+            low, high = sorted((int(msb), int(lsb)))
+            ports += [f"{name}[{bit}]" for bit in range(low, high + 1)]
+        else:
+            ports.append(name)
+    instances = []
+    for cell, name, body in INSTANCE.findall(text):
+        if "'" in body:
+            raise SystemExit(f"{name.strip()}: a pin is tied to a constant; map it to a tie cell")
+        pins = {}
+        for pin, net in CONNECTION.findall(body):
+            pins[pin] = net.strip() if net else None
+        instances.append((cell, name.strip(), pins))
+    if not instances:
+        raise SystemExit("no kit-cell instance found in the netlist")
+    return ports, instances
 
-    # Bit numbers to nets, ports first so that port nets keep their names
+
+def write_spice(ports, instances, cells):
+    """The subcircuit's lines, and the number of cells left out for holding no device."""
     names = {}
-    for name, port in module["ports"].items():
-        for index, bit in enumerate(port["bits"]):
-            names[bit] = net_name(f"{name}[{index}]" if len(port["bits"]) > 1 else name)
-    for name, net in module["netnames"].items():
-        for index, bit in enumerate(net["bits"]):
-            if isinstance(bit, int) and bit not in names and not name.startswith("$"):
-                names[bit] = net_name(f"{name}[{index}]" if len(net["bits"]) > 1 else name)
-    order = [names[bit] for name, port in module["ports"].items() for bit in port["bits"]]
 
-    def node(bit):
-        if bit in ("0", "1"):
-            raise SystemExit(f"a constant {bit} reached a cell pin; map it to a tie cell")
-        return names.setdefault(bit, f"n{bit}")
+    def node(net):
+        name = net_name(net)
+        if names.setdefault(name, net) != net:
+            raise SystemExit(f"nets {names[name]} and {net} both become {name}")
+        return name
 
-    lines = ["* ctrl.spice: generated by scripts/ctrl_spice.py from build/ctrl/ctrl.json; do not edit",
-             f".subckt ctrl {' '.join(order)} vdd vss"]
-    for index, (name, cell) in enumerate(sorted(module["cells"].items(), key=lambda item: item[0])):
-        kind = cell["type"]
-        if kind not in cells:
-            raise SystemExit(f"{kind} is not a sky130_fd_sc_hd cell")
+    port_names = [node(port) for port in ports]
+    if sorted(port_names) != sorted(PORTS):
+        raise SystemExit(f"ctrl's ports {port_names} differ from {PORTS}")
+
+    lines = []
+    empty = {}
+    for index, (cell, name, connections) in enumerate(instances):
+        if cell not in cells:
+            raise SystemExit(f"{cell} is not a sky130_fd_sc_hd cell")
+        if cells[cell]["devices"] == 0:
+            empty[cell] = empty.get(cell, 0) + 1
+            continue
         pins = []
-        for pin in cells[kind]:
+        for pin in cells[cell]["pins"]:
             if pin in SUPPLIES:
                 pins.append(SUPPLIES[pin])
-            elif pin in cell["connections"]:
-                pins.append(node(cell["connections"][pin][0]))
-            elif kind.endswith("conb_1"):
-                pins.append(f"unused{index}")
+            elif connections.get(pin):
+                pins.append(node(connections[pin]))
+            elif pin in OUTPUTS:
+                pins.append(f"unused{index}_{pin.lower()}")
             else:
-                raise SystemExit(f"{name}: pin {pin} of {kind} is not connected")
-        lines.append(f"x{index} {' '.join(pins)} {kind}")
-    lines += [".ends ctrl", ""]
-    Path(spice_path).write_text("\n".join(lines))
+                raise SystemExit(f"{name}: pin {pin} of {cell} is not in the netlist")
+        lines.append(f"x{index} {' '.join(pins)} {cell}")
+    return lines, empty
+
+
+def main(verilog_path, spice_path):
+    ports, instances = read_netlist(Path(verilog_path).read_text())
+    lines, empty = write_spice(ports, instances, kit_cells(KIT_SPICE))
+
+    # Tap and fill cells hold no device in the kit netlist, so they are left out
+    left_out = ", ".join(f"{count} {cell}" for cell, count in sorted(empty.items())) or "none"
+    header = [f"* ctrl.spice: generated by scripts/ctrl_spice.py from {verilog_path}; do not edit",
+              f"* {len(lines)} placed cells; left out for holding no device: {left_out}",
+              f".subckt ctrl {' '.join(PORTS)} vdd vss"]
+    Path(spice_path).write_text("\n".join(header + lines + [".ends ctrl", ""]))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,110 @@
+# ==============================================================================
+# flow.py         ctrl's routed slacks at slow and fast, and its violations
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RESULTS = ROOT / "build/flow/results/sky130hd/ctrl/base"
+REPORTS = ROOT / "build/flow/reports/sky130hd/ctrl/base"
+LOGS = ROOT / "build/flow/logs/sky130hd/ctrl/base"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+# The corners of flow/config.mk, each timed alone with the SDC's 5% derate
+CORNERS = {
+    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+
+# OpenSTA prints about 1e30 where nothing is constrained
+NO_PATH = 1e20
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+def one(pattern, text, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{what}: {len(found)} matches of {pattern!r}")
+    return float(found[0])
+
+
+def corner_figures(text):
+    """Setup and hold slack (ns), antenna and unrouted-net counts from one flow_sta.tcl log."""
+    figures = {
+        "setup": one(rf"^worst slack max {NUMBER}\s*$", text, "setup slack"),
+        "hold": one(rf"^worst slack min {NUMBER}\s*$", text, "hold slack"),
+        "antenna": one(rf"^\[INFO ANT-0002\] Found {NUMBER} net violations\.", text, "antenna check"),
+        "unrouted": one(rf"^unrouted nets {NUMBER}\s*$", text, "unrouted nets"),
+    }
+    for name in ("setup", "hold"):
+        if abs(figures[name]) > NO_PATH:
+            raise ValueError(f"{name} slack {figures[name]}: no constrained path")
+    return figures
+
+
+def drc_count(report, route_log):
+    """Routing DRC violations in the detailed router's report, checked against its log."""
+    listed = len(re.findall(r"^\s*violation type:", report, re.M | re.I))
+    logged = re.findall(r"Number of violations = (\d+)", route_log)
+    if not logged:
+        raise ValueError("the detailed-route log gives no violation count")
+    if int(logged[-1]) != listed:
+        raise ValueError(f"the route log counts {logged[-1]} violations, its report lists {listed}")
+    return listed
+
+
+def summary(corners, drc):
+    """The bench's figures: worst slacks over the corners and every violation together."""
+    if set(corners) != set(CORNERS):
+        raise ValueError(f"corners {sorted(corners)} instead of {sorted(CORNERS)}")
+    return {
+        "setup_slack_ns": min(figures["setup"] for figures in corners.values()),
+        "hold_slack_ns": min(figures["hold"] for figures in corners.values()),
+        "violations": drc + max(figures["antenna"] + figures["unrouted"] for figures in corners.values()),
+    }
+
+
+def run_corner(name, folder):
+    log = folder / f"flow_{name}.log"
+    env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_LIB=str(KIT_LIB / CORNERS[name]))
+    with log.open("w") as out:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
+                                 str(ROOT / "benches/flow_sta.tcl")],
+                                stdout=out, stderr=subprocess.STDOUT, env=env, cwd=folder)
+    text = log.read_text()
+    if status.returncode != 0:
+        raise ValueError(f"openroad at {name} exited {status.returncode}:\n{text[-2000:]}")
+    return corner_figures(text)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow"))
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", RESULTS / "6_final.sdc",
+                 REPORTS / "5_route_drc.rpt", LOGS / "5_2_route.log"):
+        if not path.is_file():
+            raise ValueError(f"{path} is missing: run make flow")
+
+    corners = {}
+    for name in CORNERS:
+        corners[name] = run_corner(name, folder)
+        print(f"setup_{name}_ns = {corners[name]['setup']:.3f}")
+        print(f"hold_{name}_ns = {corners[name]['hold']:.3f}")
+    drc = drc_count((REPORTS / "5_route_drc.rpt").read_text(), (LOGS / "5_2_route.log").read_text())
+    print(f"drc_violations = {drc}")
+
+    for name, value in summary(corners, drc).items():
+        print(f"{name} = {value:.3f}" if name.endswith("_ns") else f"{name} = {value:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

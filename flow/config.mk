@@ -1,0 +1,41 @@
+# ==============================================================================
+# config.mk       ctrl through the stock ORFS flow on sky130hd
+# ==============================================================================
+
+export DESIGN_NAME     = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/ctrl.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# The slowest and fastest kit Liberty at the supply ends, each timed with the
+# 5% derate of the SDC. ss 100 C at 1.60 V is slower than the ss_cold corner
+# (-40 C, 1.62 V), and ff -40 C at 1.95 V faster than ff_hot.
+KIT_LIB_DIR            = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan, placement and repair
+# ------------------------------------------------------------------------------
+
+export CORE_UTILIZATION      = 30
+export CORE_ASPECT_RATIO     = 1
+export CORE_MARGIN           = 4
+export PLACE_DENSITY         = 0.55
+
+# Small clock buffers: the tree drives about 30 sinks, and every buffer leaks
+# into the power-down current.
+export CTS_BUF_LIST          = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+export HOLD_SLACK_MARGIN     = 0.1
+export SETUP_SLACK_MARGIN    = 0.2
+export TNS_END_PERCENT       = 100
+

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# run.sh          ctrl through the stock ORFS flow into build/flow
+# ==============================================================================
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/sky130hd/ctrl/base
+
+# Stock flow, every stage under WORK_HOME
+rm -rf "$work"
+mkdir -p "$work"
+make -C "$FLOW_HOME" --no-print-directory \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  PROJECT_ROOT="$root" \
+  NUM_CORES=2 \
+  finish > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; exit 1; }
+
+# The flow's 6_final.v leaves out tap, decap and fill cells, so the netlist
+# for the transistor and d_cosim runs is written again from the final database.
+cat > "$work/netlist.tcl" <<TCL
+read_db $results/6_final.odb
+write_verilog $work/ctrl_final.v
+TCL
+openroad -no_init -no_splash -exit "$work/netlist.tcl" > "$work/netlist.log" 2>&1 \
+  || { cat "$work/netlist.log"; exit 1; }
+test -s "$work/ctrl_final.v"

@@ -53,7 +53,7 @@ ff_hot is given unless the row states a corner.
 | DAC pulse-width offset (the project's row) | 0.2 ns | 0.137 ns | int1 extracted | make test |
 
 int1 passes KLayout's and Magic's DRC and LVS (156 devices) in signoff/int1.toml. The long whole-circuit runs
-(mean-code error, power) simulate the control logic's gate-level netlist through ngspice's d_cosim; wake,
+(mean-code error, power) simulate the control logic's routed gate-level netlist through ngspice's d_cosim; wake,
 powerup and pd simulate its transistor netlist (Roaslope design notes, sections 4 and 5). Every analog block
 is transistors in every run. The crossings of the corners (`make crossings`, outside CI, schematic int1) are
 in the design notes, section 11; the DAC's pulse-width offset misses there at sf. What is not met or not
@@ -76,9 +76,9 @@ rewrites it from the last run).
     make loop-step  # closed-loop steps of the three integrators at tt (not in CI)
     make layout     # int1's GDS (build/layout) and its picture
 
-`make` builds the leaf netlists from the xschem schematics (build/cells), synthesises the control logic to
-sky130_fd_sc_hd cells and writes its SPICE subcircuit (build/ctrl), and compiles the real-number model
-(build/model). `make model-runs` repeats the model runs that chose the loop coefficients.
+`make` builds the leaf netlists from the xschem schematics (build/cells), takes the control logic through
+the stock OpenROAD flow on sky130hd (`make flow`, build/flow), writes the routed netlist's SPICE subcircuit
+and d_cosim program (build/ctrl), and compiles the real-number model (build/model). `make model-runs` repeats the model runs that chose the loop coefficients.
 
 The schematics in cells/ are the sources of the leaf cells and are edited in xschem. `make plots` writes the
 two plots above from the model runs and the last sign-off run. The benches and tests import numpy and pytest,
@@ -97,9 +97,10 @@ The folders follow the blocks, as the table shows.
 | cells/    | xschem leaf cells: ota, int1, int2, quant, comp, dac, bias           |
 | netlist/  | roaslope.spice, the top level above the cells                       |
 | rtl/      | ctrl.sv, the conversion control                                     |
+| flow/     | ctrl's ORFS configuration, constraints and run script               |
 | model/    | the real-number model, its bench and the coefficient runs           |
 | benches/  | one deck or script per bench, the measurement code, ctrl's d_cosim wrapper |
-| scripts/  | ctrl's synthesis and SPICE writer, the plots                       |
+| scripts/  | ctrl's SPICE writer, the plots                                      |
 | signoff/  | the sign-off configuration, the locked limits and the pending list   |
 | layout/   | int1.tcl, the Magic script that draws int1                          |
 | crossings/| the crossings configuration, run by make crossings outside CI       |
