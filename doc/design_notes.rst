@@ -1324,7 +1324,7 @@ CLK_S                      from the CLK_C falling edge, 0 to 10 ns
 rst                        false path (asynchronous)
 Outputs                    settled 20 ns after either CLK_C edge, 20 fF load
 Core utilisation           30%, aspect ratio 1, density 0.55
-Clock buffers              clkbuf_2 and clkbuf_4
+Clock buffers              clkbuf_1 and clkbuf_2, no dummy loads
 Repair margins             0.1 ns hold, 0.2 ns setup
 =========================  ==================================================
 
@@ -1332,7 +1332,9 @@ The slow Liberty is slower than the ss_cold corner and the fast one faster
 than ff_hot, so each bounds its corner. Registers on both CLK_C edges feed
 the outputs, so the output budget is set against both edges. Setting it
 against the rising edge alone gave -105 ns on the paths launched at the
-falling edge (up_fall, dn_fall, latch).
+falling edge (up_fall, dn_fall, latch). The clock tree is held to the small
+buffers without dummy loads because every buffer leaks into the power-down
+current (section 14.2).
 
 The flow's own LVS (`make lvs`) fails as installed and is not run. Its
 6_final.v leaves out the physical cells, so flow/run.sh writes the netlist
@@ -1347,7 +1349,7 @@ synthesised ctrl for the transistor runs is gone.
 ------------
 
 The table gives the figures of the run of `make flow` on this machine
-(1 min 28 s wall, 2 cores) and of the flow bench on its database
+(1 min 30 s wall, 2 cores) and of the flow bench on its database
 (`signoff sim signoff/roaslope.toml flow --corner tt`). The bench times
 6_final.odb with 6_final.spef and 6_final.sdc at each corner alone, and
 counts routing DRC, antenna and unrouted-net violations together.
@@ -1356,13 +1358,14 @@ counts routing DRC, antenna and unrouted-net violations together.
 Figure                          Value
 ==============================  ==============================================
 Die                             79.3 um x 79.3 um
-Cell area                       1,879 um2 (39% of the core)
-Cells                           178, and 67 taps and 467 fill cells
+Cell area                       1,829 um2 (38% of the core)
+Cells                           177, and 67 taps and 475 fill cells
 Flip-flops and latch            29 and 1
-Clock-tree buffers              21 (3 of them dummy loads, 8 for latency)
-Hold buffers                    16 clkdlybuf4s15_1
-Setup slack, slow and fast      16.437 ns, 18.441 ns (the latch output)
-Hold slack, slow and fast       0.561 ns, 0.100 ns
+Clock-tree buffers              19 clkbuf_2 (9 of them balance the gated branch)
+Port buffers                    16 clkdlybuf4s15_1
+Hold buffers                    1 dlygate4sd3_1
+Setup slack, slow and fast      16.482 ns, 18.514 ns (the latch output)
+Hold slack, slow and fast       0.706 ns, 0.166 ns
 Violations                      0 DRC, 0 antenna, 0 unrouted
 ==============================  ==============================================
 
@@ -1375,20 +1378,21 @@ edges after reset.
 ----------------------------------------------
 
 The table compares the transistor benches on the routed netlist with the
-last CI run (section 13). Both runs are `signoff sim` with -j 1, int1
-extracted.
+last CI run (section 13). Every run is `signoff sim` with -j 1 and int1
+extracted. The first tree used clkbuf_2 and clkbuf_4 with three dummy
+loads (178 cells, 20 clkbuf_4); the second is the one in flow/config.mk.
 
-=================================  ==========  ============  ============
-Row                                Limit       CI run        Routed ctrl
-=================================  ==========  ============  ============
-pd_current, ff_hot                 5 uA        2.49 uA       4.27 uA
-logic share of pd, ff_hot          (2 uA)      2.04 uA       3.81 uA
-wake, tt                           30 us       (4.06 worst)  3.08 us
-phase_errors, tt                   0           0             0 (4 intervals)
-=================================  ==========  ============  ============
+=========================  ======  ============  ============  ============
+Row                        Limit   CI run        First tree    Final tree
+=========================  ======  ============  ============  ============
+pd_current, ff_hot         5 uA    2.49 uA       4.27 uA       3.53 uA
+logic share of pd, ff_hot  (2 uA)  2.04 uA       3.81 uA       3.08 uA
+wake, tt                   30 us   (4.06 worst)  3.08 us       not finished
+phase_errors, tt           0       0             0             not finished
+=========================  ======  ============  ============  ============
 
-The power-down current is still met, but the logic's leakage has nearly
-doubled with the clock tree and the hold buffers (59 cells more than the
-plain synthesis). ctrl's pd copy runs about 12 minutes at ff_hot and wake
-24 minutes at tt on one core each. powerup and the d_cosim runs (mod_typ,
+The power-down current is still met, but the logic's leakage is half as
+large again as with the plain synthesis, because of the clock tree and the
+port buffers. The pd bench ran 12 to 15 minutes at ff_hot and wake about
+24 minutes at tt, on one core each. powerup and the d_cosim runs (mod_typ,
 mod_dc) were not run on the routed netlist.

@@ -33,7 +33,10 @@ export PLACE_DENSITY         = 0.55
 
 # Small clock buffers: the tree drives about 30 sinks, and every buffer leaks
 # into the power-down current.
-export CTS_BUF_LIST          = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+export CTS_BUF_LIST          = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+# CTS_ARGS replaces the stock switches, so they are repeated
+export CTS_ARGS              = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                               -buf_list "$(CTS_BUF_LIST)"
 
 export HOLD_SLACK_MARGIN     = 0.1
 export SETUP_SLACK_MARGIN    = 0.2
