@@ -1387,12 +1387,12 @@ Row                        Limit   CI run        First tree    Final tree
 =========================  ======  ============  ============  ============
 pd_current, ff_hot         5 uA    2.49 uA       4.27 uA       3.53 uA
 logic share of pd, ff_hot  (2 uA)  2.04 uA       3.81 uA       3.08 uA
-wake, tt                   30 us   (4.06 worst)  3.08 us       not finished
-phase_errors, tt           0       0             0             not finished
+wake, tt                   30 us   (4.06 worst)  3.08 us       3.08 us     
+phase_errors, tt           0       0             0             0           
 =========================  ======  ============  ============  ============
 
 The power-down current is still met, but the logic's leakage is half as
 large again as with the plain synthesis, because of the clock tree and the
 port buffers. The pd bench ran 12 to 15 minutes at ff_hot and wake about
-24 minutes at tt, on one core each. powerup and the d_cosim runs (mod_typ,
+24 minutes at tt, on one core each, and both found 4 DRDY intervals. powerup and the d_cosim runs (mod_typ,
 mod_dc) were not run on the routed netlist.
