@@ -127,7 +127,8 @@ devices evaluated at every time point, not by how many of them switch (a run
 held in reset cost the same).
 
 The long runs (mod_typ, mod_dc) therefore simulate ctrl's gate-level netlist,
-the same Yosys output from which the transistor subcircuit is written, in
+the same netlist from which the transistor subcircuit is written (since
+section 14 the flow's routed netlist), in
 Icarus through ngspice's d_cosim, with the kit's functional cell models. Its
 outputs are re-driven by sky130_fd_sc_hd__buf_2 cells, so
 every analog block still sees real edges and drive. Eight periods at tt then
@@ -1799,3 +1800,97 @@ the periods from the start of conversion.
 The model with block parameters settles later than the 32 periods recorded
 for the ideal model in section 1. The two figures use different criteria,
 and the valid count is not chosen here.
+
+16 ctrl through the stock flow
+==============================
+
+ctrl is taken through the stock OpenROAD-flow-scripts flow on sky130hd by
+flow/run.sh (`make flow`, part of `make all`), which writes everything under
+build/flow. The flow reads rtl/ctrl.sv through its slang front end, so it
+takes whatever RTL is there. The settings below are those of flow/config.mk
+and flow/ctrl.sdc.
+
+=========================  ==================================================
+Setting                    Value
+=========================  ==================================================
+Clock                      CLK_C, 244.14 ns (4.096 MHz), propagated after CTS
+Corners                    slow: ss, 100 C, 1.60 V; fast: ff, -40 C, 1.95 V
+Derate                     late 1.05, early 0.95, at both corners
+Clock uncertainty          0.5 ns setup, 0.1 ns hold
+comp                       from the CLK_C falling edge, 0 to 60 ns
+CLK_S                      from the CLK_C falling edge, 0 to 10 ns
+rst                        false path (asynchronous)
+Outputs                    settled 20 ns after either CLK_C edge, 20 fF load
+Core utilisation           30%, aspect ratio 1, density 0.55
+Clock buffers              clkbuf_1 and clkbuf_2, no dummy loads
+Repair margins             0.1 ns hold, 0.2 ns setup
+=========================  ==================================================
+
+The slow Liberty is slower than the ss_cold corner and the fast one faster
+than ff_hot, so each bounds its corner. Registers on both CLK_C edges feed
+the outputs, so the output budget is set against both edges. Setting it
+against the rising edge alone gave -105 ns on the paths launched at the
+falling edge (up_fall, dn_fall, latch). The clock tree is held to the small
+buffers without dummy loads because every buffer leaks into the power-down
+current (section 16.2).
+
+The flow's own LVS (`make lvs`) fails as installed and is not run. Its
+6_final.v leaves out the physical cells, so flow/run.sh writes the netlist
+again from 6_final.odb (build/flow/ctrl_final.v). scripts/ctrl_spice.py turns
+that into build/ctrl/ctrl.spice in the port order of netlist/roaslope.spice,
+and the same file is compiled for d_cosim (build/ctrl/ctrl_cosim.vvp). Fill
+and tap cells hold no device in the kit's netlist and are left out of the
+SPICE. The stock sky130hd flow places no decap cells. The Yosys script that
+synthesised ctrl for the transistor runs is gone.
+
+16.1 Results
+------------
+
+The table gives the figures of the run of `make flow` on this machine
+(1 min 30 s wall, 2 cores) and of the flow bench on its database
+(`signoff sim signoff/roaslope.toml flow --corner tt`). The bench times
+6_final.odb with 6_final.spef and 6_final.sdc at each corner alone, and
+counts routing DRC, antenna and unrouted-net violations together.
+
+==============================  ==============================================
+Figure                          Value
+==============================  ==============================================
+Die                             79.3 um x 79.3 um
+Cell area                       1,829 um2 (38% of the core)
+Cells                           177, and 67 taps and 475 fill cells
+Flip-flops and latch            29 and 1
+Clock-tree buffers              19 clkbuf_2 (9 of them balance the gated branch)
+Port buffers                    16 clkdlybuf4s15_1
+Hold buffers                    1 dlygate4sd3_1
+Setup slack, slow and fast      16.482 ns, 18.514 ns (the latch output)
+Hold slack, slow and fast       0.706 ns, 0.166 ns
+Violations                      0 DRC, 0 antenna, 0 unrouted
+==============================  ==============================================
+
+An Icarus run outside the repository compared the routed netlist (unit
+delays) with rtl/ctrl.sv over 400 us with a random comparator and CLK_S on
+CLK_C falling edges: every output agreed 100 ns after each of 3,274 CLK_C
+edges after reset.
+
+16.2 The routed netlist in the transistor runs
+----------------------------------------------
+
+The table compares the transistor benches on the routed netlist with the
+last CI run (section 13). Every run is `signoff sim` with -j 1 and int1
+extracted. The first tree used clkbuf_2 and clkbuf_4 with three dummy
+loads (178 cells, 20 clkbuf_4); the second is the one in flow/config.mk.
+
+=========================  ======  ============  ============  ============
+Row                        Limit   CI run        First tree    Final tree
+=========================  ======  ============  ============  ============
+pd_current, ff_hot         5 uA    2.49 uA       4.27 uA       3.53 uA
+logic share of pd, ff_hot  (2 uA)  2.04 uA       3.81 uA       3.08 uA
+wake, tt                   30 us   (4.06 worst)  3.08 us       3.08 us     
+phase_errors, tt           0       0             0             0           
+=========================  ======  ============  ============  ============
+
+The power-down current is still met, but the logic's leakage is half as
+large again as with the plain synthesis, because of the clock tree and the
+port buffers. The pd bench ran 12 to 15 minutes at ff_hot and wake about
+24 minutes at tt, on one core each, and both found 4 DRDY intervals. powerup and the d_cosim runs (mod_typ,
+mod_dc) were not run on the routed netlist.
