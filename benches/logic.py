@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = "build/ctrl/ctrl.v"
+NETLIST = "build/flow/ctrl_final.v"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 MODEL_SOURCES = ["rtl/ctrl.sv", "model/roaslope_model.sv", "benches/logic_tb.sv"]

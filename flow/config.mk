@@ -42,3 +42,9 @@ export HOLD_SLACK_MARGIN     = 0.1
 export SETUP_SLACK_MARGIN    = 0.2
 export TNS_END_PERCENT       = 100
 
+
+# No port buffers. The stock flow buffers every port with clkdlybuf4s15_1, a
+# delay cell whose unequal edges would widen each DAC pulse on up and dn, and
+# each of the 17 buffers leaks into the power-down current. ctrl's outputs
+# drive only the DAC and the pins next to the macro.
+export DONT_BUFFER_PORTS     = 1

@@ -8,10 +8,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/sky130hd/ctrl/base
 
-# Stock flow, every stage under WORK_HOME
+# Stock flow, every stage under WORK_HOME. Its stages must run in order, so
+# the jobserver of a parallel make above is not passed on.
+unset MAKEFLAGS MFLAGS MAKEOVERRIDES
 rm -rf "$work"
 mkdir -p "$work"
-make -C "$FLOW_HOME" --no-print-directory \
+make -j1 -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
   PROJECT_ROOT="$root" \
