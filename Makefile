@@ -35,8 +35,6 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: $(BUILD)/layout/int1.gds doc/plots/int1_layout.png
 
-# signoff/int1.toml, run by make test, judges the drawn int1
-test: layout
 
 # Magic runs in build/layout so that nothing it leaves lands in the source tree. It exits 0
 # even when the script fails, so the old GDS goes first and the new one must exist.
@@ -118,7 +116,10 @@ run: all
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: all check
+# The build runs four jobs side by side; signoff/int1.toml judges the drawn int1.
+test:
+	$(MAKE) -j4 all layout
+	$(MAKE) check
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -37,6 +37,9 @@ NOMINAL = {"TAU_IN": 23 * 43.5e3 * 10e-12, "TAU_DAC": 10 * 43.5e3 * 10e-12, "TAU
 LEVELS_DBFS = (-80, -60, -40, -20, -10, -6, -3, 0)
 TONES_HZ = (100, 113, 200, 332, 500, 700, 900)
 WAKE_PERIODS = 200
+# DC sweep over the mod_dc window: 24 settling periods, then 128 averaged
+SWEEP_SETTLE = 24
+SWEEP_AVERAGE = 128
 SETTLED_CODES = 0.1
 
 
@@ -98,6 +101,10 @@ def cases(periods, parameters):
         for factor, label in ((0.75, "fast_rc"), (1.25, "slow_rc")):
             table[f"{name}_{label}"] = ([f"+dc={volts}", f"+periods={WAKE_PERIODS}"], scaled[factor], "wake")
         table[name] = ([f"+dc={volts}", f"+periods={WAKE_PERIODS}"], parameters, "wake")
+    for step in range(-15, 16):
+        volts = step * 0.05
+        table[f"sweep_{step + 15:02d}"] = ([f"+dc={volts:.2f}", f"+periods={SWEEP_SETTLE + SWEEP_AVERAGE + 8}"],
+                                          parameters, "sweep")
     for level in LEVELS_DBFS:
         table[f"level_{-level}dbfs"] = (sine(0.8 * 10 ** (level / 20), 332, periods), parameters, "level")
     for tone in TONES_HZ:
@@ -136,17 +143,22 @@ def main():
     parser.add_argument("--parameters")
     parser.add_argument("--periods", type=int, default=16384)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", help="run only the cases whose names start with this")
     args = parser.parse_args()
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameters = read_parameters(args.parameters) if args.parameters else {}
     table = cases(args.periods, parameters)
+    if args.only:
+        table = {name: case for name, case in table.items() if name.startswith(args.only)}
+        if not table:
+            raise SystemExit(f"no case starts with {args.only}")
     with ThreadPoolExecutor(args.jobs) as pool:
         futures = {name: pool.submit(run, folder, name, plusargs, chosen)
                    for name, (plusargs, chosen, kind) in table.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    levels, tones, wakes = [], [], []
+    levels, tones, wakes, sweep = [], [], [], []
     print(f"{'case':22s} {'figure':>12s} {'value':>10s}  more")
     for name, (plusargs, chosen, kind) in table.items():
         codes = results[name]
@@ -160,6 +172,12 @@ def main():
                 wakes.append((name, volts, limit, settled, f"{mean:.4f}"))
             print(f"{name:22s} {'settled':>12s} {settled:10d}  at the limit until {limit}, mean {mean:.4f}, "
                   f"error {error:+.4f} % of span")
+        elif kind == "sweep":
+            volts = float(plusargs[0].split("=")[1])
+            mean = measure.mean_code(codes[SWEEP_SETTLE:SWEEP_SETTLE + SWEEP_AVERAGE])
+            error = measure.code_error_pct(mean, volts, LEVELS_PER_VOLT)
+            sweep.append((f"{volts:.2f}", f"{error:.4f}"))
+            print(f"{name:22s} {'err_pct':>12s} {error:10.4f}  {volts:+.2f} V, mean {mean:.4f}")
         elif kind == "step":
             print(f"{name:22s} {'at_limit':>12s} {periods_at_limit(codes):10d}")
         elif kind == "idle":
@@ -182,9 +200,13 @@ def main():
                           [(f"{f:.4f}", f"{v:.2f}") for f, v in zip(spectrum_f, spectrum_level)])
             print(f"{name:22s} {'sndr_db':>12s} {ratio:10.2f}  {level:.2f} dBFS at {frequency:.3f} Hz")
 
-    write_csv(folder / "sndr_level.csv", ["level_dbfs", "sndr_db"], levels)
-    write_csv(folder / "sndr_tones.csv", ["frequency_hz", "level_dbfs", "sndr_db"], tones)
-    write_csv(folder / "wakes.csv", ["case", "volts", "at_limit_periods", "settled_periods", "mean_code"], wakes)
+    outputs = {"sndr_level.csv": (["level_dbfs", "sndr_db"], levels),
+               "sndr_tones.csv": (["frequency_hz", "level_dbfs", "sndr_db"], tones),
+               "wakes.csv": (["case", "volts", "at_limit_periods", "settled_periods", "mean_code"], wakes),
+               "dc_sweep.csv": (["volts", "err_pct"], sweep)}
+    for name, (header, rows) in outputs.items():
+        if rows:
+            write_csv(folder / name, header, rows)
 
 
 if __name__ == "__main__":

@@ -114,9 +114,10 @@ module ctrl (
 
   // DAC magnitude and sign, held-code count and VALID, once a period behind a
   // clock gate. VALID rises with the first code after HELD_CODES. The slowest
-  // wake of the model (+-0.8 V, every RC 25% low) takes 41 codes until its
+  // wake of the model with block parameters (+-0.8 V, every RC 25% low or
+  // high) takes 53 codes at ff_hot, 44 at ss_cold and 42 at tt until its
   // 16-code mean stays within a quarter level of the final one, so 96 leaves
-  // over twice that.
+  // 43 codes of margin.
   localparam logic [6:0] HELD_CODES = 7'd96;
 
   logic       code_clk, code_load;

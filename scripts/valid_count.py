@@ -1,7 +1,7 @@
 # ==============================================================================
 # valid_count.py  settling of the model's wake cases, for VALID
 # ==============================================================================
-"""Usage: python3 scripts/valid_count.py OUTDIR [--periods N]"""
+"""Usage: python3 scripts/valid_count.py OUTDIR [--periods N] [--parameters MODEL_BENCH_LOG]"""
 
 import argparse
 import sys
@@ -35,14 +35,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
     parser.add_argument("--periods", type=int, default=300)
+    parser.add_argument("--parameters", help="a model bench's log, for one corner's block parameters")
     args = parser.parse_args()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     worst = 0
-    for name, (plusargs, overrides) in runs.cases(65536).items():
-        if not name.startswith("wake"):
+    parameters = runs.read_parameters(args.parameters) if args.parameters else {}
+    for name, (plusargs, chosen, kind) in runs.cases(65536, parameters).items():
+        if kind != "wake":
             continue
-        codes = runs.run(folder, name, [plusargs[0], f"+periods={args.periods}"], overrides)
+        codes = runs.run(folder, name, [plusargs[0], f"+periods={args.periods}"], chosen)
         at = last_unsettled(codes)
         worst = max(worst, at)
         print(f"{name:18s} at_limit = {runs.periods_at_limit(codes)}  last_unsettled = {at}  "
