@@ -12,7 +12,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells flow ctrl model layout run model-runs plots logic check test crossings loop-step clean
+.PHONY: all cells flow ctrl model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
 all: cells flow ctrl model
 
 # ------------------------------------------------------------------------------
@@ -102,9 +102,14 @@ model-runs: model
 	    --parameters $(BUILD)/model/sim/$$corner/spec/model/$$corner/command.log | tee $(BUILD)/model/runs/$$corner.txt; \
 	done
 
-# Datasheet plots from the model runs and the last sign-off run
+# Datasheet plots and tables from the model runs and the last sign-off run;
+# RUN names that run in the tables
+RUN ?= the last sign-off run
 plots:
-	$(PYTHON) scripts/plots.py $(BUILD)/model/runs/tt $(BUILD)/signoff/roaslope
+	$(PYTHON) scripts/plots.py $(BUILD)/model/runs $(BUILD)/signoff/roaslope
+
+datasheet-tables:
+	$(PYTHON) scripts/datasheet_tables.py $(BUILD)/signoff "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Runs and CI

@@ -1399,9 +1399,15 @@ of the 16 codes up to it lies more than a quarter level from the final mean
 The slowest case settles at code 41, so 96 held codes leave more than twice
 that. The same measure with a window of eight codes and a band of half a
 level gives codes 32 and 24. The idle wait after reset moves these runs by one
-to three periods against section 1, whose table was not run again. The model
-was run with its ideal parameters. When it takes its block parameters the
-same four cases must be run again against the count.
+to three periods against section 1, whose table was not run again.
+
+The same cases were run again with the model's block parameters of each
+corner (section 15), read from the model bench's logs of `make model-runs`
+(tt, ss_cold) and of `signoff sim signoff/roaslope.toml model --corner ff_hot`,
+with ``python3 scripts/valid_count.py DIR --parameters LOG``. The slowest case
+(every RC 25% low or high, either sign) settles at code 42 at tt, 44 at
+ss_cold and 53 at ff_hot. The count of 96 leaves 43 codes of margin over the
+worst of them, and is kept.
 
 14.3 Testbench
 --------------
@@ -1894,3 +1900,89 @@ large again as with the plain synthesis, because of the clock tree and the
 port buffers. The pd bench ran 12 to 15 minutes at ff_hot and wake about
 24 minutes at tt, on one core each, and both found 4 DRDY intervals. powerup and the d_cosim runs (mod_typ,
 mod_dc) were not run on the routed netlist.
+
+17 The whole run with the model, logic and flow
+===============================================
+
+The merged work (the model with block parameters, ctrl's VALID, testbench and
+reset test, the flow and its routed netlist) was run once as CI runs it:
+`.ci/run` on a clean clone of commit fd43122, with an empty HOME, on 8 cores
+with nothing else running except the model records at ff_hot (two Icarus
+processes for about 13 minutes in the run's last half hour, when three to five
+cores were idle). It took 74 minutes (4,461 s) of wall time and
+about 430 CPU minutes, and ended SIGNOFF FAIL. signoff/int1.toml passed.
+In signoff/roaslope.toml 30 of 32 spec items passed and the three planted
+faults were caught. The two misses are given below.
+
+- pd_current gave no value. pd simulates ctrl's routed netlist as transistors
+  twice (once in the macro, once on its own rail for the logic share) and
+  passed its 30-minute time-out with twelve ngspice processes sharing the
+  cores. Alone (`signoff sim ... pd --corner ff_hot -j 1`, same netlist) it
+  took 22 minutes and gave 3.59 uA, 3.13 uA of it from the logic. The time-out
+  is now 75 minutes. This was not run again.
+- powerup_phase_errors is 1 at tt and at ff_hot: one DRDY interval of 17
+  CLK_C rising edges (at tt the one from 28.59 us to 32.74 us, the fifth after
+  the ramp), after four intervals of 16. ss_cold and all three wake runs have
+  none. The fault is in the transistor run of ctrl's routed netlist (194 kit
+  cells, 40 flip-flops, 19 clkbuf_2 of which 9 form the tree's insertion
+  delay for the gated branch). Whether it is the numerical effect of
+  section 5 again, now with a longer clock path, or a real fault of the
+  routed netlist was not traced. The logic testbench, the reset test and the
+  d_cosim runs show no wrong phase. The row stays in signoff/pending.
+
+The table gives the profile, from ps every 15 s (short processes such as the
+block benches are missed by the sampling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Processes
+     - Longest wall, min
+     - CPU, min
+   * - mod_dc
+     - 6
+     - 40.2
+     - 162
+   * - powerup
+     - 3
+     - 34.9
+     - 92
+   * - wake
+     - 3
+     - 45.0
+     - 89
+   * - mod_typ
+     - 2
+     - 24.4
+     - 33
+   * - pd
+     - 1
+     - 30 (timed out)
+     - 19
+   * - model, with its fault rerun
+     - 14
+     - 2.2
+     - 14
+
+The transistor-logic benches (wake, powerup, pd) cost 1.7 to 2.5 times their
+CPU of the previous whole run: ctrl grew from 119 to 161 cells with the reset
+synchroniser, the idle wait and the held-code counter, and to 194 with the
+flow's clock tree. signoff starts the benches in the order of the rows, so
+powerup, whose rows are the project's, gets a slot only after the first wave
+(mod_typ, mod_dc, wake, pd) has ended, and ran alone in the last 30 minutes.
+The 45-minute bound and the 30-minute aim are therefore missed (ci-time in
+signoff/pending). Ways to recover the time, none tried yet:
+
+- One command bench for the wake and power-up cases, with both decks side by
+  side, so that powerup starts in the first wave.
+- A clock tree without the insertion-delay chain (-no_insertion_delay), after
+  checking that the unit-delay d_cosim netlist still counts right.
+- mod_dc: 70% of its time points fall within 8 ns after a CLK_C edge (a
+  12-period run at tt, 17,499 points), where each breakpoint restarts the
+  step from a small value. A smoother clock source on the bench side is the
+  first candidate.
+
+The CI figures are in the datasheet, section 4, with the model's parameters in
+section 8. The model agrees with the transistors within 0.056% of span at tt
+and 0 at ss_cold and ff_hot, and gives an SNDR of 87.0 to 88.8 dB.

@@ -57,29 +57,18 @@ def require(path):
 # Model records
 # ------------------------------------------------------------------------------
 
-def spectrum(codes):
-    count = codes.size
-    index = np.arange(count)
-    window = sum(weight * np.cos(2 * np.pi * order * index / count)
-                 for order, weight in enumerate((0.35875, -0.48829, 0.14128, -0.01168)))
-    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
-    full_scale = (0.8 * modulator.LEVELS_PER_VOLT) ** 2 * (window.sum() / 2) ** 2
-    return np.fft.rfftfreq(count, 1 / RATE), 10 * np.log10(power / full_scale + 1e-30)
-
-
 def model_spectrum(runs, out):
     plt.figure(figsize=FIGSIZE)
     for corner in CORNERS:
-        codes = np.loadtxt(require(runs / corner / "sine.txt"))
-        freq, level = spectrum(codes[-65536:] if codes.size >= 65536 else codes)
-        plt.semilogx(freq[1:], level[1:], linewidth=0.5, color=COLOURS[corner], label=corner)
+        table = np.loadtxt(require(runs / corner / "spectrum_sine_332.csv"), delimiter=",", skiprows=1, ndmin=2)
+        plt.semilogx(table[1:, 0], table[1:, 1], linewidth=0.5, color=COLOURS[corner], label=corner)
     plt.axvline(1e3, color="grey", linestyle="--", linewidth=0.8)
     plt.xlim(10, RATE / 2)
     plt.ylim(-180, 5)
     plt.xlabel("Frequency (Hz)")
     plt.ylabel("dBFS")
     plt.legend(fontsize=7)
-    finish(out, "spectrum.png", "Model with block parameters, -3 dBFS sine (make model-runs)")
+    finish(out, "spectrum.png", "Model with block parameters, -3 dBFS at 328 Hz, 16,384 periods (make model-runs)")
 
 
 def model_sndr_level(runs, out):
@@ -104,10 +93,10 @@ def dc_error(runs, signoff, out):
         line = require(runs / corner / "dc_sweep.csv")
         table = np.loadtxt(line, delimiter=",", skiprows=1, ndmin=2)
         plt.plot(table[:, 0], table[:, 1], linewidth=0.8, color=COLOURS[corner], label=f"model, {corner}")
-        figures = printed(require(signoff / "spec/mod_dc" / corner / "run.log"))
+        figures = printed(require(signoff / "spec/mod_dc" / corner / "command.log"))
         points = [(0.4, figures["err_pos_signed_pct"]), (-0.4, figures["err_neg_signed_pct"])]
         if corner == "tt":
-            typical = printed(require(signoff / "spec/mod_typ/tt/run.log"))
+            typical = printed(require(signoff / "spec/mod_typ/tt/command.log"))
             points += [(0.75, typical["err_pos_signed_pct"]), (-0.75, typical["err_neg_signed_pct"])]
         volts, errors = zip(*points)
         plt.plot(volts, errors, "o", color=COLOURS[corner], markersize=5, label=f"transistors, {corner}")

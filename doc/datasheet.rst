@@ -1,0 +1,328 @@
+==============================================================================
+Roaslope datasheet
+==============================================================================
+
+1 Description
+=============
+
+Roaslope is a second-order continuous-time delta-sigma modulator for a
+1 kHz signal band, built as a SKY130 hard macro for an industrial sensor
+interface. It samples at 256 kHz (OSR 128) and converts a differential input
+of +-0.8 V full scale around 0.9 V to a 16-level code once a sampling
+period. It runs from one 1.8 V supply that it may share with a digital core,
+and it sleeps and wakes on its PD pin.
+
+Two active-RC integrators form the loop filter. The second integrator's
+output and the first's are summed by the quantizer's own integrator during a
+fixed integrate window of four counter periods, after which that integrator
+runs down against the reference until the comparator trips. The number of
+4.096 MHz counter periods of the run-down is the code. The quantizer
+integrator is never reset while converting, so its residue carries into the
+next conversion and the comparator's offset and the run-down overshoot are
+shaped with the quantization error. A single tri-level PWM DAC feeds the
+code back into the first integrator as one pulse of \|q\| counter periods,
+centred in the sampling period whatever the code, so its linearity needs no
+element matching.
+
+The block diagram shows the signal path.
+
+.. code-block:: text
+
+    INP --Rin--+                                  +---------------+
+    INN --Rin--+-- int1 --V1--+-- int2 --V2------>| quant (int3)  |--V3--> comp --> ctrl --> CODE, DRDY, VALID
+               |              +------------------>| integrate,    |                 |
+             Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP
+               |                                  +---------------+
+    VREFP/VREFN/VCM --> dac <-- UP, DN (one pulse of |q| counter periods, centred on k = 8)
+    bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl and the integrating caps
+
+Every OTA is a fully differential two-stage Miller amplifier with an NMOS
+LVT input pair and resistive common-mode feedback. The resistors are
+res_high_po units and the capacitors cap_mim_m3_1. A self-biased
+constant-gm generator with its own start-up biases every block and tells the
+control logic when its current is up. The conversion control (ctrl) is
+synthesised to sky130_fd_sc_hd cells and placed and routed by the kit's
+stock OpenROAD flow. The first integrator is drawn in Magic; the other blocks
+are schematics.
+
+2 Pins
+======
+
+The macro has the pins in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground, shared by the analog blocks and the logic
+   * - INP, INN
+     - analog in
+     - differential input, +-0.8 V full scale around VCM
+   * - VREFP, VREFN
+     - analog in
+     - DAC and run-down references, 1.3 V and 0.5 V
+   * - VCM
+     - analog in
+     - common-mode reference, 0.9 V
+   * - CLK_C
+     - digital in
+     - counter clock, 4.096 MHz
+   * - CLK_S
+     - digital in
+     - sampling clock, 256 kHz, edges on CLK_C falling edges
+   * - PD
+     - digital in
+     - power-down, active high
+   * - CODE[4:0]
+     - digital out
+     - code, two's complement, -8 to +8 without zero, updated once a period
+   * - DRDY
+     - digital out
+     - high in counter periods 14 and 15 while CODE is stable
+   * - VALID
+     - digital out
+     - high once the loop has settled after a reset
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions in the next table. The three
+sign-off corners (tt, ss_cold and ff_hot) lie at its ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - VREFP
+     -
+     - 1.3
+     -
+     - V
+   * - VREFN
+     -
+     - 0.5
+     -
+     - V
+   * - VCM
+     -
+     - 0.9
+     -
+     - V
+   * - Differential input, full scale
+     - -0.8
+     -
+     - +0.8
+     - V
+   * - CLK_C frequency
+     -
+     - 4.096
+     -
+     - MHz
+   * - CLK_S frequency (CLK_C / 16)
+     -
+     - 256
+     -
+     - kHz
+
+The benches drive every input through a real source impedance: 0.5 Ohm on
+VDD, 10 Ohm on each reference, 100 Ohm on each input, and 50 Ohm with 2 ns
+edges on each clock and on PD. The DAC's full scale is 15% above the
+input's, so DC inputs up to +-0.75 V convert without clipping the loop.
+
+4 Electrical characteristics
+============================
+
+Every figure below comes from the whole sign-off run that CI makes (`make
+test`, a clean clone of commit fd43122, 2026-12-23), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
+low). The source column says what was simulated. "extracted" means that the
+drawn int1 is its extracted netlist (capacitance only) and every other block
+its schematic with junction areas and estimated wire loads; "schematic" means
+a bench that holds no int1. Model rows come from the real-number model with
+the block parameters of the same corner (section 8). Rows marked stretch gate
+nothing. The noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices make no noise in a transient.
+
+.. include:: tables/characteristics.rst
+
+Two rows are not met in that run. The power-down current gave no value,
+because its bench, which simulates ctrl's routed netlist as transistors twice
+over, passed its 30-minute time-out under the run's load; the same bench run
+alone at ff_hot (`signoff sim signoff/roaslope.toml pd --corner ff_hot`, same
+netlist) gave 3.59 uA, 3.13 uA of it from the logic, against the 5 uA limit.
+The project's power-up phase row counts one DRDY interval of 17 counter
+periods at tt and at ff_hot, so it is open (Roaslope design notes, section
+17). Every other row is met at every corner of its row.
+
+The mean-code rows are untrimmed. The typical row averages 64 periods with
+sinc2 weights after 24 settling periods, and the DC rows average 128 periods
+plainly after 24. Power is the mean of VDD times its current plus the power
+drawn from each reference, at +0.75 V in. The power-down current includes the
+logic and the references, with the clocks running.
+
+5 Conversion timing
+===================
+
+Each sampling period holds 16 counter periods (Tc = 244.14 ns), counted as
+k = 0 to 15 from the CLK_C rising edge that follows a synchronised CLK_S
+rising edge. The next table gives the phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - k
+     - Quantizer integrator
+     - Comparator
+     - DAC
+   * - 0 to 3
+     - integrates the loop filter's outputs (4 Tc)
+     - idle
+     - VCM
+   * - 4
+     - holds
+     - takes the sign of V3 on the falling edge
+     - pulse of the previous code starts at 8 - \|q\|/2
+   * - 5 to 12
+     - runs down against the reference until the trip
+     - decides on every falling edge, read on the next rising edge
+     - pulse ends at 8 + \|q\|/2 (odd codes switch on falling edges)
+   * - 13 to 15
+     - holds its residue; shorted (dump) after a run-down without a trip
+     - idle
+     - VCM
+
+CODE[4:0] is the signed run-down count in two's complement, from -8 to +8
+without zero. It changes once a period at the CLK_C rising edge that starts
+k = 13, one counter period before DRDY rises, and stays until the same edge
+of the next period. DRDY is high during k = 14 and 15, so CODE may be read on
+the rising edge of DRDY. The code of one period sets the DAC pulse of the
+next, and every pulse is centred on k = 8, whatever its length.
+
+6 Power-down and wake
+=====================
+
+PD high turns off the bias generator and every OTA and the comparator, opens
+the DAC's switches, holds ctrl in reset and shorts the integrating
+capacitors. Internally, rst is PD or the bias generator's ok low, so the same
+reset also covers power-up with PD held low. CODE and DRDY are low and VALID
+is low while rst is high.
+
+rst asserts ctrl at once and is released on the second CLK_C rising edge
+after it falls. ctrl then waits for the next CLK_S rising edge, so the first
+conversion is a whole sampling period and the first DRDY comes one to two
+sampling periods after the release. VALID rises with the 97th code after
+reset, 97.1 to 98.1 sampling periods (379 to 383 us) after rst falls, and
+stays high until the next reset. The count was set from the model's slowest
+wake at +-0.8 V, with every RC product 25% low or high, clipping
+integrators and the block parameters of each corner: the code settles
+(16-code mean within a quarter level of its final value) by code 53, so 96
+leaves 43 codes of margin.
+
+The wake, power-up and VALID rows of section 4 were taken with clocks
+running, +0.1 V in, PD released 5 us into the run (wake) or held low through
+a 10 us supply ramp (powerup). Settling is the time until the bias current is
+within 1% of its final value and both integrator output common modes within
+10 mV of theirs, from the release or from the end of the ramp.
+
+7 Untrimmed offsets
+===================
+
+No offset is trimmed.
+
+.. include:: tables/offsets.rst
+
+8 Model parameters
+==================
+
+The real-number model (model/roaslope_model.sv) steps each integrator as a
+two-state difference equation, the capacitor voltage and the OTA output, with
+its RC products and its OTA's loaded DC gain and unity-gain frequency, so
+that the quantizer's integrate charge comes out 14% to 18% below the ideal
+over the corners, against 13% to 16% in the transistor transient. It carries the comparator offset, the DAC's level,
+pulse-width offset and sign-dependent area, int1's input-referred noise as a
+seeded sequence sized from its .noise figure, and each block's gain from the
+supply at 1.0245 MHz. The model bench extracts every parameter at its corner
+from short block benches (AC runs of the three integrators, a quantizer
+transient, the DAC pulse bench, a comparator ramp and int1's .noise) and then
+runs a -3 dBFS sine at 328.125 Hz and a 20 mV supply tone at 1.0245 MHz, each
+over 16,384 periods.
+
+.. include:: tables/parameters.rst
+
+Note that without mismatch the supply gains are close to the solver's
+numerical floor, so the supply-tone row reports the model's own noise at
+500 Hz rather than a measured differential supply gain. int1's supply
+rejection under mismatch is the psrr row of section 4.
+
+9 Typical performance curves
+============================
+
+The curves come from the runs named under each one. `make model-runs` runs
+the model bench at each corner and then the long records with its parameters;
+`make plots` writes the pictures from those records and from the last
+sign-off run.
+
+.. figure:: plots/spectrum.png
+
+   Spectrum of the model at -3 dBFS, 328 Hz, with the block parameters of
+   each corner (make model-runs).
+
+.. figure:: plots/sndr_level.png
+
+   SNDR in the 1 kHz band against input level, model with block parameters
+   (make model-runs).
+
+.. figure:: plots/dc_error.png
+
+   Mean-code error against DC input: transistor points from the sign-off run
+   (mod_dc at +-0.4 V, every corner; mod_typ at +-0.75 V, tt) over the
+   model's line (make model-runs, the same 24 + 128 period window).
+
+.. figure:: plots/psrr.png
+
+   int1's supply rejection against frequency, extracted, 10 mismatch samples
+   at each corner (make test, psrr bench).
+
+.. figure:: plots/noise_density.png
+
+   int1's input-referred noise density, .noise estimate, extracted (make
+   test, noise bench).
+
+10 Layout
+=========
+
+The first integrator is drawn by layout/int1.tcl in Magic. The OTA's input
+pair and its loads are interdigitated in common centroid with dummies, the
+input and DAC resistor units form one common-centroid row with end dummies,
+and the integrating capacitors form a common-centroid row inside a ring of
+dummies, with guard rings around the pair and the resistors. It passes
+KLayout's and Magic's DRC and LVS in signoff/int1.toml.
+
+.. figure:: plots/int1_layout.png
+
+   int1 as drawn (make layout).
+
+ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd
+(flow/run.sh). The transistor benches and the whole-circuit runs simulate
+the routed netlist, clock tree and hold buffers included.

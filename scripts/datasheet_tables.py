@@ -1,0 +1,161 @@
+# ==============================================================================
+# datasheet_tables.py   datasheet tables from a sign-off run
+# ==============================================================================
+"""Write doc/tables/*.rst, included by the datasheet, from the folders of one whole sign-off run.
+
+Usage: python3 scripts/datasheet_tables.py SIGNOFF_OUT RUN_NAME
+SIGNOFF_OUT is the build/signoff folder of the run, RUN_NAME the words that
+name the run in the tables' sentences. The output is generated: rerun this
+script (make datasheet-tables), never edit them.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plots import printed  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGS = {"roaslope": ["signoff/roaslope.limits.toml", "signoff/roaslope.toml"],
+           "int1": ["signoff/int1.toml"]}
+SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed netlist"}
+PARAMETERS = [
+    ("param_tau_in", "int1 input time constant Rin C1", 1e6, "us"),
+    ("param_tau_dac", "int1 DAC time constant Rdac C1", 1e6, "us"),
+    ("param_gain1", "int1 OTA DC gain, loaded", 1, ""),
+    ("param_funity1", "int1 OTA unity-gain frequency, loaded", 1e-6, "MHz"),
+    ("param_tau_2", "int2 time constant R2 C2", 1e6, "us"),
+    ("param_gain2", "int2 OTA DC gain, loaded", 1, ""),
+    ("param_funity2", "int2 OTA unity-gain frequency, loaded", 1e-6, "MHz"),
+    ("param_tau_31", "quantizer time constant R31 C3", 1e6, "us"),
+    ("param_tau_32", "quantizer time constant R32 C3", 1e6, "us"),
+    ("param_tau_ref", "quantizer run-down time constant Rref C3", 1e6, "us"),
+    ("param_gain3", "quantizer OTA DC gain, loaded", 1, ""),
+    ("param_funity3", "quantizer OTA unity-gain frequency, loaded", 1e-6, "MHz"),
+    ("quant_integrate_ratio", "quantizer integrate charge against ideal, transient", 1, ""),
+    ("model_integrate_ratio", "the same in the model", 1, ""),
+    ("param_comp_offset", "comparator offset", 1e3, "mV"),
+    ("param_dac_gain", "DAC level against 0.8 V", 1, ""),
+    ("param_width_error", "DAC pulse-width offset", 1e9, "ns"),
+    ("param_sign_error", "DAC sign-dependent area", 1e9, "ns"),
+    ("param_noise1", "int1 input-referred noise, 0.5 Hz to 1 kHz", 1e6, "uVrms"),
+    ("param_supply_gain1", "supply gain to int1 output, 1.0245 MHz", 1, "V/V"),
+    ("param_supply_gain2", "supply gain to int2 output, 1.0245 MHz", 1, "V/V"),
+    ("param_supply_gain3", "supply gain to quantizer output, 1.0245 MHz", 1, "V/V"),
+]
+
+
+def log_of(folder):
+    for name in ("command.log", "run.log"):
+        if (folder / name).exists():
+            return folder / name
+    raise SystemExit(f"datasheet_tables: no log in {folder}")
+
+
+def rows_of(config):
+    rows = []
+    for path in CONFIGS[config]:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return rows
+
+
+def values_of(signoff, config):
+    path = signoff / config / "spec/values.csv"
+    if not path.exists():
+        raise SystemExit(f"datasheet_tables: missing {path}")
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.3e}"
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def characteristics(signoff, run):
+    body = []
+    for config in ("roaslope", "int1"):
+        values = values_of(signoff, config)
+        for row in rows_of(config):
+            chosen = [entry for entry in values if entry["row"] == row["name"]]
+            if not chosen:
+                body.append([f"{row['name']}: {row.get('about', '')}", "", "", "", "", row.get("unit", ""),
+                             "no value in this run"])
+                continue
+            numbers = [float(entry["value"]) for entry in chosen]
+            typical = [float(entry["value"]) for entry in chosen if entry["where"].split()[0] == "tt"]
+            typ = number(sum(typical) / len(typical)) if typical else ""
+            limit = " ".join(part for part in (f"min {row['min']}" if "min" in row else "",
+                                               f"max {row['max']}" if "max" in row else "") if part)
+            if row.get("stretch"):
+                limit += " (stretch)"
+            bench = row["figure"].split(".")[0]
+            source = SOURCES.get(bench, chosen[0]["netlist"])
+            name = row["name"] + (" (int1 alone)" if config == "int1" else "")
+            body.append([f"{name}: {row.get('about', '')}", limit, number(min(numbers)), typ,
+                         number(max(numbers)), row.get("unit", ""), source])
+    text = (f"The next table gives every row of the specification and of the project, from {run}. Min and "
+            "max are taken over the corners and mismatch samples at which the row is judged, and typ is the "
+            "value at tt (the mean of its samples for a sampled row).\n\n")
+    return text + table(["Row", "Limit", "Min", "Typ", "Max", "Unit", "Source"], body, [40, 12, 9, 9, 9, 7, 14])
+
+
+def parameters(signoff, run):
+    logs = {corner: printed(log_of(signoff / "roaslope/spec/model" / corner)) for corner in CORNERS}
+    body = []
+    for key, label, scale, unit in PARAMETERS:
+        if any(key not in logs[corner] for corner in CORNERS):
+            raise SystemExit(f"datasheet_tables: the model bench printed no {key}")
+        body.append([label] + [number(logs[corner][key] * scale) for corner in CORNERS] + [unit])
+    text = (f"The next table gives the parameters that the model bench extracted at each corner and ran the "
+            f"model with, from {run}.\n\n")
+    return text + table(["Parameter"] + list(CORNERS) + ["Unit"], body, [46, 12, 12, 12, 8])
+
+
+def offsets(signoff, run):
+    body = []
+    for corner in CORNERS:
+        samples = sorted((signoff / "roaslope/spec/psrr").glob(f"{corner}_sample_*"))
+        if not samples:
+            raise SystemExit(f"datasheet_tables: no psrr samples at {corner}")
+        int1 = [printed(log_of(folder))["offset_mv"] for folder in samples]
+        whole = printed(log_of(signoff / "roaslope/spec/mod_dc" / corner))["offset_mv"]
+        comp = printed(log_of(signoff / "roaslope/spec/model" / corner))["param_comp_offset"] * 1e3
+        body.append([corner, f"{min(int1):.3f} to {max(int1):.3f}", f"{whole:+.3f}", number(comp)])
+    text = (f"The next table gives the offsets, untrimmed, from {run}: int1's input-referred offset over its "
+            "mismatch samples (psrr bench), the whole modulator's offset from its mean codes at +-0.4 V "
+            "(mod_dc, without mismatch), and the comparator offset that the model bench read (without "
+            "mismatch).\n\n")
+    return text + table(["Corner", "int1, mV (10 samples)", "Modulator, mV", "Comparator, mV"], body)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    signoff, run = Path(sys.argv[1]), sys.argv[2]
+    parts = {"characteristics": characteristics(signoff, run),
+             "parameters": parameters(signoff, run),
+             "offsets": offsets(signoff, run)}
+    out = ROOT / "doc/tables"
+    out.mkdir(exist_ok=True)
+    for name, part in parts.items():
+        path = out / f"{name}.rst"
+        path.write_text(f".. Generated by scripts/datasheet_tables.py from {run}; rerun it, never edit.\n\n{part}")
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
