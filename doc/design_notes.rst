@@ -1849,6 +1849,17 @@ and tap cells hold no device in the kit's netlist and are left out of the
 SPICE. The stock sky130hd flow places no decap cells. The Yosys script that
 synthesised ctrl for the transistor runs is gone.
 
+After the merge with ctrl's VALID and reset work, the flow was changed to
+leave the ports unbuffered (DONT_BUFFER_PORTS = 1). The stock flow had put
+clkdlybuf4s15_1, a delay cell with unequal edges, on every port, up and dn
+included, and each of those 17 cells leaked into the power-down current. The
+results below are those of the flow helper's run on the earlier RTL; the
+final netlist (the new RTL, no port buffers) has 194 kit cells, 40 of them
+flip-flops, up and dn are driven by or2_2 cells, and the flow bench gave
+16.88 ns of setup slack, 0.132 ns of hold slack and no violation in the
+whole run of section 17. The dac_pulse bench still drives up and dn through
+sky130_fd_sc_hd__buf_2, not or2_2.
+
 16.1 Results
 ------------
 
