@@ -1442,7 +1442,7 @@ are given in the table below.
    * - drdy
      - high in k = 14 and 15
    * - up, dn
-     - one pulse of the last code a period, |q| counter periods wide, centred exactly
+     - one pulse of the last code a period, \|q\| counter periods wide, centred exactly
        on the rising edge that starts k = 8, up for a positive code
    * - valid
      - low for the first 96 codes after reset, then high
