@@ -1936,10 +1936,24 @@ faults were caught. The two misses are given below.
   the ramp), after four intervals of 16. ss_cold and all three wake runs have
   none. The fault is in the transistor run of ctrl's routed netlist (194 kit
   cells, 40 flip-flops, 19 clkbuf_2 of which 9 form the tree's insertion
-  delay for the gated branch). Whether it is the numerical effect of
-  section 5 again, now with a longer clock path, or a real fault of the
-  routed netlist was not traced. The logic testbench, the reset test and the
+  delay for the gated branch). The logic testbench, the reset test and the
   d_cosim runs show no wrong phase. The row stays in signoff/pending.
+
+The power-up case at tt was run once more after the CI run, alone, from the
+CI run's own deck with ctrl's phase register, synchronisers, reset
+synchroniser, CLK_S and two clock-tree leaves saved (20 minutes). It repeats
+the miss and shows its cause. At the CLK_C edge of 30.54 us the phase register
+stays at 5 and sync_last fails to take sync_now, at 30.79 us the phase stays
+at 5 again, and at 31.52 us it steps from 7 to 1. VDD stays within 1.799 to
+1.800 V throughout. At every edge the leaf clock of the tree rises from 0 to
+1.55 V in a single time step of about 130 ps, so the flip-flops see an edge
+with no time inside it. This is the numerical effect of section 5 again: the
+0.25 ns points on CLK_C bound the edge at ctrl's pin, but the clock tree that
+the flow added regenerates a fast edge inside ctrl, on nets that carry no
+capacitance. The proposed remedy is the routed netlist's own wire
+capacitance (the flow's SPEF) on ctrl's nets in build/ctrl/ctrl.spice, which
+is both what is placed and what gives the step control an edge to follow. It
+was not made in this step.
 
 The table gives the profile, from ps every 15 s (short processes such as the
 block benches are missed by the sampling).
