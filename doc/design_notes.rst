@@ -2011,3 +2011,45 @@ signoff/pending). Ways to recover the time, none tried yet:
 The CI figures are in the datasheet, section 4, with the model's parameters in
 section 8. The model agrees with the transistors within 0.056% of span at tt
 and 0 at ss_cold and ff_hot, and gives an SNDR of 87.0 to 88.8 dB.
+
+17.1 Bench time limits against that run
+---------------------------------------
+
+The table gives each bench's longest wall time in the run of fd43122 and its
+minutes limit now. Every limit is at least twice the measured time except
+pd's, whose time in a whole run is not known: it passed 30 minutes there and
+took 22 minutes alone, so 75 minutes is about 3.4 times the time alone but
+not shown to be twice a loaded run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Longest wall, min
+     - Limit, min
+   * - mod_dc
+     - 40.2
+     - 90
+   * - wake
+     - 45.0
+     - 90
+   * - powerup
+     - 34.9
+     - 90
+   * - pd
+     - over 30 (timed out)
+     - 75
+   * - mod_typ
+     - 24.4
+     - 75
+   * - model
+     - 2.2
+     - 15
+   * - dac_pulse, stab, psrr, noise, ota_sat, startup, logic, flow
+     - under 1 each
+     - 5 to 20
+
+No whole run was made after these limits were set. A fresh-clone `.ci/run`
+takes about 74 minutes as the benches stand, so it did not fit in what was
+left of this step, and the 45-minute bound is known to be missed without it
+(ci-time in signoff/pending).
