@@ -1963,7 +1963,7 @@ block benches are missed by the sampling).
 
    * - Bench
      - Processes
-     - Longest wall, min
+     - Longest sampled process, wall, min
      - CPU, min
    * - mod_dc
      - 6
@@ -2025,7 +2025,7 @@ not shown to be twice a loaded run.
    :header-rows: 1
 
    * - Bench
-     - Longest wall, min
+     - Longest sampled process, wall, min
      - Limit, min
    * - mod_dc
      - 40.2
