@@ -115,7 +115,7 @@ datasheet-tables:
 # Runs and CI
 # ------------------------------------------------------------------------------
 
-run: all
+run: all layout
 	signoff sim signoff/roaslope.toml mod_typ --corner tt --out $(BUILD)/run
 
 check:

@@ -10,18 +10,24 @@ script (make datasheet-tables), never edit them.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plots import printed  # noqa: E402
+from run_logs import printed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = {"roaslope": ["signoff/roaslope.limits.toml", "signoff/roaslope.toml"],
            "int1": ["signoff/int1.toml"]}
 SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed netlist"}
+DRAWN = "int1"
+
+# An instance of the drawn cell, or the top netlist that holds it
+HOLDS_DRAWN = re.compile(rf"^x\S*\s.*\s{DRAWN}\s*$|^\.include\s+\S*netlist/roaslope\.spice\s*$",
+                         re.IGNORECASE | re.MULTILINE)
 PARAMETERS = [
     ("param_tau_in", "int1 input time constant Rin C1", 1e6, "us"),
     ("param_tau_dac", "int1 DAC time constant Rdac C1", 1e6, "us"),
@@ -62,6 +68,35 @@ def rows_of(config):
     return rows
 
 
+def benches_of(config):
+    benches = {}
+    for path in CONFIGS[config]:
+        for bench in tomllib.loads((ROOT / path).read_text()).get("bench", []):
+            benches[bench["name"]] = bench
+    return benches
+
+
+def source_of(bench, netlist, root=ROOT):
+    """Source label of a row: signoff's netlist field says schematic whenever any cell of a
+    bench is undrawn, so a bench that holds int1 is labelled from its deck or its cells."""
+    if bench["name"] in SOURCES:
+        return SOURCES[bench["name"]]
+    if netlist == "layout":
+        return f"{DRAWN} extracted"
+    if netlist != "schematic":
+        raise SystemExit(f"datasheet_tables: unknown netlist {netlist!r} for bench {bench['name']}")
+    if "deck" in bench:
+        deck = root / bench["deck"]
+        if not deck.exists():
+            raise SystemExit(f"datasheet_tables: missing deck {deck}")
+        held = HOLDS_DRAWN.search(deck.read_text()) is not None
+    elif "command" in bench:
+        held = DRAWN in bench.get("cell", [])
+    else:
+        raise SystemExit(f"datasheet_tables: bench {bench['name']} has neither deck nor command")
+    return f"{DRAWN} extracted, others schematic" if held else "schematic"
+
+
 def values_of(signoff, config):
     path = signoff / config / "spec/values.csv"
     if not path.exists():
@@ -89,6 +124,7 @@ def characteristics(signoff, run):
     body = []
     for config in ("roaslope", "int1"):
         values = values_of(signoff, config)
+        benches = benches_of(config)
         for row in rows_of(config):
             chosen = [entry for entry in values if entry["row"] == row["name"]]
             if not chosen:
@@ -103,7 +139,9 @@ def characteristics(signoff, run):
             if row.get("stretch"):
                 limit += " (stretch)"
             bench = row["figure"].split(".")[0]
-            source = SOURCES.get(bench, chosen[0]["netlist"])
+            if bench not in benches:
+                raise SystemExit(f"datasheet_tables: row {row['name']} names no bench of {config}")
+            source = source_of(benches[bench], chosen[0]["netlist"])
             name = row["name"] + (" (int1 alone)" if config == "int1" else "")
             body.append([f"{name}: {row.get('about', '')}", limit, number(min(numbers)), typ,
                          number(max(numbers)), row.get("unit", ""), source])

@@ -7,7 +7,6 @@ Usage: python3 scripts/plots.py MODEL_RUNS SIGNOFF_OUT
 The PNG files are generated: rerun this script (make plots), never edit them.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -20,22 +19,13 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import modulator  # noqa: E402
+from run_logs import printed  # noqa: E402
 
 RATE = 256e3
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 FIGSIZE = (6, 3.2)
 DPI = 110
-
-
-def printed(log_path):
-    """The "name = number" lines of one run's log."""
-    values = {}
-    for line in Path(log_path).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def finish(out, name, title):
