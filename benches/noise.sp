@@ -3,6 +3,14 @@
 * noise.sp        int1 input-referred noise (.noise estimate)
 * ==============================================================================
 
+* DAC state: 0 idle (VCM), 1 up (dacp on VREFP, dacn on VREFN), -1 dn. In the
+* reference states the input DC cancels the DAC current at the summing nodes,
+* Rin over Rdac being 23 over 10 units, which is int1's operating point while
+* converting.
+.param dacstate=0
+.param vref_p=1.3 vref_n=0.5
+.param vin_dc='dacstate*(vref_p-vref_n)*23/10'
+
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
@@ -10,9 +18,9 @@
 Vdd    vdd    0 {vdd}
 Vcm    vcm_s  0 0.9
 Rcm    vcm_s  vcm 10
-Vrp    vrp_s  0 1.3
+Vrp    vrp_s  0 {vref_p}
 Rrp    vrp_s  vrefp 10
-Vrn    vrn_s  0 0.5
+Vrn    vrn_s  0 {vref_n}
 Rrn    vrn_s  vrefn 10
 Vhi    hi     0 {vdd}
 Vlo    lo     0 0
@@ -42,19 +50,22 @@ Csp    ffp    0 1
 Esn    sfn    0 v1p vcm 1
 Rsn    sfn    ffn 159.155k noisy=0
 Csn    ffn    0 1
-Edp    drvp   vcm vol='0.5*v(sig)+1e-3*v(sfp)+v(ffp)'
-Edn    drvn   vcm vol='-0.5*v(sig)+1e-3*v(sfn)+v(ffn)'
+Edp    drvp   vcm vol='0.5*vin_dc+0.5*v(sig)+1e-3*v(sfp)+v(ffp)'
+Edn    drvn   vcm vol='-0.5*vin_dc-0.5*v(sig)+1e-3*v(sfn)+v(ffn)'
 Rinp   drvp   inp 1k noisy=0
 Rinn   drvn   inn 1k noisy=0
 
 * ------------------------------------------------------------------------------
-* int1, its DAC at VCM and its loads
+* int1, its DAC and its loads
 * ------------------------------------------------------------------------------
 
-* The DAC ends sit at VCM through the dac cell's own switches (up = dn = 0).
-* int2 and quant load V1 as in the integrate phase (integ = 1); both are held
-* in reset, which keeps their summing nodes at VCM without a DC loop of their own.
-xdac   lo lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
+* The DAC ends sit on VCM or on the references through the dac cell's own
+* switches. int2 and quant load V1 as in the integrate phase (integ = 1); both
+* are held in reset, which keeps their summing nodes at VCM without a DC loop
+* of their own.
+Vup    up     0 {dacstate > 0 ? vdd : 0}
+Vdn    dn     0 {dacstate < 0 ? vdd : 0}
+xdac   up dn vrefp vrefn vcm dacp dacn pd vdd 0 dac
 xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
 xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
 xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
@@ -78,19 +89,10 @@ Rideal rideal 0 43.5k
 set num_threads=1
 option sparse
 
-* operating point check
+* poly resistor against the ideal one
 op
-let cm = (v(v1p)+v(v1n))/2
-let dm = v(v1p)-v(v1n)
-if abs(cm-0.9) > 0.05 or abs(dm) > 0.1 or v(ok) < 0.5*v(vdd)
-  echo "noise: int1 or the bias cell is not at its operating point"
-  print cm dm v(ok)
-  quit 1
-end
 let resistance_ratio = v(rpoly)/v(rideal)
 set resistance_ratio = $&resistance_ratio
-
-* poly resistor against the ideal one
 noise v(rpoly) Vchk lin 2 1k 2k
 noise v(rideal) Vchk lin 2 1k 2k
 let noise_ratio = (noise1.onoise_spectrum[0]/noise3.onoise_spectrum[0])^2
@@ -101,20 +103,74 @@ if noise_check < 0.9 or noise_check > 1.1
   quit 1
 end
 
-* input-referred noise
-noise v(v1p,v1n) Vsig dec 25 0.5 1k
+* Each DAC state is its own operating point and noise run. A run that fails
+* leaves ngspice on the empty plot made before it, so every figure below is
+* read from fresh vectors or the bench fails.
+set worst_state = none
+set worst_uvrms = 0
+foreach state idle up dn
+  set polarity = 0
+  strcmp differs $state up
+  if $differs = 0
+    set polarity = 1
+  end
+  strcmp differs $state dn
+  if $differs = 0
+    set polarity = -1
+  end
 
-* density for the datasheet
-setplot noise5
-wrdata noise_density.txt inoise_spectrum
-setplot noise6
-let vn_uvrms = 1e6*inoise_total
-if vn_uvrms > 0 and vn_uvrms < 1e6
-  echo "vn_uvrms = $&vn_uvrms"
-else
-  echo "noise: no input-referred total"
-  quit 1
+  * operating point check
+  alterparam dacstate = $polarity
+  reset
+  setplot new
+  op
+  let cm = (v(v1p)+v(v1n))/2
+  let dm_mv = 1000*(v(v1p)-v(v1n))
+  let sum_p = v(xi1.sp)
+  let sum_n = v(xi1.sn)
+  let vin = v(inp)-v(inn)
+  let dacp_target = v(vcm)
+  let dacn_target = v(vcm)
+  if $polarity > 0
+    let dacp_target = v(vrefp)
+    let dacn_target = v(vrefn)
+  end
+  if $polarity < 0
+    let dacp_target = v(vrefn)
+    let dacn_target = v(vrefp)
+  end
+  let dacp_error = v(dacp)-dacp_target
+  let dacn_error = v(dacn)-dacn_target
+  echo "noise: op $state: V1 cm $&cm V, dm $&dm_mv mV, summing nodes $&sum_p and $&sum_n V, input $&vin V, dacp $&v(dacp) V, dacn $&v(dacn) V"
+  if abs(cm-0.9) < 0.05 and abs(dm_mv) < 100 and abs(sum_p-v(vcm)) < 0.02 and abs(sum_n-v(vcm)) < 0.02 and abs(dacp_error) < 0.02 and abs(dacn_error) < 0.02 and v(ok) > 0.5*v(vdd)
+    echo "noise: op $state is int1's operating point"
+  else
+    echo "noise: int1, the DAC or the bias cell is not at its operating point in state $state"
+    quit 1
+  end
+
+  * input-referred noise
+  setplot new
+  noise v(v1p,v1n) Vsig dec 25 0.5 1k
+  let vn = 1e6*inoise_total
+  if vn > 0 and vn < 1e6
+    echo "vn_{$state}_uvrms = $&vn"
+  else
+    echo "noise: no input-referred total in state $state"
+    quit 1
+  end
+
+  * worst state and its density for the datasheet
+  if vn > $worst_uvrms
+    set worst_uvrms = $&vn
+    set worst_state = $state
+    setplot previous
+    wrdata noise_density.txt inoise_spectrum
+  end
 end
+
+echo "noise: worst state $worst_state"
+echo "vn_uvrms = $worst_uvrms"
 quit 0
 .endc
 .end
