@@ -304,7 +304,8 @@ sign-off run.
 .. figure:: plots/psrr.png
 
    int1's supply rejection against frequency, extracted, 10 mismatch samples
-   at each corner (make test, psrr bench).
+   at each corner, the worst of the DAC's idle and reference states at each
+   frequency (make test, psrr bench).
 
 .. figure:: plots/noise_density.png
 

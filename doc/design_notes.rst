@@ -2325,3 +2325,89 @@ only changes after 3d3bc63 besides the documents and pd's time-out. No
 second fresh-clone run was made after them: one takes 76 minutes, which did
 not fit in what was left of the session, and the 45-minute bound is missed in
 any case (ci-time in signoff/pending).
+
+19 Supply rejection and noise in the DAC states
+===============================================
+
+While converting, the DAC holds its ends on the references for up to half of
+every sampling period, so psrr and noise judge int1 in each state that the
+DAC takes: idle (both ends on VCM), up (dacp on VREFP, dacn on VREFN) and dn
+(the other way round). One deck runs the three states in turn, set by the
+parameter dacstate through alterparam, each with its own operating point and
+analyses. In the reference states the differential input DC is
++-(VREFP - VREFN) Rin/Rdac = +-1.84 V, Rin and Rdac being 23 and 10 units of
+the same resistor, so that the input current cancels the DAC current at the
+summing nodes and int1 sits where it sits while converting. The bench's DC
+loop takes up what is left (switch resistance and mismatch, about 2 mV of
+input).
+
+Each state's operating point is printed in the log, and the bench fails
+unless int1's output common mode is within 50 mV of 0.9 V, its differential
+output within 100 mV, both summing nodes (xi1.sp, xi1.sn) within 20 mV of VCM
+and each DAC end within 20 mV of the reference or VCM that it should be on.
+At ss_cold sample 1, in the up state, the summing nodes sit at 0.9005 and
+0.9003 V with 1.8396 V of input, dacp at 1.2996 V and dacn at 0.5005 V.
+Every analysis runs on a fresh plot, so an analysis that fails leaves no old
+vector to be read, and the bench then fails.
+
+psrr prints psrr_idle_db, psrr_up_db and psrr_dn_db and gives psrr_db as the
+worst of them. Its curve is the worst of the three at each frequency.
+offset_mv is still taken in the idle state. noise prints vn_idle_uvrms,
+vn_up_uvrms and vn_dn_uvrms, gives vn_uvrms as the worst and writes the
+density of the worst state. The model bench takes int1's noise from this
+deck, so it now gets the worst state's figure.
+
+The next table gives the worst of 10 mismatch samples for each state
+(`signoff sim signoff/roaslope.toml psrr --corner C -j 2`, and noise, commit
+73c5374). The idle figures are those of the deck before the change.
+
+=======================  ================  ================  ================
+Figure                   tt                ss_cold           ff_hot
+=======================  ================  ================  ================
+psrr idle (dB)           58.90 (sample 5)  57.48 (sample 1)  58.58 (sample 5)
+psrr up (dB)             57.83 (sample 9)  50.66 (sample 9)  53.56 (sample 6)
+psrr dn (dB)             55.35 (sample 5)  49.95 (sample 1)  52.78 (sample 5)
+psrr_db, worst           55.35             49.95             52.78
+noise idle (uVrms)       16.542            15.450            18.201
+noise up (uVrms)         16.540            15.461            18.197
+noise dn (uVrms)         16.540            15.461            18.197
+vn_uvrms, worst          16.542            15.461            18.201
+=======================  ================  ================  ================
+
+The reference states cost 7.5 dB at ss_cold, leaving 3.95 dB over the 46 dB
+limit, against the 56 dB target of the budget. The up and dn figures spread
+little over the samples (sigma 0.9 and 1.3 dB at ss_cold), because the added
+supply gain is systematic: each reference switch's on-resistance follows VDD
+through its gate drive and its body, and its share of the DAC current flips
+sign between up and dn, so it adds to int1's own supply gain in one state and
+subtracts in the other. The reference switches were not widened. Doubling
+all eight of them (W 3 to 6 um for the NMOS and 14 to 28 um for the PMOS), in a
+copy of ss_cold sample 1's netlist outside the project, raised the up state
+from 53.46 to 59.15 dB but the dn state only from 49.95 to 51.78 dB, while the
+idle figure of that sample moved from 57.48 to 55.41 dB. The switch term
+roughly halves, and int1's own supply gain then sets the worst state.
+Widening would add switch charge and driver load to the DAC pulse for under
+2 dB, so it is left for the case where the margin falls under 3 dB.
+
+The next table gives the wall and CPU time of each bench before and after
+the change (`/usr/bin/time` around signoff sim, -j 2, psrr 10 samples).
+
+=========  =======  ==================  ==================
+Bench      Corner   Before, wall / CPU  After, wall / CPU
+=========  =======  ==================  ==================
+psrr       tt       30.8 / 48.5 s       56.6 / 104.7 s
+psrr       ss_cold  23.3 / 41.1 s       54.3 / 103.5 s
+psrr       ff_hot   20.2 / 35.2 s       49.8 / 91.5 s
+noise      tt       8.8 / 8.9 s         14.7 / 14.4 s
+noise      ss_cold  7.8 / 7.9 s         14.2 / 13.8 s
+noise      ff_hot   7.0 / 7.1 s         11.8 / 11.4 s
+=========  =======  ==================  ==================
+
+A whole CI run gains about 3.2 CPU minutes from psrr and noise, and a few
+seconds a corner in the model bench, whose int1 noise run now has three
+states (model at tt: 120 s of wall time, 218 s of CPU).
+
+Two ngspice habits cost a run here. A vector of another plot can be named
+as {$plot}.name on the right of let, but not inside an if condition, so it is
+copied into the current plot first. if cannot compare strings, so the state
+name is tested with strcmp.

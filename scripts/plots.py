@@ -120,7 +120,7 @@ def supply_rejection(signoff, out):
     plt.xlabel("Frequency (Hz)")
     plt.ylabel("Input gain / supply gain (dB)")
     plt.legend(fontsize=7)
-    finish(out, "psrr.png", "int1 supply rejection, extracted, 10 mismatch samples a corner (make test)")
+    finish(out, "psrr.png", "int1 supply rejection, extracted, worst DAC state, 10 mismatch samples a corner (make test)")
 
 
 def noise_density(signoff, out):
