@@ -134,10 +134,11 @@ quit 0
 INT2_NODES = ["v1p", "v1n", "xi2.sp", "xi2.sn", "v2p", "v2n"]
 
 
-def int2_deck(header, netlist):
+def int2_deck(header, netlist, extra=""):
     """int2 driven at its input pins, loaded by the quantizer held in reset."""
     return head("blocks: int2 time constant and OTA gain", header, netlist) + SUPPLIES + f"""
-Vsig   sig    0 dc 0 ac 1
+.param ain=1
+Vsig   sig    0 dc 0 ac {{ain}}
 {HOLD.format(tag="2", outp="v2p", outn="v2n", signal="sig", inp="v1p", inn="v1n")}
 xi2    v1p v1n v2p v2n vcm ib2 lo pd vdd 0 int2
 xq     vcm vcm v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
@@ -149,7 +150,7 @@ set num_threads=1
 op
 {AC_SWEEP}
 {dump_lines("input", INT2_NODES)}
-quit 0
+{extra}quit 0
 .endc
 .end
 """
@@ -158,7 +159,7 @@ quit 0
 QUANT_NODES = ["v1p", "v1n", "v2p", "v2n", "xq.sp", "xq.sn", "v3p", "v3n"]
 
 
-def quant_deck(header, netlist):
+def quant_deck(header, netlist, extra=""):
     """The quantizer integrating, driven at its V1 and V2 pins in turn."""
     return head("blocks: quantizer time constants and OTA gain", header, netlist) + SUPPLIES + f"""
 .param a1=1 a2=0
@@ -182,7 +183,7 @@ alterparam a2=1
 reset
 {AC_SWEEP}
 {dump_lines("v2", QUANT_NODES)}
-quit 0
+{extra}quit 0
 .endc
 .end
 """
@@ -246,8 +247,8 @@ COMP_STROBES = 64
 COMP_START = 1e-6
 
 
-def comp_deck(header, netlist, vdd):
-    span = COMP_STEP * COMP_STROBES
+def comp_deck(header, netlist, vdd, step=COMP_STEP, data="blocks_comp.data"):
+    span = step * COMP_STROBES
     top = COMP_START + COMP_STROBES * T_COUNT
     bottom = top + COMP_STROBES * T_COUNT
     ramp = lambda sign: (f"0 {VCM - sign * span / 4} {COMP_START:.6e} {VCM - sign * span / 4} "
@@ -281,7 +282,7 @@ save inp inn out
 tran 0.2n {bottom + T_COUNT:.6e} 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata blocks_comp.data inp inn out
+wrdata {data} inp inn out
 quit 0
 .endc
 .end
@@ -445,14 +446,7 @@ def extract(folder, jobs=2):
     figures.update(quant_slopes(table, figures["quant_tau_v1"], figures["quant_tau_v2"]))
 
     # Comparator
-    table = modulator.read_table(folder / "blocks_comp.data")
-    time = modulator.column(table, "time")
-    reads = COMP_START + (np.arange(2 * COMP_STROBES) + 1) * T_COUNT - 1e-9
-    level = np.interp(reads, time, modulator.column(table, "inp") - modulator.column(table, "inn"))
-    decided = np.interp(reads, time, modulator.column(table, "out")) > vdd / 2
-    offset, hysteresis = measure.trip_point(level, decided, COMP_STROBES)
-    figures["comp_offset"] = offset
-    figures["comp_hysteresis"] = hysteresis
+    figures["comp_offset"], figures["comp_hysteresis"] = comp_trip(folder / "blocks_comp.data", vdd)
 
     # DAC pulses
     table = modulator.read_table(folder / "blocks_dac.data")
@@ -467,6 +461,16 @@ def extract(folder, jobs=2):
         if not np.isfinite(value):
             raise BlockError(f"{name} is {value}")
     return figures
+
+
+def comp_trip(path, vdd):
+    """Offset and hysteresis from the comparator bench's decisions, read 1 ns before each CLK_C rise."""
+    table = modulator.read_table(path)
+    time = modulator.column(table, "time")
+    reads = COMP_START + (np.arange(2 * COMP_STROBES) + 1) * T_COUNT - 1e-9
+    level = np.interp(reads, time, modulator.column(table, "inp") - modulator.column(table, "inn"))
+    decided = np.interp(reads, time, modulator.column(table, "out")) > vdd / 2
+    return measure.trip_point(level, decided, COMP_STROBES)
 
 
 def quant_slopes(table, tau_v1, tau_v2):
@@ -495,6 +499,166 @@ def quant_slopes(table, tau_v1, tau_v2):
     slope = (np.interp(stop, time, output) - np.interp(start, time, output)) / (stop - start)
     return {"quant_integrate_ratio": gained / ideal, "quant_tau_ref": tau_ref,
             "quant_rundown_ratio": slope / (-VREF / tau_ref)}
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+
+# Without mismatch the supply gains sit at the solver's floor and the offsets
+# near zero, so the model takes them from these samples instead. The seeds are
+# psrr's, and the int1 deck keeps psrr.sp's device order, so seed N draws the
+# same int1, bias and comparator as psrr's sample N.
+MISMATCH_SEEDS = tuple(range(1, 11))
+# The comparator's pair alone has about 2 mV of offset sigma, so its sample
+# ramp spans +-16 mV in 0.5 mV steps.
+MISMATCH_COMP_STEP = 0.5e-3
+SUPPLY_PATHS = {"supply_gain1": ("int1", "v1p", "v1n"), "supply_gain2": ("int2", "v2p", "v2n"),
+                "supply_gain3": ("quant", "v3p", "v3n")}
+OFFSETS = ("int1_offset", "comp_offset")
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switched on and the given seed."""
+    lines = text.splitlines()
+    switches = [index for index, line in enumerate(lines)
+                if re.fullmatch(r"\.param\s+MC_MM_SWITCH\s*=\s*[01]", line.strip(), re.IGNORECASE)]
+    seeds = [index for index, line in enumerate(lines)
+             if re.fullmatch(r"\.option\s+seed\s*=\s*\d+", line.strip(), re.IGNORECASE)]
+    if len(switches) != 1 or len(seeds) != 1:
+        raise BlockError("the header needs exactly one MC_MM_SWITCH parameter and one seed option")
+    # ngspice keeps the first seed option it reads, so the line is replaced, not added.
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = f".option seed={int(seed)}"
+    return "\n".join(lines) + "\n"
+
+
+def supply_run(nodes, off):
+    """Control lines that turn the deck's own drives off and read each node at the ripple frequency."""
+    lines = [f"alterparam {name}=0" for name in off]
+    return "\n".join(lines + ["alterparam asupply=1", "reset", f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+                              dump_lines("supply", nodes)]) + "\n"
+
+
+def psrr_supply_deck(header, netlist):
+    """psrr.sp's circuit: int1's offset at its operating point and its supply gain at the ripple."""
+    text = (ROOT / "benches/psrr.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body[:body.index(".control")]
+    return f"""{title}
+.include {header}
+.include {netlist}
+{body}
+.control
+set num_threads=1
+op
+let offset = v(inp) - v(inn)
+let cm = (v(v1p) + v(v1n)) / 2
+let dm = v(v1p) - v(v1n)
+let bias_ok = v(ok) / v(vdd)
+echo "@ op offset $&offset"
+echo "@ op cm $&cm"
+echo "@ op dm $&dm"
+echo "@ op ok $&bias_ok"
+{supply_run(["v1p", "v1n"], ["ainput"])}quit 0
+.endc
+.end
+"""
+
+
+def mismatch_decks(folder, header_text, netlist, vdd, seeds):
+    """Every sample deck by name, the comparator's first because they take longest."""
+    comps, others = {}, {}
+    for seed in seeds:
+        header = folder / f"mismatch_{seed}.spice"
+        header.write_text(mismatch_header(header_text, seed))
+        comps[f"mismatch_comp_{seed}"] = comp_deck(header, netlist, vdd, MISMATCH_COMP_STEP,
+                                                   f"mismatch_comp_{seed}.data")
+        others[f"mismatch_int1_{seed}"] = psrr_supply_deck(header, netlist)
+        others[f"mismatch_int2_{seed}"] = int2_deck(header, netlist, supply_run(["v2p", "v2n"], ["ain"]))
+        others[f"mismatch_quant_{seed}"] = quant_deck(header, netlist, supply_run(["v3p", "v3n"], ["a1", "a2"]))
+    return {**comps, **others}
+
+
+def read_sample(folder, seed, logs, vdd):
+    """Supply gains (complex, at the ripple) and offsets of one sample."""
+    sample = {}
+    echoes = read_echoes(logs[f"mismatch_int1_{seed}"])
+    for name in ("offset", "cm", "dm", "ok"):
+        if ("op", name) not in echoes:
+            raise BlockError(f"sample {seed}: int1 deck printed no {name}")
+    if abs(echoes[("op", "cm")] - VCM) > 0.05 or abs(echoes[("op", "dm")]) > 0.1 or echoes[("op", "ok")] < 0.5:
+        raise BlockError(f"sample {seed}: int1 or the bias cell is not at its operating point")
+    sample["int1_offset"] = -echoes[("op", "offset")]
+    for name, (block, plus, minus) in SUPPLY_PATHS.items():
+        echoes = read_echoes(logs[f"mismatch_{block}_{seed}"])
+        gain = node_pair(echoes, "supply", plus, minus)
+        if gain.size != 1:
+            raise BlockError(f"sample {seed}: {block} gave {gain.size} supply points, one expected")
+        sample[name] = complex(gain[0])
+    sample["comp_offset"], _ = comp_trip(folder / f"mismatch_comp_{seed}.data", vdd)
+    for name, value in sample.items():
+        if not np.isfinite(value):
+            raise BlockError(f"sample {seed}: {name} is {value}")
+    return sample
+
+
+def mismatch_samples(folder, seeds=MISMATCH_SEEDS, jobs=2):
+    """Supply gains and offsets of each mismatch sample, by seed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist, vdd = os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    decks = mismatch_decks(folder, header_text, netlist, vdd, seeds)
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+    return {seed: read_sample(folder, seed, logs, vdd) for seed in seeds}
+
+
+def worst_samples(samples):
+    """For each supply gain and offset, (seed, value) of the sample with the largest magnitude."""
+    if not samples:
+        raise BlockError("no mismatch samples")
+    worst = {}
+    for name in (*SUPPLY_PATHS, *OFFSETS):
+        try:
+            values = {seed: sample[name] for seed, sample in samples.items()}
+        except KeyError:
+            raise BlockError(f"a sample has no {name}") from None
+        seed = max(values, key=lambda key: abs(values[key]))
+        worst[name] = (seed, values[seed])
+    return worst
+
+
+def signed_gain(gain):
+    """A complex supply gain as the model's real one: its magnitude, with the sign of its real part."""
+    return abs(gain) if gain.real >= 0 else -abs(gain)
+
+
+def mismatch_parameters(worst):
+    return {
+        "SUPPLY_GAIN1": signed_gain(worst["supply_gain1"][1]),
+        "SUPPLY_GAIN2": signed_gain(worst["supply_gain2"][1]),
+        "SUPPLY_GAIN3": signed_gain(worst["supply_gain3"][1]),
+        "COMP_OFFSET": worst["comp_offset"][1],
+        "OFFSET1": worst["int1_offset"][1],
+    }
+
+
+def print_samples(samples, worst):
+    for seed, sample in samples.items():
+        gains = " ".join(f"{name}={abs(sample[name]):.4g}/{np.degrees(np.angle(sample[name])):.1f}deg"
+                         for name in SUPPLY_PATHS)
+        print(f"mismatch sample {seed}: {gains} int1_offset_mv={1e3 * sample['int1_offset']:.4f} "
+              f"comp_offset_mv={1e3 * sample['comp_offset']:.4f}")
+    for name, (seed, value) in worst.items():
+        if name in SUPPLY_PATHS:
+            print(f"{name}_worst = {signed_gain(value):.6g}")
+            print(f"{name}_phase_deg = {np.degrees(np.angle(value)):.2f}")
+        else:
+            print(f"{name}_worst_mv = {1e3 * value:.5f}")
+        print(f"{name}_seed = {seed}")
 
 
 # ------------------------------------------------------------------------------

@@ -34,7 +34,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         figures = blocks.extract(folder)
+        samples = blocks.mismatch_samples(folder / "mismatch")
+        worst = blocks.worst_samples(samples)
         parameters = blocks.model_parameters(figures)
+        parameters.update(blocks.mismatch_parameters(worst))
+        blocks.print_samples(samples, worst)
         blocks.print_figures(figures, parameters)
         print(f"model_integrate_ratio = {blocks.predicted_integrate_ratio(figures):.5f}")
 

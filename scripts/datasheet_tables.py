@@ -37,14 +37,14 @@ PARAMETERS = [
     ("param_funity3", "quantizer OTA unity-gain frequency, loaded", 1e-6, "MHz"),
     ("quant_integrate_ratio", "quantizer integrate charge against ideal, transient", 1, ""),
     ("model_integrate_ratio", "the same in the model", 1, ""),
-    ("param_comp_offset", "comparator offset", 1e3, "mV"),
+    ("param_comp_offset", "comparator offset, worst of 10 mismatch samples", 1e3, "mV"),
     ("param_dac_gain", "DAC level against 0.8 V", 1, ""),
     ("param_width_error", "DAC pulse-width offset", 1e9, "ns"),
     ("param_sign_error", "DAC sign-dependent area", 1e9, "ns"),
     ("param_noise1", "int1 input-referred noise, 0.5 Hz to 1 kHz", 1e6, "uVrms"),
-    ("param_supply_gain1", "supply gain to int1 output, 1.0245 MHz", 1, "V/V"),
-    ("param_supply_gain2", "supply gain to int2 output, 1.0245 MHz", 1, "V/V"),
-    ("param_supply_gain3", "supply gain to quantizer output, 1.0245 MHz", 1, "V/V"),
+    ("param_supply_gain1", "supply gain to int1 output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
+    ("param_supply_gain2", "supply gain to int2 output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
+    ("param_supply_gain3", "supply gain to quantizer output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
 ]
 
 
@@ -133,13 +133,16 @@ def offsets(signoff, run):
             raise SystemExit(f"datasheet_tables: no psrr samples at {corner}")
         int1 = [printed(log_of(folder))["offset_mv"] for folder in samples]
         whole = printed(log_of(signoff / "roaslope/spec/mod_dc" / corner))["offset_mv"]
-        comp = printed(log_of(signoff / "roaslope/spec/model" / corner))["param_comp_offset"] * 1e3
-        body.append([corner, f"{min(int1):.3f} to {max(int1):.3f}", f"{whole:+.3f}", number(comp)])
+        model = printed(log_of(signoff / "roaslope/spec/model" / corner))
+        if "comp_offset_worst_mv" not in model or "comp_offset_seed" not in model:
+            raise SystemExit(f"datasheet_tables: the model bench printed no comparator samples at {corner}")
+        comp = f"{model['comp_offset_worst_mv']:+.2f} (sample {int(model['comp_offset_seed'])})"
+        body.append([corner, f"{min(int1):.3f} to {max(int1):.3f}", f"{whole:+.3f}", comp])
     text = (f"The next table gives the offsets, untrimmed, from {run}: int1's input-referred offset over its "
             "mismatch samples (psrr bench), the whole modulator's offset from its mean codes at +-0.4 V "
-            "(mod_dc, without mismatch), and the comparator offset that the model bench read (without "
-            "mismatch).\n\n")
-    return text + table(["Corner", "int1, mV (10 samples)", "Modulator, mV", "Comparator, mV"], body)
+            "(mod_dc, without mismatch), and the comparator offset of largest magnitude over the model bench's 10 "
+            "mismatch samples, read in 0.5 mV steps.\n\n")
+    return text + table(["Corner", "int1, mV (10 samples)", "Modulator, mV", "Comparator, mV (10 samples)"], body)
 
 
 def main():
