@@ -272,10 +272,13 @@ over 16,384 periods.
 
 .. include:: tables/parameters.rst
 
-Note that without mismatch the supply gains are close to the solver's
-numerical floor, so the supply-tone row reports the model's own noise at
-500 Hz rather than a measured differential supply gain. int1's supply
-rejection under mismatch is the psrr row of section 4.
+The supply gains and the comparator and int1 offsets come from 10 mismatch
+samples at psrr's seeds, which the model bench runs at its corner. Each is
+the sample of largest magnitude, and a supply gain takes the sign of its real
+part at 1.0245 MHz. Without mismatch the supply gains sit at the solver's
+floor. Note that the supply-tone row reads the model's noise around 500 Hz,
+because the tone itself is near -155 dBFS at tt (Roaslope design notes,
+section 19).
 
 9 Typical performance curves
 ============================

@@ -2325,3 +2325,176 @@ only changes after 3d3bc63 besides the documents and pd's time-out. No
 second fresh-clone run was made after them: one takes 76 minutes, which did
 not fit in what was left of the session, and the 45-minute bound is missed in
 any case (ci-time in signoff/pending).
+
+19 Model inputs under mismatch
+==============================
+
+Without mismatch the supply gains at 1.0245 MHz came out at the solver's
+floor and the comparator and int1 offsets near 1e-8 mV, so the model's
+supply-tone run showed nothing of a real part. The model bench now takes
+these five parameters from 10 mismatch samples that it runs itself, after
+its nominal block benches. mod_dc still runs the nominal block benches
+alone, because its transistor runs have no mismatch and its agreement
+figure compares like with like.
+
+19.1 The samples
+----------------
+
+Each sample uses psrr's seed (1 to 10) and its own copy of the corner's
+header, in which the kit's MC_MM_SWITCH is set to 1 and the seed option is
+replaced. Four decks run per sample, two at a time, comparator first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Figures
+   * - mismatch_int1_N
+     - psrr.sp's circuit (int1 extracted, bias cell on the rippled supply, DAC at VCM, int2 and quant in reset)
+     - int1 offset at the operating point, gain from VDD to V1 at 1.0245 MHz
+   * - mismatch_int2_N
+     - int2's block deck, input held at VCM
+     - gain from VDD to V2 at 1.0245 MHz
+   * - mismatch_quant_N
+     - the quantizer's block deck, integrating, inputs held
+     - gain from VDD to V3 at 1.0245 MHz
+   * - mismatch_comp_N
+     - the comparator ramp, +-16 mV in 0.5 mV steps
+     - comparator offset
+
+The int1 deck keeps psrr.sp's device order, so seed N draws the same
+devices as psrr's sample N. At tt its offsets are psrr's offset_mv sample
+by sample (0.5469 and 1.3886 mV for samples 1 and 5), and at the three
+corners their ranges are those of the datasheet's offset table.
+
+The worst sample of each figure is the one of largest magnitude. A supply
+gain is complex, and the model takes its magnitude with the sign of its real
+part. The bench prints every sample's gains (magnitude and phase) and
+offsets, then supply_gainK_worst, supply_gainK_phase_deg,
+int1_offset_worst_mv, comp_offset_worst_mv and the seed of each. The param_
+lines carry the worst samples, so `make model-runs` uses them too.
+
+19.2 Results
+------------
+
+The model bench was run at each corner with `signoff sim
+signoff/roaslope.toml model --corner C` on commit d81120c (schematic
+blocks, int1 extracted). The old figures come from the same command on
+42a5759.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply gain to V1, worst (sample, phase)
+     - +1.739e-3 (6, -3.0 deg)
+     - +2.014e-3 (6, -18.7 deg)
+     - +2.018e-3 (6, +1.5 deg)
+   * - Supply gain to V2, worst (sample, phase)
+     - +4.075e-3 (2, -21.4 deg)
+     - +4.656e-3 (6, -29.8 deg)
+     - +3.430e-3 (2, +0.1 deg)
+   * - Supply gain to V3, worst (sample, phase)
+     - -5.897e-3 (8, +146.7 deg)
+     - -7.301e-3 (8, +126.1 deg)
+     - +4.636e-3 (7, -32.6 deg)
+   * - Supply gains without mismatch, V1, V2, V3
+     - 3.90e-5, 1e-7, 1.17e-6
+     - 5.05e-5, 1e-7, 1.80e-6
+     - 3.55e-5, 0, 1.0e-6
+   * - int1 offset, worst (sample)
+     - +1.981 mV (4)
+     - +1.994 mV (4)
+     - +1.958 mV (4)
+   * - Comparator offset, worst (sample)
+     - -3.00 mV (5)
+     - -3.00 mV (5)
+     - -2.75 mV (5)
+   * - Offsets without mismatch, int1 and comparator
+     - 1.9e-9 mV, 4.2e-8 mV
+     - -1.1e-9 mV, -8.8e-9 mV
+     - 4e-11 mV, 3.9e-8 mV
+   * - tone_dbfs (old)
+     - -99.56 dBFS (-99.61)
+     - -100.20 dBFS (-100.17)
+     - -98.79 dBFS (-98.76)
+   * - sndr_db (old)
+     - 88.46 dB (88.36)
+     - 86.98 dB (87.03)
+     - 88.78 dB (88.77)
+
+The supply gains are 40 to 57 times the old figures at V1 and far above the
+solver's floor at V2 and V3, yet tone_dbfs hardly moves. The row still reads the
+model's own noise in the nine bins around 500 Hz, because the integrate
+window of 4 Tc nulls the ripple at V1 and V2 near 1.024 MHz and the loop
+shapes what V3 adds at the comparator. The model compiled at tt with the
+worst samples was run outside the bench with the ripple scaled up (20 mV
+times 100, 316, 1000 and 3162): the 500 Hz level was -99.7, -98.7, -94.7 and
+-85.1 dBFS, the last two 9.6 dB apart for 10 dB of ripple. Scaled back, the
+tone of a 20 mV ripple is near -155 dBFS. With all three gains taken
+positive the 3162 times run read -100.5 dBFS, and with the V3 gain alone
+-90.5 dBFS, so the sign rule of section 19.1 gave the larger tone of the
+sets tried. The stretch row is met by a wide margin, and the printed figure
+is a bound set by the model's noise, not the tone itself.
+
+19.3 Time
+---------
+
+The table gives the bench's time at each corner (`/usr/bin/time` around
+`signoff sim`, user and system CPU), before and after the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall before, s
+     - CPU before, s
+     - Wall after, s
+     - CPU after, s
+   * - tt
+     - 114
+     - 213
+     - 200
+     - 385
+   * - ss_cold
+     - 94
+     - 178
+     - 178
+     - 348
+   * - ff_hot
+     - 92
+     - 172
+     - 189
+     - 370
+
+A sample costs about 17 s of CPU, 12 s of it in the comparator ramp. The
+bench stays far inside its 15-minute limit. One whole CI run holds the
+model bench at three corners and the Rref fault's rerun at three corners,
+so the samples add about 18 CPU minutes to it. mod_dc runs no samples.
+With the planted Rref fault of the quantizer applied and the cells rebuilt,
+the bench at tt gave sndr_db = 64.38 dB, under the 72 dB row, in 220 s of
+wall time and 418 s of CPU.
+
+19.4 Design failures
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause and fix
+   * - A sample deck that included the corner's header and then set
+       `.option seed=5` drew sample 1's devices
+     - ngspice keeps the first seed option it reads and warns of the
+       second. The sample's own header replaces the seed line instead.
+   * - The int1 deck of seed 5, run by hand, gave 0.810 mV where psrr's
+       sample 5 gave 1.389 mV
+     - ngspice reads the run's .spiceinit from HOME, which signoff sets
+       for its runs, and that file changes the draws (which of its lines
+       does so was not isolated). With HOME at the run's spice folder the
+       hand run gave 1.389 mV. Inside the bench the decks inherit
+       signoff's HOME.
