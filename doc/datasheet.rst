@@ -278,7 +278,7 @@ the sample of largest magnitude, and a supply gain takes the sign of its real
 part at 1.0245 MHz. Without mismatch the supply gains sit at the solver's
 floor. Note that the supply-tone row reads the model's noise around 500 Hz,
 because the tone itself is near -155 dBFS at tt (Roaslope design notes,
-section 19).
+section 20).
 
 9 Typical performance curves
 ============================
