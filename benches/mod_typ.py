@@ -18,7 +18,7 @@ LEVEL = 0.75
 SETTLE = 24
 AVERAGE = 64
 # Codes of the averaging window replayed into ctrl as transistors
-LOGIC_CODES = 8
+LOGIC_CODES = 4
 
 
 def logic_shares(runs, folder):
