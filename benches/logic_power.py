@@ -92,7 +92,7 @@ vload  vload     0 {vdd}
 
 * CLK_C carries a point every 0.25 ns through each 2 ns edge, as in the wake
 * bench, where ctrl's extracted cells count correctly with these edges and
-* miscount with plain ones (design notes, section 19).
+* miscount with plain or smooth ones (design notes, section 23).
 vclkc  clkc_src  0 pwl(0 0 0.25n {{vdd/8}} 0.5n {{vdd/4}} 0.75n {{3*vdd/8}} 1n {{vdd/2}} 1.25n {{5*vdd/8}}
 + 1.5n {{3*vdd/4}} 1.75n {{7*vdd/8}} 2n {{vdd}} {{tc/2}} {{vdd}} {{tc/2+0.25n}} {{7*vdd/8}} {{tc/2+0.5n}} {{3*vdd/4}}
 + {{tc/2+0.75n}} {{5*vdd/8}} {{tc/2+1n}} {{vdd/2}} {{tc/2+1.25n}} {{3*vdd/8}} {{tc/2+1.5n}} {{vdd/4}}

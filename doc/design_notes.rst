@@ -2584,3 +2584,109 @@ wall time and 418 s of CPU.
        does so was not isolated). With HOME at the run's spice folder the
        hand run gave 1.389 mV. Inside the bench the decks inherit
        signoff's HOME.
+
+21 The DAC strobes from ctrl's cells (not taken)
+================================================
+
+ctrl makes each DAC request as the OR (or2_2) of a rising-edge flip-flop
+(dfrtp_1, even codes) and a falling-edge one (dfrtn_1, odd codes). The kit
+Liberty at ss, -40 C, 1.60 V gives dfrtp_1 0.59 ns rising and 0.69 ns falling,
+dfrtn_1 0.76 ns and 0.65 ns, and or2_2 0.12 ns and 0.69 ns (first table
+entries), so the or2 widens every pulse, and odd and even pulses differ by
+about 0.21 ns, the 0.215 ns of design review R16. Both edges of one pulse are
+taken on the same clock edge type, so the clock tree cancels within a pulse
+and only the rise and fall delays of the output path remain.
+
+A side branch built the repair. ctrl gave the DAC four strobes (up_even,
+up_odd, dn_even, dn_odd), each straight from its flip-flop. The odd strobes
+ran on a gated inverse of CLK_C of their own, and the flow kept the
+falling-edge flip-flops out of its library (DONT_USE_CELLS), so all four were
+dfrtp_1 (routed: 33 dfrtp_1, no dfrtn_1, setup slack 15.57 ns, hold 0.116 ns,
+no violation). The dac cell merged each pair in a NOR whose pull-up is two
+series stacks in parallel with the inputs in swapped order. dac_pulse drove
+the DAC from ctrl's strobe flip-flops, every cell of their clock paths and
+the cells that load those clock nets, as Magic extracts them with the routed
+wire capacitance, and printed odd_even_ns for a row of 0.1 ns. The model took
+the odd and even offsets apart. `make logic` passed (181,935 checks, 0
+failures, 0 unknown outputs) and the ctrl_odd_window fault still gave 1,110
+failures.
+
+That dac_pulse did not finish within its 20-minute limit at tt or ss_cold
+(1,214 and 1,213 s of CPU), against about 10 s a corner for the buf_2 deck,
+and the whole ctrl as transistors had stepped about 1 us in 2.9 minutes.
+With no DAC figure, and the model's DAC block bench reading the same deck,
+the branch would have left the DAC rows and the SNDR row unmeasured, so it
+was not merged. Its commits are kept in the history as a merge that takes
+none of their changes. The offset on the real path stays open as
+dac-real-driver in signoff/pending, beside crossing-dac-width. Two failures
+were met on the branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 26 inverters on the run clock, one before each rising-edge flip-flop
+     - With dfrtn_1 left out, synthesis inverted the gated clock for the odd
+       strobes and made the run clock the inverse of that, and the tree was
+       built on the inverse.
+     - A clock gate of its own for the odd strobes on the inverse of CLK_C.
+   * - dac_pulse with ctrl's strobe cells passed its 20-minute limit
+     - The extracted kit cells with 0.25 ns clock-edge points cost minutes
+       of CPU a microsecond over the bench's 68 us with gear and trtol 1.
+     - Open. A shorter bench (fewer codes a run, codes in parallel runs)
+       or a DAC that takes its edges apart is the next attempt.
+
+22 Power with the logic
+=======================
+
+mod_typ simulates ctrl in Icarus, which draws nothing, so the power row left
+out the logic (design review R19). mod_typ now runs ctrl as transistors after
+its two whole-circuit runs (benches/logic_power.py): ctrl's routed netlist,
+each kit cell as Magic extracts it with the routed wire capacitance, clocked
+as in the wake bench, with its comparator input replaying the decisions that
+make the first four codes of each level's averaging window. The sign is
+held from the falling edge in phase 3, and the level flips at the falling
+edge after the (4 + \|q\|)-th rising edge, so the run-down trips at \|q\|.
+The run fails unless ctrl gives back exactly the codes that it was fed. Its
+power is read from ctrl's own 0 V source over the three whole periods
+between the first and the fourth DRDY rise, and each output drives the input
+of a kit buf_2 on a separate supply, as each drives a re-driving buffer in the
+d_cosim runs, whose current is counted there. mod_typ prints both levels'
+block and logic power, and the row takes the larger total.
+
+Run outside CI at tt (header of a signoff sim folder, codes fed by hand):
+eight codes (+3, -2, +5, -8, +1, -1, +7, -4) over 44.7 us gave 11.22 uW in
+37.6 CPU minutes, and four (+3, -8, +5, -1) over 18.3 us gave 11.34 uW in
+14.3 CPU minutes, both with every code given back. design review R19 gives
+10.65 uW for ctrl alone at tt. The four-code run is the one kept. A first
+deck left ctrl's vss pin unconnected, so the logic floated at the rail and
+DRDY never rose; vss is now tied to ground in the instance.
+
+23 Clock edges of the transistor logic
+======================================
+
+The wake bench puts a point every 0.25 ns through each 2 ns CLK_C edge, which
+was needed when ctrl was the kit's library netlist. With ctrl's cells as
+Magic extracts them, plain 2 ns edges (a pulse source) were run at the three
+corners in both wake cases (`signoff sim signoff/roaslope.toml wake --corner
+C -j 1`, three corners side by side, commit 42a5759 with only the clock
+changed). They count wrongly at two corners, so the points are kept.
+
+The next table gives those runs.
+
+=======  ===========================  ===========================  ==============
+Corner   Release phase errors         Power-up phase errors        CPU, wall
+=======  ===========================  ===========================  ==============
+tt       1 (2 intervals)              1 (4 intervals)              50 min, 27 min
+ss_cold  0 (3 intervals)              0 (4 intervals)              51 min, 27 min
+ff_hot   no DRDY interval after the   not read (the bench failed)  56 min, 31 min
+         first: ctrl stalled
+=======  ===========================  ===========================  ==============
+
+A smooth clock (the clipped sine of the d_cosim runs) was tried on ctrl alone
+in the logic-power deck at tt: DRDY rose five times in 44.7 us, at irregular
+intervals, with codes of 0, so it miscounts too. The wake bench keeps its
+points, and the logic-power run uses the same clock.

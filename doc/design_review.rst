@@ -7,7 +7,7 @@ Roaslope design review
 
 The plan was reviewed before any design work by reading and arithmetic, each
 finding backed by a failing case. A second review of the plan added R10 and
-R11, and a review of the first landing R12 to R15. The table gives each finding with its failing case, its severity, the fix
+R11, a review of the first landing R12 to R15, and a review of the signed-off design R16 to R21. The table gives each finding with its failing case, its severity, the fix
 taken in the design, and the test or run in this project that covers it. The
 state column says what has been run so far.
 
@@ -167,6 +167,68 @@ state column says what has been run so far.
        noise and dac_pulse at tt before and after.
      - Run: every cell matches uniquely; stab and noise equal to the
        printed digits, dac_pulse within 1 ps (design notes, section 8)
+
+   * - R16
+     - dac_pulse drives up and dn through a buf_2 from ideal sources, while
+       ctrl makes each request as an or2_2 of a dfrtp_1 and a dfrtn_1; with
+       those cells the width offset at ss_cold is 0.211 ns and odd and even
+       codes differ by 0.215 ns.
+     - The DAC row fails on the real path, and the model's SNDR is 3.5 dB
+       optimistic at ss_cold
+     - Four strobes from one flip-flop type, merged in the DAC's matched
+       NORs, built on a side branch; not taken, because dac_pulse with
+       ctrl's strobe cells passed its 20-minute limit unfinished.
+     - dac_pulse from ctrl's cells with an odd-even row (built, not
+       finished).
+     - Open: dac-real-driver in signoff/pending (design notes, section 21)
+   * - R17
+     - The datasheet's source column copies signoff's netlist field, which
+       says schematic whenever any cell of a bench is undrawn.
+     - A figure with the wrong source
+     - The table writer labels a row from its bench: a deck that
+       instantiates int1 or includes the top, or a command bench that
+       lists int1, is "int1 extracted, others schematic".
+     - tests/test_datasheet_tables.py on decks in tests/cases/datasheet
+       (with int1, with the top, without int1) and on the modulator's
+       benches.
+     - Run: the tests pass; the tables are written from the whole run
+   * - R18
+     - psrr and noise held the DAC at VCM; with it on the references ss_cold
+       sample 1 falls to 49.95 dB.
+     - The psrr margin was stated for the idle state only
+     - Both benches run idle, up and dn with the input DC that holds int1's
+       operating point, and take the worst; the switches were not widened
+       (design notes, section 19).
+     - psrr's 10 samples and noise at tt, ss_cold and ff_hot in the three
+       states.
+     - Run: psrr worst 49.95 dB (ss_cold, dn); noise worst 18.20 uVrms
+   * - R19
+     - The power row came from mod_typ, where ctrl runs in Icarus and draws
+       nothing.
+     - The power row left out the logic
+     - mod_typ replays four codes of each level's window into ctrl as
+       transistors and adds ctrl's power, read from its own 0 V source
+       (design notes, section 22).
+     - mod_typ at tt, which checks that ctrl gives back the codes it was
+       fed; tests/test_logic_power.py.
+     - Run: 11.3 uW of logic at tt outside CI; the whole run gives the row
+   * - R20
+     - `make run` on a fresh clone failed, because run did not build int1's
+       layout.
+     - A new user's first command failed
+     - run depends on the layout.
+     - `make run` on a fresh clone with an empty HOME.
+     - The whole CI run builds the layout first; `make run` alone on a
+       fresh clone was not run
+   * - R21
+     - The model's supply gains and offsets came from runs without
+       mismatch, at the solver's floor.
+     - The stretch row and the offsets table said nothing of a real part
+     - The model bench runs 10 mismatch samples at psrr's seeds and takes
+       the worst gain and offset (design notes, section 20).
+     - model at tt, ss_cold and ff_hot; tests/test_mismatch.py.
+     - Run: supply gains 1.7e-3 to 7.3e-3; tone still reads the model's
+       noise near -99 dBFS, the tone itself being near -155 dBFS
 
 2 Runs behind the table
 =======================
