@@ -2690,3 +2690,35 @@ A smooth clock (the clipped sine of the d_cosim runs) was tried on ctrl alone
 in the logic-power deck at tt: DRDY rose five times in 44.7 us, at irregular
 intervals, with codes of 0, so it miscounts too. The wake bench keeps its
 points, and the logic-power run uses the same clock.
+
+24 The whole run of this step
+=============================
+
+`.ci/run` on a clean clone of commit 2f5320d, with an empty HOME, on 8 cores
+with nothing else running, took 72 minutes (4,293 s) of wall time and 490
+CPU minutes (user), and exited 0. signoff/int1.toml and signoff/roaslope.toml
+both ended SIGNOFF PASS, with the four planted faults caught. Among the rows:
+power 251.3 uW at tt with 11.6 uW of logic, psrr 49.95 dB (ss_cold, three
+DAC states), noise 18.20 uVrms, SNDR 87.0 to 88.8 dB, supply tone -98.8 dBFS
+with the supply gains from mismatch samples, typical 0.114%, dc 0.100%,
+agree 0.056%, wake 4.24 us, pd_current 1.49 uA, and no phase error. The
+datasheet's tables are written from this run. The commits after it change
+only documents and the pending text.
+
+The table gives the profile, from ps every 15 s (/proc/PID/cwd names the
+bench; short processes are missed).
+
+=========  =========  =================================  ========  ==========
+Bench      Processes  Longest sampled process, wall, min  CPU, min  Limit, min
+=========  =========  =================================  ========  ==========
+wake       6          59.3                               204       120
+mod_dc     20         51.3                               161       120
+mod_typ    4          29.8                               61        110
+pd         1          23.8                               13        55
+model      101        0.5                                8         15
+psrr       30         0.5                                5         10
+=========  =========  =================================  ========  ==========
+
+mod_typ's two logic runs took about 14 CPU minutes each, and psrr and the
+model bench's samples a few minutes together, so this step added about 35
+CPU minutes. CI time stays open (ci-time in signoff/pending).

@@ -22,7 +22,7 @@ modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential ful
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum over the corners, the
 model's parameters per corner, the untrimmed offsets and the curves. Its figures come from one whole sign-off
-run as CI makes it (`make test` on a clean clone of commit 3d3bc63, 2026-12-24, 76 minutes on 8 cores) and,
+run as CI makes it (`make test` on a clean clone of commit 2f5320d, 2026-12-24, 72 minutes on 8 cores) and,
 for the curves of the model, from `make model-runs` with the block parameters of each corner. int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
 schematics with junction areas and estimated wire loads. The main rows, worst over tt, ss_cold and ff_hot
@@ -34,19 +34,19 @@ unless a corner is named, are given in the table.
 | Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted |
 | Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model and int1 extracted |
 | SNDR at -3 dBFS, 328 Hz | 72 dB | 87.0 dB | model |
-| Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.8 dBFS | model, without mismatch |
+| Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.8 dBFS | model, supply gains from 10 mismatch samples |
 | int1 noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted |
-| int1 supply rejection, 10 mismatch samples | 46 dB | 57.5 dB | extracted |
+| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn | 46 dB | 49.95 dB | extracted |
 | Wake from PD release | 30 us | 4.24 us | int1 extracted |
 | Power-down current at ff_hot | 5 uA | 1.49 uA | int1 extracted |
-| Active power at tt | 700 uW | 240 uW | int1 extracted |
+| Active power at tt, logic included (11.6 uW) | 700 uW | 251 uW | int1 extracted, ctrl as transistors |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.093 ns, 0 | routed netlist |
 
 That run ended SIGNOFF PASS for both configurations, with every row met at every corner of its row and the
-four planted faults caught. It took 76 minutes on 8 cores, past the 45-minute bound and the 30-minute aim;
-that and the DAC's pulse-width offset at the sf crossing are open in signoff/pending (Roaslope design notes,
-section 18).
+four planted faults caught. It took 72 minutes on 8 cores, past the 45-minute bound and the 30-minute aim;
+that, the DAC's pulse-width offset at the sf crossing and its offset through ctrl's real cells are open in signoff/pending (Roaslope design notes,
+sections 21 and 24).
 
 The long whole-circuit runs (mean-code error, power) simulate ctrl's routed gate-level netlist through
 ngspice's d_cosim; the wake bench (release and power-up cases) and pd simulate it as transistors, with each
