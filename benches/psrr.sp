@@ -56,7 +56,7 @@ Rinn   drvn   inn 1k
 * The DAC ends sit at VCM through the dac cell's own switches (up = dn = 0).
 * int2 and quant load V1 as in the integrate phase (integ = 1); both are held
 * in reset, which keeps their summing nodes at VCM without a DC loop of their own.
-xdac   lo lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
+xdac   lo lo lo lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
 xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
 xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
 xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant

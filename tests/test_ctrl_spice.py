@@ -17,11 +17,13 @@ CELLS = {
 }
 
 # Ports in the alphabetical order that OpenROAD writes
-HEADER = """module ctrl (clk_c, clk_s, comp, dn, drdy, dump, integ, latch, rdn, rdp, rst, up, valid, code);
+HEADER = """module ctrl (clk_c, clk_s, comp, dn_even, dn_odd, drdy, dump, integ, latch, rdn, rdp, rst, up_even, up_odd,
+ valid, code);
  input clk_c;
  input clk_s;
  input comp;
- output dn;
+ output dn_even;
+ output dn_odd;
  output drdy;
  output dump;
  output integ;
@@ -29,7 +31,8 @@ HEADER = """module ctrl (clk_c, clk_s, comp, dn, drdy, dump, integ, latch, rdn, 
  output rdn;
  output rdp;
  input rst;
- output up;
+ output up_even;
+ output up_odd;
  output valid;
  output [4:0] code;
  wire _091_;
@@ -140,3 +143,45 @@ def test_extracted_cell_with_other_pins_fails(tmp_path):
         ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y\n.ends\n")
     with pytest.raises(SystemExit):
         ctrl_spice.read_extracted(tmp_path, {"sky130_fd_sc_hd__inv_1"}, CELLS)
+
+
+# ------------------------------------------------------------------------------
+# The DAC strobes alone
+# ------------------------------------------------------------------------------
+
+FLOP = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+STROBE_CELLS = dict(CELLS, sky130_fd_sc_hd__dfrtp_1={"pins": FLOP, "devices": 24})
+
+
+def strobe_netlist(skip=None):
+    body = " sky130_fd_sc_hd__clkbuf_4 tree (.A(clk_c), .X(leaf));\n"
+    body += " sky130_fd_sc_hd__inv_1 odd (.A(leaf), .Y(leaf_b));\n"
+    for index, name in enumerate(ctrl_spice.STROBES):
+        if name == skip:
+            continue
+        clock = "leaf_b" if name.endswith("odd") else "leaf"
+        body += f" sky130_fd_sc_hd__dfrtp_1 f{index} (.CLK({clock}), .D(d{index}), .RESET_B(rst_n), .Q({name}));\n"
+    body += " sky130_fd_sc_hd__dfrtp_1 other (.CLK(leaf), .D(x), .RESET_B(rst_n), .Q(y));\n"
+    body += " sky130_fd_sc_hd__inv_1 logic (.A(y), .Y(x));\n"
+    return netlist(body).replace(" output dn_even;", " output dn_even;\n wire leaf;")
+
+
+def test_strobe_cone_holds_the_clock_path_and_its_loads():
+    _ports, instances = ctrl_spice.read_netlist(strobe_netlist())
+    cone, loads, nets = ctrl_spice.strobe_cells(instances)
+    names = {instances[index][1] for index in cone}
+    assert names == {"tree", "odd", "f0", "f1", "f2", "f3"}
+    assert {instances[index][1] for index in loads} == {"other"}
+    assert {"clk_c", "leaf", "leaf_b"} <= nets and "x" not in nets
+    lines, _wires, _cone, _loads = ctrl_spice.write_strobes(instances, STROBE_CELLS, {"leaf": 2e-15, "x": 1e-15})
+    flop = next(line for line in lines if line.endswith("dfrtp_1") and " up_odd " in line)
+    assert flop.split()[1:4] == ["leaf_b", "d_up_odd", "rst_n"]
+    other = next(line for line in lines if "unused" in line and "dfrtp_1" in line)
+    assert other.split()[1:4] == ["leaf", "vss", "vss"]
+    assert _wires == ["cw0 leaf vss 2e-15"]
+
+
+def test_a_strobe_without_its_flip_flop_fails():
+    _ports, instances = ctrl_spice.read_netlist(strobe_netlist(skip="dn_odd"))
+    with pytest.raises(SystemExit):
+        ctrl_spice.strobe_cells(instances)
