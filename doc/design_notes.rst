@@ -2325,3 +2325,82 @@ only changes after 3d3bc63 besides the documents and pd's time-out. No
 second fresh-clone run was made after them: one takes 76 minutes, which did
 not fit in what was left of the session, and the 45-minute bound is missed in
 any case (ci-time in signoff/pending).
+
+19 DAC strobes from one flip-flop type
+======================================
+
+ctrl made each DAC request as the OR (or2_2) of a rising-edge flip-flop
+(dfrtp_1, even codes) and a falling-edge one (dfrtn_1, odd codes). The kit
+Liberty at ss, -40 C, 1.60 V gives dfrtp_1 0.59 ns rising and 0.69 ns falling,
+dfrtn_1 0.76 ns and 0.65 ns, and or2_2 0.12 ns and 0.69 ns, so every pulse
+was widened by the or2 and odd and even pulses differed by about 0.21 ns
+(design review R16). Both edges of one pulse are taken on the same clock edge
+type, so the clock tree cancels within a pulse and only the rise and fall
+delays of the output path remain.
+
+ctrl now gives the DAC four strobes (up_even, up_odd, dn_even, dn_odd), each
+straight from its own flip-flop. The odd strobes run on a gated inverse of
+CLK_C of their own (a latch that takes the enable while CLK_C is high and a
+nor2b), and the flow keeps every falling-edge flip-flop out of its library
+(DONT_USE_CELLS in flow/config.mk), so all four strobes are dfrtp_1. A plain
+negedge register with dfrtn_1 left out was tried first: synthesis then made
+the run clock a nand2 with an inverter after it, and the clock tree was built
+on the nand's output with 26 copies of that inverter, one for every
+rising-edge flip-flop. The routed netlist has 33 dfrtp_1 and no dfrtn_1, the
+slack is 15.57 ns (setup) and 0.116 ns (hold), with no violation.
+
+The dac cell merges each pair in a NOR whose pull-up is two series stacks in
+parallel with the inputs in swapped order (P 0.84 um each, N 0.42 um each),
+followed by a minimum inverter, so up, dn, upb and dnb inside the cell are as
+before and the rest of the cell is unchanged. The make-edge delay (the weak
+pull-up of the vcm request) was not tuned again, because no dac_pulse run
+finished (below).
+
+dac_pulse now drives the DAC from ctrl's routed strobe cells: the four
+flip-flops, every cell of their clock paths back to CLK_C and rst (clock tree
+buffers, both clock gates and their latches), and the 15 other cells whose
+inputs load those clock nets, each kit cell as Magic extracts it, with the
+routed wire capacitance (build/ctrl/ctrl_strobes.spice, written by
+scripts/ctrl_spice.py). The strobes' D inputs come from the bench, changing
+5 ns after the other clock edge as ctrl's window logic does. The whole ctrl
+as transistors was tried first and stepped about 1 us in 2.9 minutes at tt,
+so the 68 us of the bench would have taken over three hours. The bench adds
+odd_even_ns, the difference between the offsets of the odd and the even
+codes in a fit of the mean width with one common slope and an offset each,
+held to 0.1 ns by the project's row dac_odd_even. The model takes the two
+offsets as WIDTH_EVEN and WIDTH_ODD.
+
+19.1 Runs
+---------
+
+`signoff sim signoff/roaslope.toml dac_pulse` with the strobe cells did not
+finish within the bench's 20-minute limit at tt (1214 s of CPU) or at ss_cold
+(1213 s), so the DAC rows have no figure yet. A 4 us run of the same deck at
+tt took 61 s of CPU, so the cost grows along the run. The old deck took about
+10 s a corner. ff_hot, the sf_cold crossing, `make crossings`, the model bench
+and the short whole-circuit transient were not run. `make logic` passed (181,935
+checks, 0 failures, 0 unknown outputs), and the ctrl_odd_window fault, applied
+to a copy, gave 1,110 failures through `python3 benches/logic.py`.
+
+19.2 Design failures
+--------------------
+
+The next table keeps each failure met in this work, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 26 inverters on the run clock, one before each rising-edge flip-flop
+     - With dfrtn_1 left out, synthesis inverted the gated clock for the odd
+       strobes and made the run clock the inverse of that, and the tree was
+       built on the inverse.
+     - A clock gate of its own for the odd strobes on the inverse of CLK_C.
+   * - dac_pulse with the whole ctrl as transistors would run for hours
+     - ctrl's extracted cells cost about 2.9 CPU minutes per microsecond with
+       the bench's step control.
+     - Only the strobe flip-flops, their clock paths and the cells that load
+       them. Still past the 20-minute limit: open.
