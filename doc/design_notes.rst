@@ -2377,7 +2377,12 @@ offsets as WIDTH_EVEN and WIDTH_ODD.
 finish within the bench's 20-minute limit at tt (1214 s of CPU) or at ss_cold
 (1213 s), so the DAC rows have no figure yet. A 4 us run of the same deck at
 tt took 61 s of CPU, so the cost grows along the run. The old deck took about
-10 s a corner. ff_hot, the sf_cold crossing, `make crossings`, the model bench
+10 s a corner. A 16.9 us copy of the tt deck (codes +1, -1, +2, -2 only, run
+by hand in ngspice, 211 s of CPU, commit 400495d) gave widths of 243.508,
+243.509, 487.398 and 487.397 ns. The line through codes 1 and 2 has an
+offset of -0.38 ns (the buf_2 bench gave +0.019 ns), so the make-edge delay,
+which was set to cancel the or2's widening, now narrows every pulse and must
+be shortened. Two codes cannot separate odd from even. ff_hot, the sf_cold crossing, `make crossings`, the model bench
 and the short whole-circuit transient were not run. `make logic` passed (181,935
 checks, 0 failures, 0 unknown outputs), and the ctrl_odd_window fault, applied
 to a copy, gave 1,110 failures through `python3 benches/logic.py`.
