@@ -289,11 +289,15 @@ quit 0
 """
 
 
+def bench_circuit(deck):
+    """A bench deck's title line and its circuit, without its control section."""
+    title, body = (ROOT / "benches" / deck).read_text().split("\n", 1)
+    return title, body[:body.index(".control")]
+
+
 def dac_deck(header, netlist):
     """dac_pulse.sp's stimulus and load, its waveform written for measure.pulse_figures."""
-    text = (ROOT / "benches/dac_pulse.sp").read_text()
-    title, body = text.split("\n", 1)
-    body = body[:body.index(".control")]
+    title, body = bench_circuit("dac_pulse.sp")
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -542,9 +546,7 @@ def supply_run(nodes, off):
 
 def psrr_supply_deck(header, netlist):
     """psrr.sp's circuit: int1's offset at its operating point and its supply gain at the ripple."""
-    text = (ROOT / "benches/psrr.sp").read_text()
-    title, body = text.split("\n", 1)
-    body = body[:body.index(".control")]
+    title, body = bench_circuit("psrr.sp")
     return f"""{title}
 .include {header}
 .include {netlist}

@@ -2527,6 +2527,12 @@ positive the 3162 times run read -100.5 dBFS, and with the V3 gain alone
 sets tried. The stretch row is met by a wide margin, and the printed figure
 is a bound set by the model's noise, not the tone itself.
 
+The supply gains are taken with the DAC idle, because the model's supply
+gain is one number for each integrator. psrr shows the reference states 2
+to 8 dB worse (section 19), so the tone row is a figure for the idle state
+and may be optimistic by that much. The tone is near -155 dBFS, so the row is
+not at risk.
+
 20.3 Time
 ---------
 
@@ -2722,3 +2728,13 @@ psrr       30         0.5                                5         10
 mod_typ's two logic runs took about 14 CPU minutes each, and psrr and the
 model bench's samples a few minutes together, so this step added about 35
 CPU minutes. CI time stays open (ci-time in signoff/pending).
+
+The bench times of this run, read from the folder times of each bench, set
+the limits. mod_typ took 55.0 minutes (its two logic runs 24.7 minutes of
+that, side by side under load), so its limit is 115. wake took 59.4 minutes
+(ss_cold) against 120, mod_dc 51.7 against 120 and pd 24.1 against 55; every
+other bench took under a minute a corner against 10 or more. mod_typ's limit
+was raised after the run, and the commits after 2f5320d (documents, this
+limit, and a shared helper in blocks.py that reads a bench's circuit for
+two block decks) were not run through a second whole CI run. After the
+helper change, pytest and the model bench at tt were run.
