@@ -61,11 +61,14 @@ flow: $(FLOW_NET)
 $(FLOW_NET): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/run.sh
 	flow/run.sh
 
-ctrl: $(BUILD)/ctrl/ctrl.spice $(BUILD)/ctrl/ctrl_cosim.vvp
+ctrl: $(BUILD)/ctrl/ctrl.spice $(BUILD)/ctrl/ctrl_strobes.spice $(BUILD)/ctrl/ctrl_cosim.vvp
 
 $(BUILD)/ctrl/ctrl.spice: $(FLOW_NET) scripts/ctrl_spice.py scripts/kit_cells.tcl
 	@mkdir -p $(BUILD)/ctrl
 	$(PYTHON) scripts/ctrl_spice.py $(FLOW_NET) $(BUILD)/flow/ctrl_final.spef $@
+
+# Written with ctrl.spice: the DAC strobes and their clock paths for dac_pulse
+$(BUILD)/ctrl/ctrl_strobes.spice: $(BUILD)/ctrl/ctrl.spice ;
 
 # The same netlist for the long runs, simulated by Icarus inside ngspice
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

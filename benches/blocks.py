@@ -90,7 +90,7 @@ def int1_deck(header, netlist, vdd):
 Vsig   sig    0 dc 0 ac {{ain}}
 {HOLD.format(tag="1", outp="v1p", outn="v1n", signal="sig", inp="inp", inn="inn")}
 Vup    up     0 {{uplevel}}
-xdac   up lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
+xdac   up lo lo lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
 xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
 xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
 xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
@@ -295,18 +295,27 @@ def bench_circuit(deck):
     return title, body[:body.index(".control")]
 
 
+# dac_pulse.sp's run: its first pulse period starts at the edge j = 4 of CLK_C
+# (t0 = 0.25 us, each edge crossing mid-supply 1 ns after its start).
+DAC_ORIGIN = 0.25e-6 + 4 * T_COUNT + 1e-9
+DAC_STOP = 63.73e-6
+
+
 def dac_deck(header, netlist):
     """dac_pulse.sp's stimulus and load, its waveform written for measure.pulse_figures."""
     title, body = bench_circuit("dac_pulse.sp")
+    # The deck names ctrl's strobes from benches/; the block runs sit elsewhere.
+    if "../build/ctrl/ctrl_strobes.spice" not in body:
+        raise BlockError("dac_pulse.sp no longer includes ../build/ctrl/ctrl_strobes.spice")
+    body = body.replace("../build/ctrl/ctrl_strobes.spice", str(ROOT / "build/ctrl/ctrl_strobes.spice"))
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {modulator.KIT_CELLS}
 {body}
 .control
 set num_threads=1
 save v(dacp) v(dacn)
-tran 0.1n 62.5000u 0 20n
+tran 0.1n {DAC_STOP:g} 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata blocks_dac.data v(dacp) v(dacn)
@@ -456,7 +465,7 @@ def extract(folder, jobs=2):
     table = modulator.read_table(folder / "blocks_dac.data")
     pulses = measure.pulse_figures(modulator.column(table, "time"),
                                    modulator.column(table, "v(dacp)") - modulator.column(table, "v(dacn)"),
-                                   16 * T_COUNT, T_COUNT, VREF)
+                                   16 * T_COUNT, T_COUNT, VREF, start=DAC_ORIGIN)
     figures.update({f"dac_{name}": value for name, value in pulses.items()})
 
     figures["int1_noise_uvrms"] = measure.read_figures(logs["blocks_noise"], ["vn_uvrms"])["vn_uvrms"]
@@ -684,8 +693,9 @@ def model_parameters(figures):
         "FUNITY3": figures["quant_funity"],
         "COMP_OFFSET": figures["comp_offset"],
         "OFFSET1": figures["int1_offset"],
-        "DAC_GAIN": figures["dac_width_per_code"] / T_COUNT,
-        "WIDTH_ERROR": figures["dac_width_offset"],
+        "DAC_GAIN": figures["dac_width_per_code_split"] / T_COUNT,
+        "WIDTH_EVEN": figures["dac_width_offset_even"],
+        "WIDTH_ODD": figures["dac_width_offset_odd"],
         "SIGN_ERROR": figures["dac_sign_error"],
         "NOISE1": 1e-6 * figures["int1_noise_uvrms"],
         "SUPPLY_GAIN1": figures["supply_gain1"],

@@ -14,8 +14,10 @@ module ctrl_cosim (
   output wire rdn,
   output wire latch,
   output wire dump,
-  output wire up,
-  output wire dn,
+  output wire up_even,
+  output wire up_odd,
+  output wire dn_even,
+  output wire dn_odd,
   output wire code_0,
   output wire code_1,
   output wire code_2,
@@ -30,7 +32,8 @@ module ctrl_cosim (
   ctrl core (
     .clk_c(clk_c), .clk_s(clk_s), .rst(rst), .comp(comp),
     .integ(integ), .rdp(rdp), .rdn(rdn), .latch(latch), .dump(dump),
-    .up(up), .dn(dn), .code(code), .drdy(drdy), .valid(valid)
+    .up_even(up_even), .up_odd(up_odd), .dn_even(dn_even), .dn_odd(dn_odd),
+    .code(code), .drdy(drdy), .valid(valid)
   );
 
   assign {code_4, code_3, code_2, code_1, code_0} = code;

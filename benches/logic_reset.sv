@@ -14,13 +14,13 @@ module logic_reset;
   logic       clk_s = 1'b0;
   logic       rst;
   logic       comp  = 1'b0;
-  wire        integ, rdp, rdn, latch, dump, up, dn, drdy, valid;
+  wire        integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, drdy, valid;
   wire  [4:0] code;
 
   ctrl core (
     .clk_c(clk_c), .clk_s(clk_s), .rst(rst), .comp(comp),
     .integ(integ), .rdp(rdp), .rdn(rdn), .latch(latch), .dump(dump),
-    .up(up), .dn(dn), .code(code), .drdy(drdy), .valid(valid)
+    .up_even(up_even), .up_odd(up_odd), .dn_even(dn_even), .dn_odd(dn_odd), .code(code), .drdy(drdy), .valid(valid)
   );
 
   // ---------------------------------------------------------------------------
@@ -61,14 +61,14 @@ module logic_reset;
   // Unknown outputs
   // ---------------------------------------------------------------------------
 
-  wire [16:0] outputs = {integ, rdp, rdn, latch, dump, up, dn, code, drdy, valid};
+  wire [18:0] outputs = {integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, code, drdy, valid};
   integer     unknown = 0;
   integer     ready_after = 0;
   bit         watching = 1'b0;
 
-  function automatic integer unknown_bits(input logic [16:0] value);
+  function automatic integer unknown_bits(input logic [18:0] value);
     integer count = 0;
-    for (int bit_index = 0; bit_index < 17; bit_index++)
+    for (int bit_index = 0; bit_index < 19; bit_index++)
       if ($isunknown(value[bit_index])) count++;
     return count;
   endfunction

@@ -40,8 +40,12 @@ module logic_tb;
   wire rdn   = dut.logic_core.rdn;
   wire latch = dut.logic_core.latch;
   wire dump  = dut.logic_core.dump;
-  wire up    = dut.logic_core.up;
-  wire dn    = dut.logic_core.dn;
+  wire up_even = dut.logic_core.up_even;
+  wire up_odd  = dut.logic_core.up_odd;
+  wire dn_even = dut.logic_core.dn_even;
+  wire dn_odd  = dut.logic_core.dn_odd;
+  wire up      = up_even | up_odd;
+  wire dn      = dn_even | dn_odd;
 
   // ---------------------------------------------------------------------------
   // Clocks and stimulus
@@ -181,7 +185,7 @@ module logic_tb;
   endfunction
 
   task automatic check_idle(input string when);
-    check({integ, rdp, rdn, latch, dump, up, dn, drdy, valid} === '0
+    check({integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, drdy, valid} === '0
           && code === 5'd0, {"outputs idle ", when});
   endtask
 
@@ -205,6 +209,8 @@ module logic_tb;
     pulse_on = offset >= -COUNT_UNITS / 2 * pulse_size && offset < COUNT_UNITS / 2 * pulse_size;
     check(up === (pulse_on && pulse_expected > 0), $sformatf("up at k = %0d, code %0d", k, pulse_expected));
     check(dn === (pulse_on && pulse_expected < 0), $sformatf("dn at k = %0d, code %0d", k, pulse_expected));
+    check((pulse_size % 2 ? {up_even, dn_even} : {up_odd, dn_odd}) === 2'b00,
+          $sformatf("strobe of the other parity at k = %0d, code %0d", k, pulse_expected));
   endtask
 
   // Samples a quarter and three quarters into each counter period

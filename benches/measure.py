@@ -332,26 +332,27 @@ def rundown_tau(time, drive, charge, start, stop):
     return float(tau)
 
 
-def pulse_figures(time, vdiff, period, count, vref, codes=8, centre=8):
-    """DAC figures from one period per code, +1 -1 +2 -2 ... +8 -8.
+def pulse_figures(time, vdiff, period, count, vref, codes=8, centre=8, start=0.0):
+    """DAC figures from one period per code, +1 -1 +2 -2 ... +8 -8, from start.
 
     Widths are areas over vref. Returns the worst centroid from centre counts,
-    the worst and the mean half difference between signs, and the straight
-    line of the mean width against the code (offset and width per code), in s.
+    the worst and the mean half difference between signs, the straight line of
+    the mean width against the code (offset and width per code), and a fit
+    with one slope and an offset each for odd and even codes, in s.
     """
     time = _vector(time, "time")
     vdiff = _vector(vdiff, "vdiff", time.size)
     widths, centroids = [], []
     for index in range(2 * codes):
-        start = index * period
-        stop = start + period
-        area = window_integral(time, vdiff, start, stop)
-        moment = window_integral(time, vdiff * time, start, stop)
+        begin = start + index * period
+        stop = begin + period
+        area = window_integral(time, vdiff, begin, stop)
+        moment = window_integral(time, vdiff * time, begin, stop)
         if area == 0:
             raise ValueError(f"no pulse in period {index}")
         magnitude = index // 2 + 1
         width = area / vref * (1 if index % 2 == 0 else -1)
-        centroid = moment / area - start - centre * count
+        centroid = moment / area - begin - centre * count
         if not (magnitude - 0.5) * count < width < (magnitude + 0.5) * count or abs(centroid) > count:
             raise ValueError(f"code {magnitude} ({'+' if index % 2 == 0 else '-'}) is {width:.4g} s long "
                              f"with its centre {centroid:.4g} s off")
@@ -359,9 +360,19 @@ def pulse_figures(time, vdiff, period, count, vref, codes=8, centre=8):
         centroids.append(centroid)
     positive, negative = np.array(widths[0::2]), np.array(widths[1::2])
     magnitudes = np.arange(1, codes + 1)
-    slope, intercept = np.polyfit(magnitudes, (positive + negative) / 2, 1)
+    mean = (positive + negative) / 2
+    slope, intercept = np.polyfit(magnitudes, mean, 1)
+
+    # One slope, two offsets: least squares on [m, odd, even]
+    odd = magnitudes % 2 == 1
+    design = np.column_stack((magnitudes, odd, ~odd)).astype(float)
+    (slope_split, offset_odd, offset_even), *_ = np.linalg.lstsq(design, mean, rcond=None)
     return {"centroid": float(np.max(np.abs(centroids))),
             "area_diff": float(np.max(np.abs(positive - negative))),
             "sign_error": float(np.mean(positive - negative) / 2),
             "width_offset": float(intercept),
-            "width_per_code": float(slope)}
+            "width_per_code": float(slope),
+            "width_offset_odd": float(offset_odd),
+            "width_offset_even": float(offset_even),
+            "width_per_code_split": float(slope_split),
+            "odd_even": float(offset_odd - offset_even)}

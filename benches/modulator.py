@@ -23,7 +23,7 @@ START = 4e-6
 # g = 42.7 gives 2 ns edges at T_COUNT, and 16 g the same at T_SAMPLE.
 EDGE_GAIN = 2 * np.arctanh(0.8) * T_COUNT / (2 * np.pi * 2e-9)
 LEAD_IN = 12e-6
-OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up", "dn",
+OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up_even", "up_odd", "dn_even", "dn_odd",
            "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
 
 

@@ -60,12 +60,12 @@ Rinn   drvn   inn 1k noisy=0
 * ------------------------------------------------------------------------------
 
 * The DAC ends sit on VCM or on the references through the dac cell's own
-* switches. int2 and quant load V1 as in the integrate phase (integ = 1); both
-* are held in reset, which keeps their summing nodes at VCM without a DC loop
-* of their own.
+* switches, driven on the even strobes with the odd ones low. int2 and quant
+* load V1 as in the integrate phase (integ = 1); both are held in reset, which
+* keeps their summing nodes at VCM without a DC loop of their own.
 Vup    up     0 {dacstate > 0 ? vdd : 0}
 Vdn    dn     0 {dacstate < 0 ? vdd : 0}
-xdac   up dn vrefp vrefn vcm dacp dacn pd vdd 0 dac
+xdac   up lo dn lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
 xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
 xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
 xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant

@@ -8,12 +8,18 @@ V {}
 S {}
 E {}
 P 4 5 -80 -20 80 -20 80 140 -80 140 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=up dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=up_even dir=in}
 L 4 -100 0 -80 0 {}
-T {up} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=dn dir=in}
+T {up_even} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=up_odd dir=in}
 L 4 -100 20 -80 20 {}
-T {dn} -75 14 0 0 0.2 0.2 {}
+T {up_odd} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=dn_even dir=in}
+L 4 -100 40 -80 40 {}
+T {dn_even} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=dn_odd dir=in}
+L 4 -100 60 -80 60 {}
+T {dn_odd} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vrefp dir=inout}
 L 4 100 0 80 0 {}
 T {vrefp} 75 -6 0 1 0.2 0.2 {}
@@ -29,9 +35,9 @@ T {dacp} 75 54 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=dacn dir=out}
 L 4 100 80 80 80 {}
 T {dacn} 75 74 0 1 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=pd dir=in}
-L 4 -100 40 -80 40 {}
-T {pd} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=pd dir=in}
+L 4 -100 80 -80 80 {}
+T {pd} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=vdd dir=inout}
 L 4 100 100 80 100 {}
 T {vdd} 75 94 0 1 0.2 0.2 {}

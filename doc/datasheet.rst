@@ -33,7 +33,7 @@ The block diagram shows the signal path.
                |              +------------------>| integrate,    |                 |
              Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP
                |                                  +---------------+
-    VREFP/VREFN/VCM --> dac <-- UP, DN (one pulse of |q| counter periods, centred on k = 8)
+    VREFP/VREFN/VCM --> dac <-- UP, DN as even and odd strobes (one pulse of |q| counter periods, centred on k = 8)
     bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl and the integrating caps
 
 Every OTA is a fully differential two-stage Miller amplifier with an NMOS
@@ -217,7 +217,10 @@ without zero. It changes once a period at the CLK_C rising edge that starts
 k = 13, one counter period before DRDY rises, and stays until the same edge
 of the next period. DRDY is high during k = 14 and 15, so CODE may be read on
 the rising edge of DRDY. The code of one period sets the DAC pulse of the
-next, and every pulse is centred on k = 8, whatever its length.
+next, and every pulse is centred on k = 8, whatever its length. ctrl gives
+each pulse on one of four strobes (up or dn, for even or odd lengths), each
+straight from a rising-edge flip-flop, so that both edges of every pulse
+pass the same cells; the DAC merges each pair in matched NORs.
 
 6 Power-down and wake
 =====================

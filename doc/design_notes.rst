@@ -2625,7 +2625,7 @@ the branch would have left the DAC rows and the SNDR row unmeasured, so it
 was not merged. Its commits are kept in the history as a merge that takes
 none of their changes. The offset on the real path stays open as
 dac-real-driver in signoff/pending, beside crossing-dac-width. Two failures
-were met on the branch.
+were met on the branch. Section 25 takes the branch into the product.
 
 .. list-table::
    :header-rows: 1
@@ -2642,8 +2642,8 @@ were met on the branch.
    * - dac_pulse with ctrl's strobe cells passed its 20-minute limit
      - The extracted kit cells with 0.25 ns clock-edge points cost minutes
        of CPU a microsecond over the bench's 68 us with gear and trtol 1.
-     - Open. A shorter bench (fewer codes a run, codes in parallel runs)
-       or a DAC that takes its edges apart is the next attempt.
+     - Section 25: the cells that only load the clock nets become their
+       pin capacitance, and the bench finishes in about 7 CPU minutes.
 
 22 Power with the logic
 =======================
@@ -2738,3 +2738,242 @@ was raised after the run, and the commits after 2f5320d (documents, this
 limit, and a shared helper in blocks.py that reads a bench's circuit for
 two block decks) were not run through a second whole CI run. After the
 helper change, pytest and the model bench at tt were run.
+
+25 The DAC strobes taken
+========================
+
+The four-strobe DAC of section 21 is taken into the product (design review
+R16). ctrl's odd and even pulses both come from dfrtp_1 flip-flops, each
+strobe goes to the DAC on its own, and the DAC merges each pair in its
+matched NORs, so both edges of a pulse pass one cell path.
+
+25.1 The bench's cost
+---------------------
+
+Short copies of dac_pulse.sp at tt (4.5 us, the first +1 code, run side by
+side) show where its time goes. Every run gives the same width to 0.003 ns.
+
+==========================================================  ======  =======
+Deck                                                        CPU, s  Points
+==========================================================  ======  =======
+Strobe cone and the 15 cells that load its nets, extracted  47      not read
+The loading cells as their pin capacitance                  25      4,622
+The same with plain 2 ns clock edges                        21      not read
+==========================================================  ======  =======
+
+The 15 loading cells are flip-flops and gates whose other inputs are still:
+only their input pins load the clock nets, so ctrl_spice.py now writes each
+as the capacitance of its pins on those nets, from the kit's tt Liberty
+(about 1.8 fF a clock pin). The cone itself (the four strobe flip-flops, the
+two clock gates and every buffer back to CLK_C, 18 cells) stays as Magic
+extracts it, with the routed wire capacitance. The clock keeps its 0.25 ns
+edge points (section 23), which cost little here. Each time point costs
+about 1.7 ms, most of it in the extracted int1, so the bench's cost is its
+clock edges times int1. The whole bench now takes about 400 CPU seconds a
+corner (tt 403 s, ss_cold 411 s, ff_hot 386 s), against about 10 s with
+the kit buffer from ideal sources. It runs in dac_pulse and again in the
+model bench's DAC block run, and the whole run of commit 82d8ab4 (section
+26) spent 24 CPU minutes in dac_pulse and 51 in the model bench, whose
+three corners ran last and lengthened the run.
+
+The clock now runs in bursts. Each burst holds the clock period in which a
+strobe flip-flop takes a new D and the period before it, and starts and
+ends while CLK_C is low (a behavioural source multiplies the running clock
+by a gate). That leaves 62 of the 260 clock periods. Every node of the
+strobe path settles within a few ns of an edge, so between bursts it rests
+as between two edges of the running clock. The same circuit with the
+running and the burst clock (run by hand at each corner, side by side):
+
+=======  =====================  =====================  ===========  ===========
+Corner   Width offset, ns       Odd against even, ns   Centroid,    CPU, s
+         (running, burst)       (running, burst)       ns (burst)   (running,
+                                                                    burst)
+=======  =====================  =====================  ===========  ===========
+tt       0.0684, 0.0686         0.0050, 0.0044         2.607        403, 173
+ss_cold  0.0498, 0.0500         0.0083, 0.0088         4.385        411, 179
+ff_hot   0.1028, 0.1028         0.0024, 0.0024         1.964        386, 159
+sf_cold  0.0138, 0.0159         0.0002, 0.0021         3.785        454, 181
+=======  =====================  =====================  ===========  ===========
+
+The figures agree within 0.002 ns, far inside the rows, and the bench takes
+less than half the time. The crossings run of section 25.2 was made with
+the running clock. The model bench's limit is raised from 15 to 30 minutes
+for its DAC block run.
+
+25.2 The stop-edge delay
+------------------------
+
+With ctrl's strobe cells every pulse came out about 0.37 ns narrow at every
+corner (four-code runs, codes +1, -1, +2, -2, the offset taken as the +-1
+width error less the slope between codes 1 and 2): tt -0.37, ss_cold
+-0.35, ff_hot -0.36, sf_cold -0.32, fs_cold -0.40 ns. The kit buffer in the
+old bench had widened each pulse and so hidden the cause, which node
+timings at tt from one ideal strobe edge show. A pulse starts when the
+reference switch closes, after the cm switch has opened (break before
+make): 1.07 ns after the strobe, through upb, up, the cm request's AOI,
+its weak pull-up and two inverters, then the switch drivers. It ends when
+the cm switch closes again, 0.79 ns after the strobe, because req_up is one
+NOR after upb. The start waits three gates longer.
+
+The fix holds the stop back by as much: req_up and req_dn each pass two
+inverters after their NOR, the first pulling up through a 50 kOhm
+high-po resistor and the second sized as the cm request's last stage. Only
+the falling edge of the request is delayed, which is the pulse's stop; its
+rising edge still arrives before the cm switch has opened. The tries, from
+the four-code runs:
+
+=============================================  =====  =======  ======  =======  =======
+DAC (offset in ns)                             tt     ss_cold  ff_hot  sf_cold  fs_cold
+=============================================  =====  =======  ======  =======  =======
+As on the branch                               -0.37  -0.35    -0.36   -0.32    -0.40
+cm request's weak P 0.84 um (was 0.42)         -0.30  -0.23    -0.31   -0.19    not run
+cm request's weak P 1.26 um                    -0.32  -0.26    -0.32   -0.23    not run
+Two inverters, first P 0.42/0.15               -0.25  -0.13    -0.27   -0.10    -0.27
+Two inverters, first P 0.42/0.25               -0.20  -0.07    -0.23   -0.02    -0.21
+Two inverters, first P 0.42/0.35               -0.14  -0.03    -0.19   +0.10    -0.12
+First P 0.84/0.15 through 40 kOhm              -0.12  -0.01    -0.14   -0.04    -0.10
+First P 0.84/0.15 through 80 kOhm              +0.11  +0.29    +0.04   +0.19    +0.16
+First P 0.84/0.15 through 50 kOhm (taken)      -0.06  +0.06    -0.10   +0.02    -0.05
+=============================================  =====  =======  ======  =======  =======
+
+A gate delay grows about twice from ff_hot to ss_cold while the missing
+width stays near 0.35 ns, so a delay of weak gates alone spread the corners
+apart. A resistor's delay moves less with the corner, and 50 kOhm leaves
+every corner within 0.11 ns. With 50 kOhm the four-code runs at the other
+crossings gave ff_low_vdd_hot -0.12, ss_low_rc_cold -0.03 and
+ff_high_rc_hot -0.04 ns.
+
+The whole dac_pulse deck with this DAC and ctrl's strobe cells (run by hand
+at each corner before the commit, the same circuit as the commit's):
+
+=======  ============  ======================  ===============  ===========
+Corner   Width offset  Odd against even codes  Area difference  Centroid
+=======  ============  ======================  ===============  ===========
+tt       0.068 ns      0.005 ns                0.001 ns         2.61 ns
+ss_cold  0.050 ns      0.008 ns                0.002 ns         4.38 ns
+ff_hot   0.103 ns      0.002 ns                0.001 ns         1.97 ns
+sf_cold  0.014 ns      0.000 ns                0.007 ns         3.78 ns
+=======  ============  ======================  ===============  ===========
+
+`signoff run -j 4 crossings/crossings.toml --out build/signoff/crossings`
+(the command of `make crossings` with four jobs, schematic int1, 745 s of
+wall time) ended SIGNOFF PASS with its 16 rows met. dac_pulse gave a width
+offset of 0.013 ns at sf_cold (0.40 ns with the kit buffer, section 11),
+0.033 ns at fs_cold, 0.109 ns at ff_low_vdd_hot, 0.047 ns at ss_low_rc_cold
+and 0.026 ns at ff_high_rc_hot, odd against even codes 0.009 ns at worst,
+and a centroid of 4.27 ns at worst. crossing-dac-width and dac-real-driver
+leave signoff/pending.
+
+The model bench at tt with this DAC (`signoff sim signoff/roaslope.toml
+model --corner tt -j 2`, 626 s of wall time beside the crossings run) gave
+SNDR 88.19 dB (88.46 dB before) and a supply tone of -99.57 dBFS.
+
+The width per code is 243.87 to 243.89 ns against 244.14 ns, a gain error
+of 0.1% that the model takes as its DAC gain (DAC_GAIN from the model
+bench's DAC block run).
+
+
+26 The whole runs of this step
+==============================
+
+`.ci/run` on a clean clone of commit 82d8ab4 (the four-strobe DAC with the
+running clock in dac_pulse), with an empty HOME on 8 cores, took 115
+minutes (6,879 s) of wall time and 760 CPU minutes (user), and exited 0.
+signoff/int1.toml and signoff/roaslope.toml both ended SIGNOFF PASS, with
+the 33 rows of the spec group met (5,681 s) and the three planted faults of
+roaslope.toml caught (1,066 s). Among the rows: dac_width_offset 0.050 to
+0.103 ns, dac_odd_even 0.0024 to 0.0083 ns, psrr 47.62 dB (ss_cold sample
+10, DAC up), power 251.2 uW at tt, pd_current 1.63 uA, wake 4.25 us and
+SNDR 87.7 to 88.15 dB. A side branch's helper compiled Verilog on one core
+beside the first 12 minutes of the run, and four hand runs of the burst
+clock (section 25.1, 11 CPU minutes) and two 40 us cuts of mod_dc ran
+beside its last 10 minutes.
+
+psrr's worst fell from 49.95 dB (section 24) to 47.62 dB, still above 46 dB.
+The dac cell stands before int1 in the deck and its new devices draw their
+mismatch first, so the ten samples are not the ten of section 24; this was
+not run apart.
+
+The next table gives the profile, from ps every 15 s (/proc/PID/cwd names
+the bench; short processes are missed; the fault runs are counted with their
+bench).
+
+=========  =========  ===============================  ========  ==========
+Bench      Processes  Span of its slowest corner, min  CPU, min  Limit, min
+=========  =========  ===============================  ========  ==========
+wake       6          90.5 (ss_cold)                   276       120
+mod_dc     19         76.3 (ss_cold)                   259       120
+mod_typ    4          82.5                             83        115
+model      111        23.9 (tt)                        55        30
+pd         1          36.5                             17        55
+dac_pulse  3          12.5 (ss_cold)                   24        20
+psrr       30         0.3                              4         10
+=========  =========  ===============================  ========  ==========
+
+The run was 43 minutes longer than that of section 24, for two reasons.
+The DAC deck with ctrl's strobe cells ran nine times in the spec group
+(dac_pulse, and the DAC block runs of the model bench and of mod_dc, about
+10 CPU minutes each under load) and three more times in the
+quant_rref_unit fault's model runs, which came last. And every long
+process took more CPU than before: mod_dc's six main runs 38 CPU minutes
+each, where a 40 us cut of the same deck at tt took 83 s on a quiet machine
+with either DAC (82.9 s with the dac cell of the side branch, 82.6 s with
+this one), which scales to about 21 minutes. With 15 simulator processes on
+8 cores for most of the run, each process's CPU time grows, so the CPU
+minutes above overstate the work.
+
+The burst clock of section 25.1 cuts each DAC deck to less than half.
+
+`.ci/run` on a clean clone of commit 66ac89c (the burst clock), with an
+empty HOME on 8 cores and nothing else running, took 99 minutes (5,937 s)
+of wall time and 660 CPU minutes (user), and exited 0. Both configurations
+ended SIGNOFF PASS, the spec group in 5,023 s with its 33 rows met and the
+three faults of roaslope.toml caught in 780 s. Among the rows:
+dac_width_offset 0.050 to 0.103 ns, dac_odd_even 0.0024 to 0.0088 ns, psrr
+47.62 dB, noise 18.2 uVrms, power 251.2 uW at tt with 11.5 uW of logic,
+pd_current 1.63 uA, wake 4.25 us, SNDR 87.8 to 88.3 dB and supply tone
+-98.65 dBFS. The datasheet's tables and the README are written from this
+run. Its profile:
+
+=========  =========  ===============================  ========  ==========
+Bench      Processes  Span of its slowest corner, min  CPU, min  Limit, min
+=========  =========  ===============================  ========  ==========
+wake       6          78.5 (tt)                        250       120
+mod_dc     19         68.2 (ss_cold)                   224       120
+mod_typ    4          74.4                             78        115
+model      121        12.5 (tt)                        33        30
+pd         1          26.3                             14        55
+dac_pulse  3          6.7 (ss_cold)                    12        20
+psrr       30         0.3                              5         10
+=========  =========  ===============================  ========  ==========
+
+The burst clock took 16 minutes off the whole run, but it is still 27
+minutes longer than that of section 24, and the wake bench, whose longest
+process ran from minute 7 to minute 86, sets its length. ci-time stays in
+signoff/pending with this figure.
+
+
+26.1 Review of the step and the bench limits
+--------------------------------------------
+
+The diff since c2dc5c7 was read again as a review would read it. The dac
+cell's new devices each carry their reason on the sheet (the first
+inverter's sizes were added after the run of 66ac89c, a text change only).
+Every new node has a DC path: req_up_r and req_dn_r reach their inverter's
+output through the resistor. In power-down, pd forces req_up_raw and
+req_dn_raw low, so both requests are low and every switch gate is defined
+as before. dac_pulse is driven by ctrl's strobe cells in the burst clock
+of section 25.1, checked against the running clock at four corners. psrr
+and noise drive the DAC's even strobes from ideal levels; the odd strobes
+reach the same NOR output, so the three states are the DAC's own.
+
+Each bench's minutes limit is now at least twice its span in the run of
+66ac89c (section 26): wake 160 (78.5 measured), mod_typ 150 (74.4),
+mod_dc 140 (68.2), pd 55 (26.3), model 30 (12.5), dac_pulse 20 (6.7), and
+10 or more for every bench that took under a minute. The raised limits were
+not run through a whole CI run.
+
+The whole run after these changes was not made. It takes about 99 minutes
+here, and the session had under 20 minutes left. It would also miss the
+45-minute bound, which no change of this step reaches (ci-time in
+signoff/pending). Issue 12 is therefore not called resolved.

@@ -176,11 +176,17 @@ state column says what has been run so far.
      - The DAC row fails on the real path, and the model's SNDR is 3.5 dB
        optimistic at ss_cold
      - Four strobes from one flip-flop type, merged in the DAC's matched
-       NORs, built on a side branch; not taken, because dac_pulse with
-       ctrl's strobe cells passed its 20-minute limit unfinished.
-     - dac_pulse from ctrl's cells with an odd-even row (built, not
-       finished).
-     - Open: dac-real-driver in signoff/pending (design notes, section 21)
+       NORs; the cells that only load ctrl's clock nets become their pin
+       capacitance, so dac_pulse finishes in about 7 CPU minutes; req_up
+       and req_dn wait, on their falling edge, as long as the cm switch's
+       break (design notes, sections 21 and 25).
+     - dac_pulse from ctrl's extracted strobe cells with their clock paths
+       at every corner, with the odd-even row at 0.1 ns; the same bench at
+       the five crossings (`make crossings`); the model's DAC block run
+       from the same deck.
+     - Run: width offset 0.050 to 0.103 ns and odd against even codes
+       0.009 ns at worst in the whole run of 66ac89c; 0.013 to 0.109 ns at
+       the crossings (design notes, sections 25 and 26)
    * - R17
      - The datasheet's source column copies signoff's netlist field, which
        says schematic whenever any cell of a bench is undrawn.

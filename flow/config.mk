@@ -41,6 +41,12 @@ export CTS_BUF_LIST          = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf
 export CTS_ARGS              = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                                -buf_list "$(CTS_BUF_LIST)" -no_insertion_delay
 
+# No falling-edge flip-flops. The DAC's odd strobes must rise and fall as the
+# even ones do, so synthesis maps a negedge register to dfrtp behind a clock
+# inverter; dfrtn's edges differ from dfrtp's by about 0.2 ns at ss, -40 C.
+export DONT_USE_CELLS       += sky130_fd_sc_hd__dfrtn_1 sky130_fd_sc_hd__dfbbn_1 \
+                               sky130_fd_sc_hd__dfbbn_2 sky130_fd_sc_hd__sdfrtn_1
+
 export HOLD_SLACK_MARGIN     = 0.1
 export SETUP_SLACK_MARGIN    = 0.2
 export TNS_END_PERCENT       = 100

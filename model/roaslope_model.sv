@@ -29,7 +29,8 @@ module roaslope_model #(
   parameter real COMP_OFFSET   = 0.0,
   parameter real OFFSET1       = 0.0,
   parameter real DAC_GAIN      = 1.0,
-  parameter real WIDTH_ERROR   = 0.0,
+  parameter real WIDTH_EVEN    = 0.0,
+  parameter real WIDTH_ODD     = 0.0,
   parameter real SIGN_ERROR    = 0.0,
   parameter real NOISE1        = 0.0,
   parameter int  NOISE_SEED    = 1,
@@ -60,11 +61,15 @@ module roaslope_model #(
   real v1, v2, v3;
 
   // Control
-  logic comp, integ, rdp, rdn, latch, dump, up, dn;
+  logic comp, integ, rdp, rdn, latch, dump;
+  logic up_even, up_odd, dn_even, dn_odd, up, dn;
+
+  assign up = up_even | up_odd;
+  assign dn = dn_even | dn_odd;
 
   ctrl logic_core (
     .clk_c, .clk_s, .rst, .comp,
-    .integ, .rdp, .rdn, .latch, .dump, .up, .dn,
+    .integ, .rdp, .rdn, .latch, .dump, .up_even, .up_odd, .dn_even, .dn_odd,
     .code, .drdy, .valid
   );
 
@@ -131,7 +136,7 @@ module roaslope_model #(
   real    v_dac, noise, sigma, w1_before, w2_before, u3;
   integer seed, steps;
   logic   integ_now, rdp_now, rdn_now, dump_now, latch_now, latch_before;
-  logic   up_now, dn_now, reset_now, pulse_last;
+  logic   up_now, dn_now, odd_now, reset_now, pulse_last;
 
   initial begin
     // Step tables: int1 (Rin and Rdac always connected), int2, and the
@@ -156,7 +161,7 @@ module roaslope_model #(
     #(SUBSTEP / 2);
     forever begin
       {integ_now, rdp_now, rdn_now, dump_now, latch_now} = {integ, rdp, rdn, dump, latch};
-      {up_now, dn_now, reset_now} = {up, dn, rst};
+      {up_now, dn_now, odd_now, reset_now} = {up, dn, up_odd | dn_odd, rst};
 
       // Comparator: decides on the rising edge of latch, on V3 at that edge
       if (latch_now && !latch_before)
@@ -167,12 +172,13 @@ module roaslope_model #(
         noise = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       steps = steps + 1;
 
-      // DAC: the pulse's width error and its sign-dependent part enter as
-      // extra DAC voltage over the first DT of a pulse, so their area is exact.
+      // DAC: the pulse's width error (odd and even codes apart) and its
+      // sign-dependent part enter as extra DAC voltage over the first DT of a
+      // pulse, so their area is exact.
       v_dac = up_now ? DAC_GAIN * VREF : (dn_now ? -DAC_GAIN * VREF : 0.0);
       if ((up_now || dn_now) && !pulse_last)
         v_dac = v_dac + (up_now ? 1.0 : -1.0) * DAC_GAIN * VREF
-                * (WIDTH_ERROR + (up_now ? SIGN_ERROR : -SIGN_ERROR)) / DT;
+                * ((odd_now ? WIDTH_ODD : WIDTH_EVEN) + (up_now ? SIGN_ERROR : -SIGN_ERROR)) / DT;
       pulse_last = up_now || dn_now;
 
       // Chain: each stage takes the step mean of the one before it

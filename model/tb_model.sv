@@ -28,7 +28,8 @@ module tb_model;
   parameter real COMP_OFFSET  = 0.0;
   parameter real OFFSET1      = 0.0;
   parameter real DAC_GAIN     = 1.0;
-  parameter real WIDTH_ERROR  = 0.0;
+  parameter real WIDTH_EVEN   = 0.0;
+  parameter real WIDTH_ODD    = 0.0;
   parameter real SIGN_ERROR   = 0.0;
   parameter real NOISE1       = 0.0;
   parameter int  NOISE_SEED   = 1;
@@ -48,7 +49,7 @@ module tb_model;
     .GAIN1(GAIN1), .GAIN2(GAIN2), .GAIN3(GAIN3),
     .FUNITY1(FUNITY1), .FUNITY2(FUNITY2), .FUNITY3(FUNITY3),
     .SWING(SWING), .COMP_OFFSET(COMP_OFFSET), .OFFSET1(OFFSET1),
-    .DAC_GAIN(DAC_GAIN), .WIDTH_ERROR(WIDTH_ERROR), .SIGN_ERROR(SIGN_ERROR),
+    .DAC_GAIN(DAC_GAIN), .WIDTH_EVEN(WIDTH_EVEN), .WIDTH_ODD(WIDTH_ODD), .SIGN_ERROR(SIGN_ERROR),
     .NOISE1(NOISE1), .NOISE_SEED(NOISE_SEED),
     .SUPPLY_GAIN1(SUPPLY_GAIN1), .SUPPLY_GAIN2(SUPPLY_GAIN2), .SUPPLY_GAIN3(SUPPLY_GAIN3)
   ) dut (.*);

@@ -12,8 +12,10 @@ module ctrl (
   output logic       rdn,
   output logic       latch,
   output logic       dump,
-  output logic       up,
-  output logic       dn,
+  output logic       up_even,
+  output logic       up_odd,
+  output logic       dn_even,
+  output logic       dn_odd,
   output logic [4:0] code,
   output logic       drdy,
   output logic       valid
@@ -172,10 +174,16 @@ module ctrl (
     else     drdy <= phase_next >= 4'd14;
 
   // DAC pulse centred on phase 8: even counts on rising edges, odd counts on
-  // falling edges, half a period wider on each side.
+  // falling edges, half a period wider on each side. Each strobe goes to the
+  // DAC on its own, so both edges of a pulse come from one flip-flop. The odd
+  // strobes run on a gated inverse of CLK_C of their own, and the flow keeps
+  // falling-edge cells out of its library (flow/config.mk), so odd and even
+  // pulses come from the same rising-edge flip-flop with the same delays.
   logic [3:0] half;
   logic       even_window, odd_window;
-  logic       up_rise, dn_rise, up_fall, dn_fall;
+  logic       clk_odd;
+
+  clock_gate_inverse odd_gate (.clk(clk_c), .enable(!rst), .gated(clk_odd));
 
   assign half        = pulse_count >> 1;
   assign even_window = !pulse_count[0] && phase_next >= 4'd8 - half && phase_next < 4'd8 + half;
@@ -183,24 +191,21 @@ module ctrl (
 
   always_ff @(posedge clk_run or negedge rst_n)
     if (!rst_n) begin
-      up_rise <= 1'b0;
-      dn_rise <= 1'b0;
+      up_even <= 1'b0;
+      dn_even <= 1'b0;
     end else begin
-      up_rise <= even_window & pulse_sign;
-      dn_rise <= even_window & ~pulse_sign;
+      up_even <= even_window & pulse_sign;
+      dn_even <= even_window & ~pulse_sign;
     end
 
-  always_ff @(negedge clk_run or negedge rst_n)
+  always_ff @(posedge clk_odd or negedge rst_n)
     if (!rst_n) begin
-      up_fall <= 1'b0;
-      dn_fall <= 1'b0;
+      up_odd <= 1'b0;
+      dn_odd <= 1'b0;
     end else begin
-      up_fall <= odd_window & pulse_sign;
-      dn_fall <= odd_window & ~pulse_sign;
+      up_odd <= odd_window & pulse_sign;
+      dn_odd <= odd_window & ~pulse_sign;
     end
-
-  assign up = up_rise | up_fall;
-  assign dn = dn_rise | dn_fall;
 
 endmodule
 
@@ -217,5 +222,22 @@ module clock_gate (
     if (!clk) enable_low = enable;
 
   assign gated = clk & enable_low;
+
+endmodule
+
+// The same gate for the inverse clock: enable is captured while the clock is
+// high, and gated rises on the clock's falling edges.
+module clock_gate_inverse (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  logic enable_high;
+
+  always_latch
+    if (clk) enable_high = enable;
+
+  assign gated = !clk & enable_high;
 
 endmodule

@@ -26,7 +26,7 @@ SUPPLIES = {"VPWR": "vddl", "VPB": "vddl", "VGND": "vss", "VNB": "vss"}
 OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "SUM", "COUT", "GCLK"}
 
 # netlist/roaslope.spice instantiates ctrl with exactly these pins, in this order
-PORTS = ["clk_c", "clk_s", "rst", "comp", "integ", "rdp", "rdn", "latch", "dump", "up", "dn",
+PORTS = ["clk_c", "clk_s", "rst", "comp", "integ", "rdp", "rdn", "latch", "dump", "up_even", "up_odd", "dn_even", "dn_odd",
          "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?)"
@@ -198,6 +198,108 @@ def read_extracted(folder, names, library):
     return cells, text
 
 
+# ------------------------------------------------------------------------------
+# The DAC strobes alone
+# ------------------------------------------------------------------------------
+
+# The strobe flip-flops with every cell of their clock paths back to the ports,
+# for dac_pulse: the whole ctrl as transistors costs about two CPU minutes per
+# microsecond. The strobes' D and RESET_B become ports.
+STROBES = ["up_even", "up_odd", "dn_even", "dn_odd"]
+STROBE_PORTS = ["clk_c", "rst", "rst_n"] + [f"d_{name}" for name in STROBES] + STROBES
+
+
+def strobe_cells(instances):
+    """Indexes of the strobe flip-flops and their clock cone, and of the cells that load that cone."""
+    drivers = {}
+    for index, (_cell, _name, pins) in enumerate(instances):
+        for pin, net in pins.items():
+            if pin in OUTPUTS and net:
+                drivers[net] = index
+    cone, nets = set(), set()
+    pending = []
+    for strobe in STROBES:
+        if strobe not in drivers or "CLK" not in instances[drivers[strobe]][2]:
+            raise SystemExit(f"{strobe} is not driven by a flip-flop")
+        cone.add(drivers[strobe])
+        pending.append(instances[drivers[strobe]][2]["CLK"])
+    while pending:
+        net = pending.pop()
+        if net in nets:
+            continue
+        nets.add(net)
+        if net not in drivers:
+            continue
+        index = drivers[net]
+        cone.add(index)
+        pending += [net for pin, net in instances[index][2].items() if pin not in OUTPUTS and net]
+    loads = {index for index, (_cell, _name, pins) in enumerate(instances) if index not in cone
+             and any(pin not in OUTPUTS and net in nets for pin, net in pins.items())}
+    return cone, loads, nets
+
+
+# The kit's Liberty at tt gives each input pin's capacitance (pF).
+KIT_LIBERTY = KIT_SPICE.parents[1] / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def pin_capacitances(text):
+    """{(cell, pin): farads} from a Liberty text: the first capacitance of each pin."""
+    found, cell, pin = {}, None, None
+    for line in text.splitlines():
+        words = re.match(r'\s*(cell|pin|capacitance)\s*[(:]\s*"?([\w.+-]+)"?', line)
+        if not words:
+            continue
+        keyword, value = words.groups()
+        if keyword == "cell":
+            cell, pin = value, None
+        elif keyword == "pin":
+            pin = value
+        elif cell and pin and (cell, pin) not in found:
+            found[(cell, pin)] = float(value) * 1e-12
+    return found
+
+
+def write_strobes(instances, cells, caps, pin_caps):
+    """ctrl_strobes: the cone as extracted cells, and each load cell as its Liberty pin capacitance.
+
+    A load cell's output does not move (its other inputs are still), so only
+    its input pins on the cone's nets load the path.
+    """
+    cone, loads, nets = strobe_cells(instances)
+    strobe_drivers = {pins.get("Q"): index for index, (_cell, _name, pins) in enumerate(instances)
+                      if pins.get("Q") in STROBES}
+    lines = []
+    for index in sorted(cone):
+        cell, name, connections = instances[index]
+        pins = []
+        for pin in cells[cell]["pins"]:
+            net = connections.get(pin)
+            if pin in SUPPLIES:
+                pins.append(SUPPLIES[pin])
+            elif index in strobe_drivers.values() and pin == "D":
+                pins.append(f"d_{connections['Q']}")
+            elif index in strobe_drivers.values() and pin == "RESET_B":
+                pins.append("rst_n")
+            elif pin in OUTPUTS:
+                pins.append(net_name(net) if net and (net in nets or net in STROBES) else f"unused{index}_{pin.lower()}")
+            elif net in nets:
+                pins.append(net_name(net))
+            else:
+                pins.append("vss")
+        lines.append(f"x{index} {' '.join(pins)} {EXTRACTED}{cell}")
+    for index in sorted(loads):
+        cell, name, connections = instances[index]
+        for pin, net in sorted(connections.items()):
+            if pin in OUTPUTS or net not in nets:
+                continue
+            if (cell, pin) not in pin_caps:
+                raise SystemExit(f"no Liberty capacitance for {cell} pin {pin}")
+            lines.append(f"cl{index}_{pin.lower()} {net_name(net)} vss {pin_caps[(cell, pin)]:.4g}")
+    wires = [f"cw{index} {net_name(net)} vss {farads:.4g}"
+             for index, (net, farads) in enumerate(sorted(caps.items())) if net in nets and farads > 0]
+    return lines, wires, len(cone), len(loads)
+
+
 def main(verilog_path, spef_path, spice_path):
     ports, instances = read_netlist(Path(verilog_path).read_text())
     library = kit_cells(KIT_SPICE)
@@ -223,6 +325,17 @@ def main(verilog_path, spef_path, spice_path):
               f".subckt ctrl {' '.join(PORTS)} vdd vss",
               "vlogic vdd vddl 0"]
     Path(spice_path).write_text("\n".join(header + lines + caps + [".ends ctrl", ""]))
+
+    strobe_lines, strobe_wires, cone, loads = write_strobes(instances, cells, read_spef(Path(spef_path).read_text()),
+                                                            pin_capacitances(KIT_LIBERTY.read_text()))
+    header = [f"* ctrl_strobes.spice: generated by scripts/ctrl_spice.py from {verilog_path}; do not edit",
+              f"* the DAC strobes' flip-flops and clock paths ({cone} cells, kit cells as Magic extracts them)",
+              f"* and the {loads} cells that load those nets, each as its input pins' capacitance in {KIT_LIBERTY.name}",
+              *definitions,
+              f".subckt ctrl_strobes {' '.join(STROBE_PORTS)} vdd vss",
+              "vlogic vdd vddl 0"]
+    strobes_path = Path(spice_path).with_name("ctrl_strobes.spice")
+    strobes_path.write_text("\n".join(header + strobe_lines + strobe_wires + [".ends ctrl_strobes", ""]))
 
 
 if __name__ == "__main__":

@@ -125,21 +125,24 @@ def test_window_outside_the_record_fails():
 # DAC pulses
 # ------------------------------------------------------------------------------
 
-def pulse_train(offset, sign_error, shift=0.0, edge=1e-12):
-    """Codes +1 -1 ... +8 -8, one a period, centred on 8 Tc, as a piecewise-linear differential voltage."""
+def pulse_train(offset, sign_error, shift=0.0, edge=1e-12, odd_extra=0.0, origin=0.0):
+    """Codes +1 -1 ... +8 -8, one a period from origin, centred on 8 Tc, as a piecewise-linear differential voltage.
+
+    Odd codes are odd_extra wider than the rest.
+    """
     period = 16 * TC
     points = [(0.0, 0.0)]
     for index in range(16):
         magnitude = index // 2 + 1
         sign = 1 if index % 2 == 0 else -1
-        width = magnitude * TC + offset + sign * sign_error
-        centre = index * period + 8 * TC + shift
+        width = magnitude * TC + offset + sign * sign_error + (odd_extra if magnitude % 2 else 0.0)
+        centre = origin + index * period + 8 * TC + shift
         start, stop = centre - width / 2, centre + width / 2
         points += [(start - edge / 2, 0.0), (start + edge / 2, 0.8 * sign),
                    (stop - edge / 2, 0.8 * sign), (stop + edge / 2, 0.0)]
-    points.append((16 * period, 0.0))
+    points.append((origin + 16 * period, 0.0))
     corners = np.array(points)
-    time = np.union1d(corners[:, 0], np.linspace(0, 16 * period, 4097))
+    time = np.union1d(corners[:, 0], np.linspace(0, origin + 16 * period, 4097))
     return time, np.interp(time, corners[:, 0], corners[:, 1])
 
 
@@ -157,6 +160,32 @@ def test_pulse_figures_keep_the_sign_of_the_offset_and_the_sign_error():
     assert found["width_offset"] == pytest.approx(-0.5e-9, abs=1e-12)
     assert found["sign_error"] == pytest.approx(0.2e-9, abs=1e-12)
     assert found["area_diff"] == pytest.approx(0.4e-9, abs=1e-12)
+
+
+def test_pulse_figures_split_odd_and_even_codes():
+    time, vdiff = pulse_train(0.1e-9, 0.0, odd_extra=0.3e-9)
+    found = measure.pulse_figures(time, vdiff, 16 * TC, TC, 0.8)
+    assert found["odd_even"] == pytest.approx(0.3e-9, abs=1e-12)
+    assert found["width_offset_odd"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert found["width_offset_even"] == pytest.approx(0.1e-9, abs=1e-12)
+    assert found["width_per_code_split"] == pytest.approx(TC, rel=1e-6)
+
+
+def test_narrower_odd_codes_give_a_negative_odd_even():
+    time, vdiff = pulse_train(0.1e-9, 0.0, odd_extra=-0.3e-9)
+    found = measure.pulse_figures(time, vdiff, 16 * TC, TC, 0.8)
+    assert found["odd_even"] == pytest.approx(-0.3e-9, abs=1e-12)
+    assert found["width_offset_even"] == pytest.approx(0.1e-9, abs=1e-12)
+
+
+def test_pulse_figures_from_a_later_start():
+    origin = 5.1e-6
+    time, vdiff = pulse_train(0.2e-9, 0.0, shift=10e-9, origin=origin)
+    found = measure.pulse_figures(time, vdiff, 16 * TC, TC, 0.8, start=origin)
+    assert found["width_offset"] == pytest.approx(0.2e-9, abs=1e-12)
+    assert found["centroid"] == pytest.approx(10e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_figures(time, vdiff, 16 * TC, TC, 0.8)
 
 
 def test_pulse_centroid_follows_a_shift():

@@ -17,11 +17,13 @@ CELLS = {
 }
 
 # Ports in the alphabetical order that OpenROAD writes
-HEADER = """module ctrl (clk_c, clk_s, comp, dn, drdy, dump, integ, latch, rdn, rdp, rst, up, valid, code);
+HEADER = """module ctrl (clk_c, clk_s, comp, dn_even, dn_odd, drdy, dump, integ, latch, rdn, rdp, rst, up_even, up_odd,
+ valid, code);
  input clk_c;
  input clk_s;
  input comp;
- output dn;
+ output dn_even;
+ output dn_odd;
  output drdy;
  output dump;
  output integ;
@@ -29,7 +31,8 @@ HEADER = """module ctrl (clk_c, clk_s, comp, dn, drdy, dump, integ, latch, rdn, 
  output rdn;
  output rdp;
  input rst;
- output up;
+ output up_even;
+ output up_odd;
  output valid;
  output [4:0] code;
  wire _091_;
@@ -140,3 +143,79 @@ def test_extracted_cell_with_other_pins_fails(tmp_path):
         ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y\n.ends\n")
     with pytest.raises(SystemExit):
         ctrl_spice.read_extracted(tmp_path, {"sky130_fd_sc_hd__inv_1"}, CELLS)
+
+
+# ------------------------------------------------------------------------------
+# The DAC strobes alone
+# ------------------------------------------------------------------------------
+
+FLOP = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+STROBE_CELLS = dict(CELLS, sky130_fd_sc_hd__dfrtp_1={"pins": FLOP, "devices": 24})
+
+
+def strobe_netlist(skip=None):
+    body = " sky130_fd_sc_hd__clkbuf_4 tree (.A(clk_c), .X(leaf));\n"
+    body += " sky130_fd_sc_hd__inv_1 odd (.A(leaf), .Y(leaf_b));\n"
+    for index, name in enumerate(ctrl_spice.STROBES):
+        if name == skip:
+            continue
+        clock = "leaf_b" if name.endswith("odd") else "leaf"
+        body += f" sky130_fd_sc_hd__dfrtp_1 f{index} (.CLK({clock}), .D(d{index}), .RESET_B(rst_n), .Q({name}));\n"
+    body += " sky130_fd_sc_hd__dfrtp_1 other (.CLK(leaf), .D(x), .RESET_B(rst_n), .Q(y));\n"
+    body += " sky130_fd_sc_hd__inv_1 logic (.A(y), .Y(x));\n"
+    return netlist(body).replace(" output dn_even;", " output dn_even;\n wire leaf;")
+
+
+def test_strobe_cone_holds_the_clock_path_and_its_loads():
+    _ports, instances = ctrl_spice.read_netlist(strobe_netlist())
+    cone, loads, nets = ctrl_spice.strobe_cells(instances)
+    names = {instances[index][1] for index in cone}
+    assert names == {"tree", "odd", "f0", "f1", "f2", "f3"}
+    assert {instances[index][1] for index in loads} == {"other"}
+    assert {"clk_c", "leaf", "leaf_b"} <= nets and "x" not in nets
+    pin_caps = {("sky130_fd_sc_hd__dfrtp_1", "CLK"): 1.788e-15}
+    lines, _wires, _cone, _loads = ctrl_spice.write_strobes(instances, STROBE_CELLS, {"leaf": 2e-15, "x": 1e-15},
+                                                            pin_caps)
+    flop = next(line for line in lines if line.endswith("dfrtp_1") and " up_odd " in line)
+    assert flop.split()[1:4] == ["leaf_b", "d_up_odd", "rst_n"]
+    # The load flip-flop is its clock pin's capacitance only
+    assert not any("unused" in line for line in lines)
+    assert [line for line in lines if line.startswith("cl")] == ["cl6_clk leaf vss 1.788e-15"]
+    assert _wires == ["cw0 leaf vss 2e-15"]
+
+
+def test_a_load_pin_without_a_liberty_capacitance_fails():
+    _ports, instances = ctrl_spice.read_netlist(strobe_netlist())
+    with pytest.raises(SystemExit):
+        ctrl_spice.write_strobes(instances, STROBE_CELLS, {}, {})
+
+
+def test_liberty_pin_capacitances():
+    text = """library (kit) {
+  cell ("sky130_fd_sc_hd__dfrtp_1") {
+    area : 25.0;
+    pin ("CLK") {
+      capacitance : 0.0017880000;
+      rise_capacitance : 0.0018;
+      max_capacitance : 0.2;
+    }
+    pin ("Q") {
+      max_capacitance : 0.3;
+    }
+  }
+  cell ("sky130_fd_sc_hd__inv_1") {
+    pin ("A") {
+      capacitance : 0.0023;
+    }
+  }
+}
+"""
+    caps = ctrl_spice.pin_capacitances(text)
+    assert caps == {("sky130_fd_sc_hd__dfrtp_1", "CLK"): pytest.approx(1.788e-15),
+                    ("sky130_fd_sc_hd__inv_1", "A"): pytest.approx(2.3e-15)}
+
+
+def test_a_strobe_without_its_flip_flop_fails():
+    _ports, instances = ctrl_spice.read_netlist(strobe_netlist(skip="dn_odd"))
+    with pytest.raises(SystemExit):
+        ctrl_spice.strobe_cells(instances)
