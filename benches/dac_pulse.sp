@@ -130,6 +130,9 @@ xint1  inp inn dacp dacn outp outn vcm ib1 rst pd vdd 0 int1
 * Area to 0.02 ns needs the switching edges resolved. Default steps of 0.5 ns
 * across them leave errors of 0.3 ns, so gear and a tight truncation limit are used.
 .option method=gear trtol=1
+* KLU rather than ngspice's default Sparse 1.3, as for every deck that holds
+* ctrl's extracted cells (design notes, section 27).
+.options klu
 
 .control
 set num_threads=1

@@ -109,6 +109,9 @@ xctrl {' '.join('0' if name == 'vss' else name for name in ports)} ctrl
 {loads}
 
 .save {saved} vvdd#branch v.xctrl.vlogic#branch
+* KLU: ngspice's default Sparse 1.3 spends about half of each step factoring
+* the equations of ctrl's extracted cells (design notes, section 27).
+.options klu
 .tran 20n {stop:.6e} 0 20n
 
 .control

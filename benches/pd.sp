@@ -36,6 +36,9 @@ xld drdy  0 0 vdd vdd od sky130_fd_sc_hd__buf_1
 
 * The logic's share: ctrl's own 0 V source between the vdd pin and its cells
 .save vvdd#branch vrefp#branch vrefn#branch vvcm#branch v.xdut.xctrl.vlogic#branch
+* KLU: ngspice's default Sparse 1.3 spends about half of each step factoring
+* the equations of ctrl's extracted cells (design notes, section 27).
+.options klu
 .tran 20n 30u 0 20n
 
 .control

@@ -48,6 +48,10 @@ def deck(case, header, netlist):
 .param tramp={ramp:.3g} tpd={release:.3g}
 .include {ROOT / 'benches/wake.inc'}
 
+* KLU: ngspice's default Sparse 1.3 spends about half of each step factoring
+* the 15,600 equations that ctrl's extracted cells bring (design notes, section 27).
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

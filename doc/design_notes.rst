@@ -2977,3 +2977,62 @@ The whole run after these changes was not made. It takes about 99 minutes
 here, and the session had under 20 minutes left. It would also miss the
 45-minute bound, which no change of this step reaches (ci-time in
 signoff/pending). Issue 12 is therefore not called resolved.
+
+
+27 The sparse solver of the transistor-logic decks
+==================================================
+
+ngspice-45 as installed here solves with Sparse 1.3 unless a deck asks for
+KLU ("Using SPARSE 1.3 as Direct Linear Solver" in every log). The decks
+that hold ctrl's extracted cells (wake, pd, dac_pulse and the DAC block runs
+of the model and mod_dc benches, which reuse dac_pulse's circuit, and the
+logic-power runs of mod_typ) have about 15,600 equations, and Sparse spends
+most of each step there factoring them.
+
+The wake bench's release deck at tt was cut to 3.5 us and run twice side by
+side, with signoff's .spiceinit (one thread), once with `.options klu` and
+once with `.options sparse`. KLU took 101 s of transient time (load 79 s,
+factor 9.9 s, solve 1.8 s, 4,635 iterations), Sparse 182 s (load 101 s,
+factor 62 s, solve 13.7 s, 4,626 iterations). Trimming the kit's model
+library from the deck did not shorten the set-up, so it was left whole.
+
+Those five decks now carry `.options klu`. The d_cosim decks of mod_dc,
+mod_typ and the model's whole-circuit runs keep Sparse: they hold no
+transistor logic and are small, KLU gave 85 s against 87 s on a 63 us mod_dc
+run in section 18.4, and a try of it on the current modulator deck in this
+step stalled (the process asleep after 3 s of CPU) and was stopped. noise
+and int1_noise keep `option sparse`, since KLU breaks .noise.
+
+The changed decks were run at one or three corners with the KLU line
+(`signoff sim signoff/roaslope.toml BENCH --corner C --out DIR`, at most nine
+simulator processes on the 8 cores) and compared with the whole run of
+66ac89c (section 26) or with the same deck on Sparse beside it:
+
+=========================  ==================================  ==================================  ====================
+Run                        With KLU                            Before (Sparse)                     CPU, min
+=========================  ==================================  ==================================  ====================
+wake, tt                   settle 3.139 us, power-up 0.396     3.139 us, 0.396 us (66ac89c)        38.6 (both cases)
+                           us, phase errors 0 and 0, VALID
+                           high 0 and 0 us
+wake, ss_cold              4.231 us, 0.587 us, 0 and 0, 0      4.251 us, 0.587 us (66ac89c)        40.0
+                           and 0 us
+wake, ff_hot               2.578 us, 0.278 us, 0 and 0, 0      2.578 us, 0.278 us (66ac89c)        36.1
+                           and 0 us
+pd, ff_hot                 1.6297 uA (logic 1.1818 uA)         1.63 uA (66ac89c)                   6.3
+dac_pulse, tt              width offset 0.068636 ns, odd-even  every measured area and time the    2.2 against 2.9
+                           0.0044359 ns, centroid 2.607 ns     same to six digits (side by side)   (side by side)
+logic power, tt, codes     11.367 uW                           11.367 uW (side by side)            8.7 against 13.8
++3, -8, +5, -1                                                                                     (side by side)
+=========================  ==================================  ==================================  ====================
+
+The wake bench took 36 to 40 CPU minutes a corner here, against 250 for
+three corners in the whole run of 66ac89c (about 83 a corner, under
+heavier load), and ran in 20 to 22 minutes of wall time a corner with
+eight or nine simulator processes on the machine. The one figure that moved
+is the release settling time at ss_cold, by 20 ns (0.5%): the solvers' round-
+off moves the time steps, and the settling time is read at the step where
+the last signal enters its band. Every count is unchanged.
+
+Added CPU time: none; the change saves an estimated 130 CPU minutes in
+wake, about 7 in pd and about a third of each DAC deck's and logic-power
+run's time. The whole run after the change is in section 27.1.
