@@ -154,7 +154,7 @@ input's, so DC inputs up to +-0.75 V convert without clipping the loop.
 ============================
 
 Every figure below comes from the whole sign-off run that CI makes (`make
-test`, a clean clone of commit 3d3bc63, 2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+test`, a clean clone of commit 71932cd, 2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
 low). The source column says what was simulated. "extracted" means that the
 drawn int1 is its extracted netlist (capacitance only) and every other block
@@ -167,7 +167,7 @@ periodic noise analysis and its devices make no noise in a transient.
 .. include:: tables/characteristics.rst
 
 Every row is met at every corner of its row in that run, which ended
-SIGNOFF PASS. The power-down current, 1.49 uA at ff_hot, holds 1.05 uA from
+SIGNOFF PASS. The power-down current, 1.63 uA at ff_hot, holds 1.18 uA from
 the logic, read by a 0 V source between ctrl's supply pin and its cells in
 the same run; ctrl's counter clock is gated off while it is held in reset.
 The wake bench simulates ctrl's routed netlist as transistors, each kit cell
@@ -177,7 +177,10 @@ capacitance, in both its cases (Roaslope design notes, section 18).
 The mean-code rows are untrimmed. The typical row averages 64 periods with
 sinc2 weights after 24 settling periods, and the DC rows average 128 periods
 plainly after 24. Power is the mean of VDD times its current plus the power
-drawn from each reference, at +0.75 V in. The power-down current includes the
+drawn from each reference over the typical row's window, plus ctrl's own
+power from a transistor run of its routed cells fed four codes of the same
+window (11.50 uW at tt), at the level of +-0.75 V whose total is larger
+(+0.75 V: both gave 251.22 uW in that run). The power-down current includes the
 logic and the references, with the clocks running.
 
 5 Conversion timing
@@ -289,34 +292,37 @@ section 20).
 The curves come from the runs named under each one. `make model-runs` runs
 the model bench at each corner and then the long records with its parameters;
 `make plots` writes the pictures from those records and from the last
-sign-off run.
+sign-off run. The pictures below were written from `make model-runs` at tt,
+ss_cold and ff_hot on commit 71932cd (2026-12-25) and from the whole sign-off
+run of the same commit named in section 4.
 
 .. figure:: plots/spectrum.png
 
    Spectrum of the model at -3 dBFS, 328 Hz, with the block parameters of
-   each corner (make model-runs).
+   each corner (make model-runs, commit 71932cd).
 
 .. figure:: plots/sndr_level.png
 
    SNDR in the 1 kHz band against input level, model with block parameters
-   (make model-runs).
+   (make model-runs, commit 71932cd).
 
 .. figure:: plots/dc_error.png
 
-   Mean-code error against DC input: transistor points from the sign-off run
-   (mod_dc at +-0.4 V, every corner; mod_typ at +-0.75 V, tt) over the
-   model's line (make model-runs, the same 24 + 128 period window).
+   Mean-code error against DC input: transistor points from the whole
+   sign-off run of commit 71932cd (mod_dc at +-0.4 V, every corner; mod_typ
+   at +-0.75 V, tt) over the model's line (make model-runs, commit 71932cd,
+   the same 24 + 128 period window).
 
 .. figure:: plots/psrr.png
 
    int1's supply rejection against frequency, extracted, 10 mismatch samples
    at each corner, the worst of the DAC's idle and reference states at each
-   frequency (make test, psrr bench).
+   frequency (whole sign-off run of commit 71932cd, psrr bench).
 
 .. figure:: plots/noise_density.png
 
-   int1's input-referred noise density, .noise estimate, extracted (make
-   test, noise bench).
+   int1's input-referred noise density, .noise estimate, extracted (whole
+   sign-off run of commit 71932cd, noise bench).
 
 10 Layout
 =========
@@ -330,7 +336,7 @@ KLayout's and Magic's DRC and LVS in signoff/int1.toml.
 
 .. figure:: plots/int1_layout.png
 
-   int1 as drawn (make layout).
+   int1 as drawn (make layout, commit 71932cd).
 
 ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd
 (flow/run.sh). The transistor benches (wake, pd) simulate the routed

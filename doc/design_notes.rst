@@ -3029,10 +3029,87 @@ The wake bench took 36 to 40 CPU minutes a corner here, against 250 for
 three corners in the whole run of 66ac89c (about 83 a corner, under
 heavier load), and ran in 20 to 22 minutes of wall time a corner with
 eight or nine simulator processes on the machine. The one figure that moved
-is the release settling time at ss_cold, by 20 ns (0.5%): the solvers' round-
-off moves the time steps, and the settling time is read at the step where
-the last signal enters its band. Every count is unchanged.
+is the release settling time at ss_cold, by 20 ns (0.5%). It is not the
+solver's doing: the whole run of section 27.1, with KLU, gives 4.251 us
+there, as the run of 66ac89c did. The runs above used a ctrl.spice built
+apart from that run's, and the two files hold the same devices in each of
+their 57 cells (compared as sets of node pairs and values) but in another
+order, since Magic writes a cell's coupling capacitors in an order that
+changes between builds. The order moves the simulator's round-off, and the
+settling time is read at the step where the last signal enters its band.
+Every count is unchanged.
 
 Added CPU time: none; the change saves an estimated 130 CPU minutes in
 wake, about 7 in pd and about a third of each DAC deck's and logic-power
 run's time. The whole run after the change is in section 27.1.
+
+
+27.1 The whole run with KLU
+---------------------------
+
+`.ci/run` on a clean clone of commit 71932cd (KLU in the decks of section
+27), with an empty HOME on 8 cores and nothing else running but a ps
+sampler, took 75 minutes (4,523 s) of wall time and 508 CPU minutes
+(user), and exited 0, against 99 minutes and 660 CPU minutes for 66ac89c
+(section 26). Both configurations ended SIGNOFF PASS, the spec group in
+3,702 s with its 33 rows met and the three faults of roaslope.toml caught
+in 681 s. Every row printed in the datasheet's table is the same as in the
+run of 66ac89c to its printed digits (wake 2.578 to 4.251 us, pd_current
+1.63 uA, power 251.2 uW with 11.50 uW of logic, dac_width_offset 0.050 to
+0.103 ns, dac_odd_even 0.0024 to 0.0088 ns, psrr 47.62 dB, noise 18.2
+uVrms), except the model's: SNDR 87.64 to 88.19 dB (87.81 to 88.3 before)
+and supply tone -98.76 dBFS (-98.65). The model's block parameters are the
+same to the digits of the parameters table; the model's own DAC block runs
+now use KLU, and which parameter moved in its last digits was not traced,
+since the run of 66ac89c kept no model logs here. The model's SNDR is that
+sensitive: the model bench at ss_cold, run again after the whole run
+(`make model-runs`, same commit, a ctrl.spice built apart), printed every
+parameter the same except dac_sign_error (2.84371e-13 s against 2.8437e-13
+s), and gave 87.771 dB against 87.639 dB, with a supply tone of -100.211
+against -100.096 dBFS. A change in the sixth digit of one parameter changes
+the code sequence of the 16,384-period record, and with it the SNDR by about
+0.1 dB. The datasheet's
+tables and the README are written from this run. Its profile (ps every
+15 s, as in section 26; the fault runs are counted with their bench):
+
+=========  =========  ===============================  ========  ==========
+Bench      Processes  Span of its slowest corner, min  CPU, min  Limit, min
+=========  =========  ===============================  ========  ==========
+mod_dc     21         61.2 (tt)                        215       140
+mod_typ    4          58.4                             61        150
+wake       6          49.6 (ss_cold)                   135       160
+model      120        12.2 (ss_cold)                   28        30
+pd         1          14.6                             7         55
+dac_pulse  3          7.0 (ss_cold)                    11        20
+psrr       30         0.5                              5         10
+=========  =========  ===============================  ========  ==========
+
+The wake bench fell from 250 to 135 CPU minutes and its longest process
+from 79 to 50 minutes, mod_typ's two logic-power runs take 11 CPU minutes
+each, and pd from 14 to 7. mod_dc's six main runs (d_cosim, 33 to 34 CPU
+minutes each, 2.6 to 63.8 minutes into the run) now set the length of the
+spec group, with mod_typ's main runs (20 CPU minutes each, ending at 41.7)
+followed by its logic-power runs (ending at 61.0) close behind. The ngspice
+processes took 464 of the 508 CPU minutes. With about 15 simulator
+processes on 8 cores until minute 50, the run stays CPU-bound: 508 CPU
+minutes over 8 cores is 64 minutes before the faults group's 11. The
+45-minute bound is still missed, and ci-time stays in signoff/pending with
+this figure. What is left to cut is mod_dc's d_cosim runs, which KLU does
+not speed up (section 18.4).
+
+
+27.2 A new user's first command, and the datasheet's curves
+-----------------------------------------------------------
+
+`make run` was run on a fresh clone of 71932cd with an empty HOME
+(`git clone`, then `HOME= make run`), after the whole run of section 27.1
+had ended. It built the cells, ctrl's flow, the model and int1's layout and
+ran mod_typ at tt: exit 0 in 27 minutes of wall time and 50 CPU minutes,
+with typical 0.0999 % and power 251.22 uW, as in the whole run, and a clean
+`git status` after it (the layout picture it writes is the same file).
+`make model-runs` ran at tt, ss_cold and ff_hot beside it, one make for each
+corner, and `scripts/plots.py` then wrote the datasheet's curves from those
+records and the whole run of section 27.1; until then the pictures were those
+of the run of 3d3bc63, and psrr's still showed the idle DAC state alone. The
+datasheet's prose on power-down and power still gave that run's figures
+(1.49 uA, power without the logic); it now gives the whole run's.

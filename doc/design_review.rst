@@ -224,8 +224,11 @@ state column says what has been run so far.
      - A new user's first command failed
      - run depends on the layout.
      - `make run` on a fresh clone with an empty HOME.
-     - The whole CI run builds the layout first; `make run` alone on a
-       fresh clone was not run
+     - Run: `make run` alone on a fresh clone of 71932cd with an empty
+       HOME exited 0 in 27 minutes (typical 0.0999 %, power 251.22 uW,
+       2026-12-25; design notes, section 27.2), and `.ci/run` on a clean
+       clone of the same commit ran `make test` to SIGNOFF PASS (section
+       27.1)
    * - R21
      - The model's supply gains and offsets came from runs without
        mismatch, at the solver's floor.
