@@ -60,12 +60,19 @@ Rinn   drvn   inn 1k noisy=0
 * ------------------------------------------------------------------------------
 
 * The DAC ends sit on VCM or on the references through the dac cell's own
-* switches, driven on the even strobes with the odd ones low. int2 and quant
-* load V1 as in the integrate phase (integ = 1); both are held in reset, which
-* keeps their summing nodes at VCM without a DC loop of their own.
-Vup    up     0 {dacstate > 0 ? vdd : 0}
-Vdn    dn     0 {dacstate < 0 ? vdd : 0}
-xdac   up lo dn lo vrefp vrefn vcm dacp dacn pd vdd 0 dac
+* switches. Each state is driven on the even strobe or on the odd one, the
+* other three strobes low: ctrl sends an even code's pulse on one and an odd
+* code's on the other, and the dac cell merges them in its input NORs. A high
+* strobe is ctrl's flip-flop output, which follows VDD with its ripple, so it
+* is VDD through a unit-gain source; a low one is VSS. int2 and quant load V1
+* as in the integrate phase (integ = 1); both are held in reset, which keeps
+* their summing nodes at VCM without a DC loop of their own.
+.param odd=0
+Eupe   up_e   0 vdd 0 {dacstate > 0 ? (odd > 0 ? 0 : 1) : 0}
+Eupo   up_o   0 vdd 0 {dacstate > 0 ? (odd > 0 ? 1 : 0) : 0}
+Edne   dn_e   0 vdd 0 {dacstate < 0 ? (odd > 0 ? 0 : 1) : 0}
+Edno   dn_o   0 vdd 0 {dacstate < 0 ? (odd > 0 ? 1 : 0) : 0}
+xdac   up_e up_o dn_e dn_o vrefp vrefn vcm dacp dacn pd vdd 0 dac
 xi1    inp inn dacp dacn v1p v1n vcm ib1 lo pd vdd 0 int1
 xi2    v1p v1n v2p v2n vcm ib2 hi pd vdd 0 int2
 xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
@@ -108,19 +115,31 @@ end
 * read from fresh vectors or the bench fails.
 set worst_state = none
 set worst_uvrms = 0
-foreach state idle up dn
+foreach state idle up up_odd dn dn_odd
   set polarity = 0
+  set oddness = 0
   strcmp differs $state up
   if $differs = 0
     set polarity = 1
+  end
+  strcmp differs $state up_odd
+  if $differs = 0
+    set polarity = 1
+    set oddness = 1
   end
   strcmp differs $state dn
   if $differs = 0
     set polarity = -1
   end
+  strcmp differs $state dn_odd
+  if $differs = 0
+    set polarity = -1
+    set oddness = 1
+  end
 
   * operating point check
   alterparam dacstate = $polarity
+  alterparam odd = $oddness
   reset
   setplot new
   op

@@ -156,10 +156,15 @@ input's, so DC inputs up to +-0.75 V convert without clipping the loop.
 Every figure below comes from the whole sign-off run that CI makes (`make
 test`, a clean clone of commit 71932cd, 2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
-low). The source column says what was simulated. "extracted" means that the
-drawn int1 is its extracted netlist (capacitance only) and every other block
-its schematic with junction areas and estimated wire loads; "schematic" means
-a bench that holds no int1. Model rows come from the real-number model with
+low). The source column says what was simulated. "int1 extracted" means that
+the drawn int1 is its extracted netlist (capacitance only) and every other
+analog block its schematic with junction areas and estimated wire loads;
+"schematic" means a bench that holds no int1. Where ctrl is in a bench, the
+column says how: "ctrl's routed cells extracted" is its routed netlist with
+each kit cell as Magic extracts it and the routed wire capacitance (wake, pd,
+and in dac_pulse its four strobe flip-flops with their clock paths), and
+"ctrl gate level" is the same routed netlist in Icarus through d_cosim (the
+long whole-circuit runs). Model rows come from the real-number model with
 the block parameters of the same corner (section 8). Rows marked stretch gate
 nothing. The noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices make no noise in a transient.

@@ -3113,3 +3113,51 @@ records and the whole run of section 27.1; until then the pictures were those
 of the run of 3d3bc63, and psrr's still showed the idle DAC state alone. The
 datasheet's prose on power-down and power still gave that run's figures
 (1.49 uA, power without the logic); it now gives the whole run's.
+
+
+27.3 Review of the step
+-----------------------
+
+The diff since c2dc5c7 was read again as a review would read it: the dac
+cell's netlist (build/cells/dac.spice and its sheet), dac_pulse.sp, psrr.sp,
+noise.sp, the top netlist, ctrl's strobe logic, measure.pulse_figures, the
+table writer and the README's and datasheet's figures. What it found:
+
+- The dac cell. Every device added in this step has its reason on the sheet
+  beside its group (the matched NORs, the request decode, the stop-edge
+  delay's resistor and inverters, the make-edge pull-up). Every node has a
+  DC path through a transistor or through the stop-edge resistor to an
+  inverter's output. In power-down, pd pulls req_up_raw, req_dn_raw and
+  cm_raw low through their own pull-downs and cuts their pull-up stacks, so
+  every request is low and every switch gate is driven to its off level;
+  the strobes are low too, ctrl being held in reset. Nothing was changed.
+- psrr and noise drove the DAC's reference states from a fixed 1.8 V source
+  on the even strobes only. In the chip a high strobe is ctrl's flip-flop
+  output, which follows VDD with its ripple, and either strobe of a pair
+  carries a pulse. Both benches now drive each strobe as VDD through a
+  unit-gain source (VSS when low) and run five states: idle, up and dn on the
+  even strobe, and up and dn on the odd one. Run at tt, ss_cold and ff_hot
+  (`signoff sim signoff/roaslope.toml psrr|noise --corner C`, 2026-12-25):
+  psrr 54.79, 47.62 and 53.13 dB at worst, the odd states equal to the even
+  ones to the printed digits, and noise 16.54, 15.46 and 18.20 uVrms, all
+  as in the whole run of section 27.1. The two added states cost about 3 CPU
+  minutes in psrr and under 1 in noise and the model bench's noise run.
+- The datasheet's source column said "int1 extracted, others schematic" for
+  benches in which ctrl runs as its extracted cells (wake, pd, dac_pulse) or
+  at gate level (mod_dc, mod_typ), so it did not say what ctrl was. The
+  table writer now reads each bench's deck or script: a deck or script that
+  includes ctrl.spice or ctrl_strobes.spice, or runs the logic-power deck,
+  adds "ctrl's routed cells extracted"; one that runs the d_cosim modulator
+  adds "ctrl gate level"; mod_typ, which does both, says so. A missing
+  script fails. tests/test_datasheet_tables.py checks every bench of the
+  modulator. The README's source column was corrected by hand to match.
+- dac_pulse measures what its rows say, fails when a window's measure fails
+  (a zero area fails the width test) and prints the absolute odd-even
+  difference, so a sign cannot pass it. It is driven by ctrl's four strobe
+  flip-flops and their clock paths as extracted, in every code of both signs
+  on both strobe types.
+- Every figure in the README and the datasheet names its run after
+  section 27.2; the plots were written again from that run.
+
+These changes come after the run of section 27.1; the whole run that
+follows them is in section 27.4.

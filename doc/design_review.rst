@@ -206,7 +206,8 @@ state column says what has been run so far.
        operating point, and take the worst; the switches were not widened
        (design notes, section 19).
      - psrr's 10 samples and noise at tt, ss_cold and ff_hot in the three
-       states.
+       states, each reference state on the even and on the odd strobe, a
+       high strobe following VDD (design notes, section 27.3).
      - Run: psrr worst 49.95 dB (ss_cold, dn); noise worst 18.20 uVrms
    * - R19
      - The power row came from mod_typ, where ctrl runs in Icarus and draws

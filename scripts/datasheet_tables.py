@@ -28,6 +28,11 @@ DRAWN = "int1"
 # An instance of the drawn cell, or the top netlist that holds it
 HOLDS_DRAWN = re.compile(rf"^x\S*\s.*\s{DRAWN}\s*$|^\.include\s+\S*netlist/roaslope\.spice\s*$",
                          re.IGNORECASE | re.MULTILINE)
+# ctrl as its routed cells, each as Magic extracts it (a deck's include, or a
+# bench script that includes them or runs the logic-power deck), and ctrl at
+# gate level in Icarus through d_cosim (a bench script that runs the modulator)
+CTRL_CELLS = re.compile(r"ctrl(_strobes)?\.spice|^import logic_power\b", re.MULTILINE)
+CTRL_GATES = re.compile(r"\bmodulator\.simulate\b")
 PARAMETERS = [
     ("param_tau_in", "int1 input time constant Rin C1", 1e6, "us"),
     ("param_tau_dac", "int1 DAC time constant Rdac C1", 1e6, "us"),
@@ -79,7 +84,8 @@ def benches_of(config):
 
 def source_of(bench, netlist, root=ROOT):
     """Source label of a row: signoff's netlist field says schematic whenever any cell of a
-    bench is undrawn, so a bench that holds int1 is labelled from its deck or its cells."""
+    bench is undrawn, so a bench is labelled from its deck or its script and cells: whether
+    it holds int1, and whether ctrl runs as its extracted cells or at gate level."""
     if bench["name"] in SOURCES:
         return SOURCES[bench["name"]]
     if netlist == "layout":
@@ -90,12 +96,30 @@ def source_of(bench, netlist, root=ROOT):
         deck = root / bench["deck"]
         if not deck.exists():
             raise SystemExit(f"datasheet_tables: missing deck {deck}")
-        held = HOLDS_DRAWN.search(deck.read_text()) is not None
+        text = deck.read_text()
+        held = HOLDS_DRAWN.search(text) is not None
     elif "command" in bench:
+        words = bench["command"].split()
+        scripts = [word for word in words if word.endswith(".py")]
+        if len(scripts) != 1:
+            raise SystemExit(f"datasheet_tables: no single script in the command of bench {bench['name']}")
+        script = root / scripts[0]
+        if not script.exists():
+            raise SystemExit(f"datasheet_tables: missing script {script}")
+        text = script.read_text()
         held = DRAWN in bench.get("cell", [])
     else:
         raise SystemExit(f"datasheet_tables: bench {bench['name']} has neither deck nor command")
-    return f"{DRAWN} extracted, others schematic" if held else "schematic"
+    cells = CTRL_CELLS.search(text) is not None
+    gates = CTRL_GATES.search(text) is not None
+    parts = [f"{DRAWN} extracted"] if held else []
+    if gates and cells:
+        parts.append("ctrl gate level, its power from its routed cells extracted")
+    elif gates:
+        parts.append("ctrl gate level")
+    elif cells:
+        parts.append("ctrl's routed cells extracted")
+    return ", ".join(parts + ["others schematic"]) if parts else "schematic"
 
 
 def values_of(signoff, config):

@@ -31,18 +31,18 @@ unless a corner is named, are given in the table.
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Mean-code error at +-0.75 V, tt | 1 % of span | 0.100 % | int1 extracted |
-| Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted |
-| Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model and int1 extracted |
+| Mean-code error at +-0.75 V, tt | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
+| Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
+| Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model, and int1 extracted with ctrl gate level |
 | SNDR at -3 dBFS, 328 Hz | 72 dB | 87.6 dB | model |
 | Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.8 dBFS | model, supply gains from 10 mismatch samples |
 | int1 noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted |
-| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn | 46 dB | 47.62 dB | extracted |
+| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn on either strobe | 46 dB | 47.62 dB | extracted |
 | DAC pulse-width offset, driven by ctrl's strobe cells | 0.2 ns | 0.103 ns | int1 and ctrl's strobe cells extracted |
 | DAC odd against even codes | 0.1 ns | 0.009 ns | int1 and ctrl's strobe cells extracted |
-| Wake from PD release | 30 us | 4.25 us | int1 extracted |
-| Power-down current at ff_hot | 5 uA | 1.63 uA | int1 extracted |
-| Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW | int1 extracted, ctrl as transistors |
+| Wake from PD release | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
+| Power-down current at ff_hot | 5 uA | 1.63 uA | int1 and ctrl's routed cells extracted |
+| Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
 
