@@ -154,7 +154,7 @@ input's, so DC inputs up to +-0.75 V convert without clipping the loop.
 ============================
 
 Every figure below comes from the whole sign-off run that CI makes (`make
-test`, a clean clone of commit 71932cd, 2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+test`, a clean clone of commit 38f55a2, 2026-12-25), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
 low). The source column says what was simulated. "int1 extracted" means that
 the drawn int1 is its extracted netlist (capacitance only) and every other
@@ -298,8 +298,9 @@ The curves come from the runs named under each one. `make model-runs` runs
 the model bench at each corner and then the long records with its parameters;
 `make plots` writes the pictures from those records and from the last
 sign-off run. The pictures below were written from `make model-runs` at tt,
-ss_cold and ff_hot on commit 71932cd (2026-12-25) and from the whole sign-off
-run of the same commit named in section 4.
+ss_cold and ff_hot on commit 71932cd (2026-12-25; the model and its bench
+are the same in 38f55a2) and from the whole sign-off run of 38f55a2 named in
+section 4.
 
 .. figure:: plots/spectrum.png
 
@@ -314,7 +315,7 @@ run of the same commit named in section 4.
 .. figure:: plots/dc_error.png
 
    Mean-code error against DC input: transistor points from the whole
-   sign-off run of commit 71932cd (mod_dc at +-0.4 V, every corner; mod_typ
+   sign-off run of commit 38f55a2 (mod_dc at +-0.4 V, every corner; mod_typ
    at +-0.75 V, tt) over the model's line (make model-runs, commit 71932cd,
    the same 24 + 128 period window).
 
@@ -322,12 +323,13 @@ run of the same commit named in section 4.
 
    int1's supply rejection against frequency, extracted, 10 mismatch samples
    at each corner, the worst of the DAC's idle and reference states at each
-   frequency (whole sign-off run of commit 71932cd, psrr bench).
+   frequency, the reference states on either strobe (whole sign-off run of
+   commit 38f55a2, psrr bench).
 
 .. figure:: plots/noise_density.png
 
    int1's input-referred noise density, .noise estimate, extracted (whole
-   sign-off run of commit 71932cd, noise bench).
+   sign-off run of commit 38f55a2, noise bench).
 
 10 Layout
 =========

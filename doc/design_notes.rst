@@ -3161,3 +3161,67 @@ table writer and the README's and datasheet's figures. What it found:
 
 These changes come after the run of section 27.1; the whole run that
 follows them is in section 27.4.
+
+
+27.4 The whole run after the review
+-----------------------------------
+
+`.ci/run` on a fresh clone of commit 38f55a2 (the review's changes of
+section 27.3), started as `d=$(mktemp -d) && git clone -q . $d/roaslope &&
+cp -r ../shared $d/ && cd $d/roaslope && time bash .ci/run` on 8 cores with
+nothing else running but the ps sampler, took 83.7 minutes of wall time
+(real 83m43.7s, 5,024 s), 573 CPU minutes (user) and 3.4 (sys), and exited
+0. Both configurations ended SIGNOFF PASS: int1's, and roaslope's with the
+33 rows of the spec group met in 4,136 s and its three faults caught in
+717 s. The 45-minute bound is missed by 39 minutes.
+
+Its rows are those of section 27.1 to the printed digits (psrr 47.62 dB at
+ss_cold sample 10, now in the up state on the odd strobe, equal to the even
+one; noise 18.20 uVrms; wake 2.578 to 4.251 us; pd_current 1.63 uA; power
+251.22 uW; dac_width_offset 0.050 to 0.103 ns; dac_odd_even 0.0024 to
+0.0088 ns), except the model's: SNDR 87.78 to 88.21 dB and supply tone
+-98.76 dBFS at worst, which move with the last digits of the model's
+parameters between builds (section 27.1). The datasheet's tables, its psrr
+and noise curves and the README are written from this run.
+
+Profile (ps every 15 s; fault runs counted apart; "ratio" is the minutes
+limit of signoff/roaslope.toml over the span of the bench's slowest corner):
+
+=========  =========  ===============================  ========  ==========  =====
+Bench      Processes  Span of its slowest corner, min  CPU, min  Limit, min  Ratio
+=========  =========  ===============================  ========  ==========  =====
+mod_dc     21         68.5 (ss_cold)                   239       140         2.04
+mod_typ    4          67.7                             72        150         2.22
+wake       6          55.2 (ss_cold)                   156       160         2.90
+model      68 (+52)   14.3 (tt)                        19 (+12)  30          2.10
+pd         1          17.3                             9         55          3.18
+dac_pulse  3          5.4 (ss_cold)                    9         20          3.70
+psrr       30         0.9                              10        10          11
+noise      3          0.6                              1         10          17
+=========  =========  ===============================  ========  ==========  =====
+
+Every bench's limit is at least twice its span in this run; mod_dc's, at
+2.04, is the closest, and is kept at 140 minutes: a higher one would let
+the bench alone pass the 120 minutes after which a CI run does not land.
+
+The run was 8.7 minutes longer than that of section 27.1 with nearly the
+same work. The review's two added DAC states cost 5 CPU minutes in psrr and
+noise, and every long process took about 12% more CPU than there (mod_dc's
+main runs 37 to 38 CPU minutes each against 33 to 34, the wake bench 156
+against 135), the same decks on the same kind of machine; section 26 saw
+such spreads between identical runs.
+
+What 45 minutes would need. The simulators took 526 of the 573 CPU
+minutes, so even perfectly packed on 8 cores they alone need 66 minutes,
+and all of the run's CPU time 72. 45 minutes on 8 cores hold at most 360
+CPU minutes with no idle core, so the total must fall by about 40% (some
+240 CPU minutes), and the longest process, which runs from the start of the
+spec group to its end, below about 30 minutes, since the faults group's 12
+minutes follow it. Nearly
+half of it is mod_dc's six d_cosim runs (about 38 CPU minutes each under
+load, about 21 alone), which KLU does not speed up (section 18.4); the
+cheaper settings tried on them in section 18.4 were slower or not kept, and
+dropping a corner, a level or the settling periods would weaken the bench.
+No change within this step reaches the bound, so ci-time stays in
+signoff/pending with this run's figure, and issue 12 is not called
+resolved.

@@ -22,7 +22,7 @@ modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential ful
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum over the corners, the
 model's parameters per corner, the untrimmed offsets and the curves. Its figures come from one whole sign-off
-run as CI makes it (`make test` on a clean clone of commit 71932cd, 2026-12-24, 75 minutes on 8 cores) and,
+run as CI makes it (`make test` on a clean clone of commit 38f55a2, 2026-12-25, 84 minutes on 8 cores) and,
 for the curves of the model, from `make model-runs` with the block parameters of each corner (commit 71932cd,
 2026-12-25). int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
@@ -34,7 +34,7 @@ unless a corner is named, are given in the table.
 | Mean-code error at +-0.75 V, tt | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
 | Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
 | Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model, and int1 extracted with ctrl gate level |
-| SNDR at -3 dBFS, 328 Hz | 72 dB | 87.6 dB | model |
+| SNDR at -3 dBFS, 328 Hz | 72 dB | 87.8 dB | model |
 | Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.8 dBFS | model, supply gains from 10 mismatch samples |
 | int1 noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted |
 | int1 supply rejection, 10 mismatch samples, DAC idle, up and dn on either strobe | 46 dB | 47.62 dB | extracted |
@@ -47,8 +47,8 @@ unless a corner is named, are given in the table.
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
 
 That run ended SIGNOFF PASS for both configurations, with every row met at every corner of its row and the
-four planted faults caught. It took 75 minutes on 8 cores, past the 45-minute bound and the 30-minute aim,
-which stays open in signoff/pending (Roaslope design notes, section 27.1).
+four planted faults caught. It took 84 minutes on 8 cores, past the 45-minute bound and the 30-minute aim,
+which stays open in signoff/pending (Roaslope design notes, section 27.4).
 
 The long whole-circuit runs (mean-code error, power) simulate ctrl's routed gate-level netlist through
 ngspice's d_cosim; the wake bench (release and power-up cases) and pd simulate it as transistors, with each
