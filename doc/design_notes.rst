@@ -3140,8 +3140,10 @@ table writer and the README's and datasheet's figures. What it found:
   (`signoff sim signoff/roaslope.toml psrr|noise --corner C`, 2026-12-25):
   psrr 54.79, 47.62 and 53.13 dB at worst, the odd states equal to the even
   ones to the printed digits, and noise 16.54, 15.46 and 18.20 uVrms, all
-  as in the whole run of section 27.1. The two added states cost about 3 CPU
-  minutes in psrr and under 1 in noise and the model bench's noise run.
+  as in the whole run of section 27.1. The two added states were estimated
+  at about 3 CPU minutes; the whole run of section 27.4 measured psrr at 10
+  CPU minutes against 4.5 and noise at 1.0 against 0.6, so they cost about
+  5 under its load.
 - The datasheet's source column said "int1 extracted, others schematic" for
   benches in which ctrl runs as its extracted cells (wake, pd, dac_pulse) or
   at gate level (mod_dc, mod_typ), so it did not say what ctrl was. The
