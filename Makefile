@@ -52,14 +52,19 @@ doc/plots/int1_layout.png: $(BUILD)/layout/int1.gds scripts/layout_png.py
 # Control logic
 # ------------------------------------------------------------------------------
 
-# ctrl goes through the stock ORFS flow; the transistor and d_cosim runs take
-# its routed netlist, clock tree, hold buffers and taps included.
-FLOW_NET := $(BUILD)/flow/ctrl_final.v
+# ctrl and decim go through the stock ORFS flow, each as its own block; the
+# transistor and d_cosim runs take their routed netlists, clock tree, hold
+# buffers and taps included.
+FLOW_NET  := $(BUILD)/flow/ctrl_final.v
+DECIM_NET := $(BUILD)/flow_decim/decim_final.v
 
-flow: $(FLOW_NET)
+flow: $(FLOW_NET) $(DECIM_NET)
 
-$(FLOW_NET): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/run.sh
-	flow/run.sh
+$(FLOW_NET): rtl/ctrl.sv flow/ctrl.mk flow/ctrl.sdc flow/run.sh
+	flow/run.sh ctrl $(BUILD)/flow
+
+$(DECIM_NET): rtl/decim.sv flow/decim.mk flow/decim.sdc flow/run.sh
+	flow/run.sh decim $(BUILD)/flow_decim
 
 ctrl: $(BUILD)/ctrl/ctrl.spice $(BUILD)/ctrl/ctrl_strobes.spice $(BUILD)/ctrl/ctrl_cosim.vvp
 

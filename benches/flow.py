@@ -14,7 +14,7 @@ REPORTS = ROOT / "build/flow/reports/sky130hd/ctrl/base"
 LOGS = ROOT / "build/flow/logs/sky130hd/ctrl/base"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
-# The corners of flow/config.mk, each timed alone with the SDC's 5% derate
+# The corners of flow/ctrl.mk, each timed alone with the SDC's 5% derate
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",

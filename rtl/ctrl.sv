@@ -177,7 +177,7 @@ module ctrl (
   // falling edges, half a period wider on each side. Each strobe goes to the
   // DAC on its own, so both edges of a pulse come from one flip-flop. The odd
   // strobes run on a gated inverse of CLK_C of their own, and the flow keeps
-  // falling-edge cells out of its library (flow/config.mk), so odd and even
+  // falling-edge cells out of its library (flow/ctrl.mk), so odd and even
   // pulses come from the same rising-edge flip-flop with the same delays.
   logic [3:0] half;
   logic       even_window, odd_window;

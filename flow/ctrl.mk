@@ -1,5 +1,5 @@
 # ==============================================================================
-# config.mk       ctrl through the stock ORFS flow on sky130hd
+# ctrl.mk         ctrl through the stock ORFS flow on sky130hd
 # ==============================================================================
 
 export DESIGN_NAME     = ctrl
