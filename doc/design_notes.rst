@@ -3227,3 +3227,40 @@ dropping a corner, a level or the settling periods would weaken the bench.
 No change within this step reaches the bound, so ci-time stays in
 signoff/pending with this run's figure, and issue 12 is not called
 resolved.
+
+28 The sinc3 decimation filter
+==============================
+
+decim (rtl/decim.sv) is a third-order CIC after Hogenauer: three
+integrators that take one sample on each DRDY rising edge, three combs that
+run once a word, 29-bit registers in modulo arithmetic, and a shift of
+2^(20 - 3 log2 R) with saturation that brings a constant code of +-8 to
++-2^23 at every rate. The integrators and combs are chained without pipeline
+registers, because a whole CLK_C period is free for three 29-bit additions;
+the word is then exactly the sinc3 sum of the samples up to and including
+the one that ends it. rate[1:0] passes a two-flip-flop synchroniser, and
+the clock is gated from rst by the same latch gate as ctrl's.
+
+28.1 The first words after a rate change
+----------------------------------------
+
+The first cut restarted only the word phase and the sample count on a rate
+change. Its smoke test (constant code 3, rate 0 to 3 after 1,500 samples)
+gave 7,268,467 on the first word that the count called valid, where
+3 x 2^20 = 3,145,728 was due: the comb delays still held the integrator
+sums of the old word boundaries, spaced 32 samples apart, so the third word
+at R = 256 mixed both spacings. A rate change now also clears the
+integrators and the comb delays. Zero state stands for zero input before
+the change, so the third word at the new rate, the first whose 3R - 2
+samples all came after the change, is exact; the same smoke test then gave
+3,145,728 on every valid word.
+
+28.2 Through the stock flow
+---------------------------
+
+decim goes through the stock ORFS flow as its own block (flow/decim.mk,
+flow/decim.sdc; `flow/run.sh decim build/flow_decim`), with ctrl's corners,
+derate, small clock buffers, no latency balancing and no port buffers. The
+first route on this machine took 4.4 minutes of wall time and 7.0 CPU
+minutes: 227 dfrtp_1 and one latch, 17,193 um^2 of cells after synthesis,
+setup slack 120.4 ns at the flow's own report and no routing DRC.
