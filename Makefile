@@ -12,7 +12,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells flow ctrl model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
+.PHONY: all cells flow ctrl decim model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
 all: cells flow ctrl model
 
 # ------------------------------------------------------------------------------
@@ -66,6 +66,8 @@ $(FLOW_NET): rtl/ctrl.sv flow/ctrl.mk flow/ctrl.sdc flow/run.sh
 $(DECIM_NET): rtl/decim.sv flow/decim.mk flow/decim.sdc flow/run.sh
 	flow/run.sh decim $(BUILD)/flow_decim
 
+decim: $(DECIM_NET)
+
 ctrl: $(BUILD)/ctrl/ctrl.spice $(BUILD)/ctrl/ctrl_strobes.spice $(BUILD)/ctrl/ctrl_cosim.vvp
 
 $(BUILD)/ctrl/ctrl.spice: $(FLOW_NET) scripts/ctrl_spice.py scripts/kit_cells.tcl
@@ -87,8 +89,8 @@ $(BUILD)/ctrl/ctrl_cosim.vvp: $(FLOW_NET) benches/ctrl_cosim.v
 # Logic testbench and reset test
 # ------------------------------------------------------------------------------
 
-# benches/logic.py names the gate-level netlist that the reset test reads.
-logic: ctrl
+# benches/logic.py names the gate-level netlists that the reset test reads.
+logic: ctrl decim
 	SIGNOFF_DIR=$(BUILD)/logic $(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------

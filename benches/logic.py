@@ -1,5 +1,5 @@
 # ==============================================================================
-# logic.py        ctrl's self-checking testbench and reset test
+# logic.py        ctrl's and decim's testbenches and the reset test
 # ==============================================================================
 
 import argparse
@@ -14,9 +14,11 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = "build/flow/ctrl_final.v"
+DECIM_NETLIST = "build/flow_decim/decim_final.v"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 MODEL_SOURCES = ["rtl/ctrl.sv", "model/roaslope_model.sv", "benches/logic_tb.sv"]
+DECIM_SOURCES = ["rtl/decim.sv", "benches/decim_tb.sv"]
 RESET_SOURCES = [str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
 
 
@@ -55,33 +57,56 @@ def model_bench(folder):
     return figures
 
 
-def reset_test(folder, netlist):
-    sources = RESET_SOURCES + [netlist, "benches/logic_reset.sv"]
+def decim_bench(folder):
+    text = simulate(folder, "decim_tb", "decim_tb", DECIM_SOURCES)
+    figures = counts(text, ["words", "checks", "failures"])
+    if figures["words"] == 0:
+        raise ValueError("the decim testbench checked no word")
+    return figures
+
+
+def reset_test(folder, netlist, decim_netlist):
+    sources = RESET_SOURCES + [netlist, decim_netlist, "benches/logic_reset.sv"]
     text = simulate(folder, "logic_reset", "logic_reset", sources, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
-    figures = counts(text, ["reset_ready_codes", "unknown_outputs"])
+    figures = counts(text, ["reset_ready_codes", "reset_words", "unknown_outputs"])
     if figures["reset_ready_codes"] == 0:
         raise ValueError("the netlist gave no DRDY after reset, so the test exercised nothing")
+    if figures["reset_words"] == 0:
+        raise ValueError("decim's netlist gave no word after reset, so the test exercised nothing")
     return figures
+
+
+def totals(model, decim):
+    """The bench's checks and failures: ctrl's and decim's together."""
+    return {name: model[name] + decim[name] for name in ("checks", "failures")}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", default=NETLIST, help="ctrl's gate-level Verilog netlist")
+    parser.add_argument("--decim-netlist", default=DECIM_NETLIST, help="decim's gate-level Verilog netlist")
     args = parser.parse_args()
     netlist = str(Path(args.netlist).resolve())
+    decim_netlist = str(Path(args.decim_netlist).resolve())
     os.chdir(ROOT)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
         model = model_bench(folder)
-        reset = reset_test(folder, netlist)
+        decim = decim_bench(folder)
+        reset = reset_test(folder, netlist, decim_netlist)
     except ValueError as error:
         raise SystemExit(f"logic: {error}")
 
-    print(f"checks = {model['checks']}")
+    both = totals(model, decim)
+    print(f"decim_words = {decim['words']}")
+    print(f"decim_checks = {decim['checks']}")
+    print(f"decim_failures = {decim['failures']}")
+    print(f"checks = {both['checks']}")
     print(f"reset_ready_codes = {reset['reset_ready_codes']}")
-    print(f"failures = {model['failures']}")
+    print(f"reset_words = {reset['reset_words']}")
+    print(f"failures = {both['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
 
 

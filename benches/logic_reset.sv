@@ -1,5 +1,5 @@
 // =============================================================================
-// logic_reset.sv  reset test of ctrl's gate-level netlist
+// logic_reset.sv  reset test of ctrl's and decim's gate-level netlists
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -16,11 +16,20 @@ module logic_reset;
   logic       comp  = 1'b0;
   wire        integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, drdy, valid;
   wire  [4:0] code;
+  logic [1:0] rate  = 2'd0;
+  wire [23:0] dout;
+  wire        dout_rdy, dout_valid;
 
   ctrl core (
     .clk_c(clk_c), .clk_s(clk_s), .rst(rst), .comp(comp),
     .integ(integ), .rdp(rdp), .rdn(rdn), .latch(latch), .dump(dump),
     .up_even(up_even), .up_odd(up_odd), .dn_even(dn_even), .dn_odd(dn_odd), .code(code), .drdy(drdy), .valid(valid)
+  );
+
+  // decim at R = 32, so that several words follow the second release
+  decim filter (
+    .clk(clk_c), .rst(rst), .code(code), .drdy(drdy), .valid(valid), .rate(rate),
+    .dout(dout), .dout_rdy(dout_rdy), .dout_valid(dout_valid)
   );
 
   // ---------------------------------------------------------------------------
@@ -61,14 +70,18 @@ module logic_reset;
   // Unknown outputs
   // ---------------------------------------------------------------------------
 
-  wire [18:0] outputs = {integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, code, drdy, valid};
+  localparam int OUTPUTS = 45;
+
+  wire [OUTPUTS-1:0] outputs = {integ, rdp, rdn, latch, dump, up_even, up_odd, dn_even, dn_odd, code, drdy, valid,
+                                dout, dout_rdy, dout_valid};
   integer     unknown = 0;
   integer     ready_after = 0;
+  integer     words_after = 0;
   bit         watching = 1'b0;
 
-  function automatic integer unknown_bits(input logic [18:0] value);
+  function automatic integer unknown_bits(input logic [OUTPUTS-1:0] value);
     integer count = 0;
-    for (int bit_index = 0; bit_index < 19; bit_index++)
+    for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
       if ($isunknown(value[bit_index])) count++;
     return count;
   endfunction
@@ -87,12 +100,17 @@ module logic_reset;
     unknown = unknown + unknown_bits(outputs);
   end
 
-  always @(posedge rst) ready_after = 0;
+  always @(posedge rst) begin
+    ready_after = 0;
+    words_after = 0;
+  end
   always @(posedge drdy) if (!rst) ready_after++;
+  always @(posedge dout_rdy) if (!rst) words_after++;
 
   initial begin
     #(PERIODS * T_SAMPLE);
     $display("reset_ready_codes = %0d", ready_after);
+    $display("reset_words = %0d", words_after);
     $display("reset_valid = %b", valid);
     $display("unknown_outputs = %0d", unknown);
     $finish;

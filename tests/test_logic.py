@@ -67,3 +67,25 @@ def test_fatal_run_fails(tmp_path):
     source.write_text(TOP.replace("$finish;", "$fatal(1, \"stop\");"))
     with pytest.raises(SystemExit):
         logic.simulate(tmp_path, "top", "top", [str(source)])
+
+
+def test_ctrl_and_decim_add_up():
+    model = {"checks": 165510, "failures": 0}
+    decim = {"checks": 368370, "failures": 4, "words": 169}
+    assert logic.totals(model, decim) == {"checks": 533880, "failures": 4}
+    assert logic.totals(decim, model) == {"checks": 533880, "failures": 4}
+
+
+def test_decim_bench_that_checked_no_word_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "simulate", lambda *args, **kwargs: "words = 0\nchecks = 40\nfailures = 0\n")
+    with pytest.raises(ValueError):
+        logic.decim_bench(tmp_path)
+
+
+def test_reset_test_without_a_word_fails(tmp_path, monkeypatch):
+    text = "reset_ready_codes = 112\nreset_words = 0\nunknown_outputs = 0\n"
+    monkeypatch.setattr(logic, "simulate", lambda *args, **kwargs: text)
+    with pytest.raises(ValueError):
+        logic.reset_test(tmp_path, "ctrl.v", "decim.v")
+    monkeypatch.setattr(logic, "simulate", lambda *args, **kwargs: text.replace("reset_words = 0", "reset_words = 3"))
+    assert logic.reset_test(tmp_path, "ctrl.v", "decim.v")["reset_words"] == 3
