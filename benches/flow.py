@@ -1,5 +1,5 @@
 # ==============================================================================
-# flow.py         ctrl's routed slacks at slow and fast, and its violations
+# flow.py         routed slacks at slow and fast, violations, decim's cost
 # ==============================================================================
 
 import os
@@ -9,12 +9,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RESULTS = ROOT / "build/flow/results/sky130hd/ctrl/base"
-REPORTS = ROOT / "build/flow/reports/sky130hd/ctrl/base"
-LOGS = ROOT / "build/flow/logs/sky130hd/ctrl/base"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
-# The corners of flow/ctrl.mk, each timed alone with the SDC's 5% derate
+# Each block's flow folder; decim's figures carry its name
+BLOCKS = {
+    "ctrl": ROOT / "build/flow",
+    "decim": ROOT / "build/flow_decim",
+}
+
+# The corners of flow/ctrl.mk and flow/decim.mk, each timed alone with the
+# SDC's 5% derate
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -47,6 +51,19 @@ def corner_figures(text):
     return figures
 
 
+def cost_figures(text):
+    """Cell area without fill (um^2) and OpenSTA's total leakage (uW) from one flow_sta.tcl log."""
+    area = one(rf"^cell area {NUMBER} um\^2\s*$", text, "cell area")
+    leakage = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s", text, re.M)
+    if len(leakage) != 1:
+        raise ValueError(f"report_power: {len(leakage)} Total rows")
+    figures = {"area_um2": area, "leakage_uw": float(leakage[0][2]) * 1e6}
+    for name, value in figures.items():
+        if not value > 0:
+            raise ValueError(f"{name} is {value}")
+    return figures
+
+
 def drc_count(report, route_log):
     """Routing DRC violations in the detailed router's report, checked against its log."""
     listed = len(re.findall(r"^\s*violation type:", report, re.M | re.I))
@@ -69,9 +86,16 @@ def summary(corners, drc):
     }
 
 
-def run_corner(name, folder):
-    log = folder / f"flow_{name}.log"
-    env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_LIB=str(KIT_LIB / CORNERS[name]))
+def block_paths(block):
+    base = Path("sky130hd") / block / "base"
+    work = BLOCKS[block]
+    return work / "results" / base, work / "reports" / base, work / "logs" / base
+
+
+def run_corner(block, name, folder):
+    results = block_paths(block)[0]
+    log = folder / (f"flow_{name}.log" if block == "ctrl" else f"flow_{block}_{name}.log")
+    env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_LIB=str(KIT_LIB / CORNERS[name]))
     with log.open("w") as out:
         status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
                                  str(ROOT / "benches/flow_sta.tcl")],
@@ -79,27 +103,41 @@ def run_corner(name, folder):
     text = log.read_text()
     if status.returncode != 0:
         raise ValueError(f"openroad at {name} exited {status.returncode}:\n{text[-2000:]}")
-    return corner_figures(text)
+    return text
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow"))
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", RESULTS / "6_final.sdc",
-                 REPORTS / "5_route_drc.rpt", LOGS / "5_2_route.log"):
+def report_block(block, folder):
+    """Print one block's figures; ctrl's names carry no prefix."""
+    prefix = "" if block == "ctrl" else f"{block}_"
+    results, reports, logs = block_paths(block)
+    for path in (results / "6_final.odb", results / "6_final.spef", results / "6_final.sdc",
+                 reports / "5_route_drc.rpt", logs / "5_2_route.log"):
         if not path.is_file():
             raise ValueError(f"{path} is missing: run make flow")
 
     corners = {}
     for name in CORNERS:
-        corners[name] = run_corner(name, folder)
-        print(f"setup_{name}_ns = {corners[name]['setup']:.3f}")
-        print(f"hold_{name}_ns = {corners[name]['hold']:.3f}")
-    drc = drc_count((REPORTS / "5_route_drc.rpt").read_text(), (LOGS / "5_2_route.log").read_text())
-    print(f"drc_violations = {drc}")
+        text = run_corner(block, name, folder)
+        corners[name] = corner_figures(text)
+        print(f"{prefix}setup_{name}_ns = {corners[name]['setup']:.3f}")
+        print(f"{prefix}hold_{name}_ns = {corners[name]['hold']:.3f}")
+        if block == "decim" and name == "fast":
+            cost = cost_figures(text)
+    drc = drc_count((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
+    print(f"{prefix}drc_violations = {drc}")
 
     for name, value in summary(corners, drc).items():
-        print(f"{name} = {value:.3f}" if name.endswith("_ns") else f"{name} = {value:.0f}")
+        print(f"{prefix}{name} = {value:.3f}" if name.endswith("_ns") else f"{prefix}{name} = {value:.0f}")
+    if block == "decim":
+        print(f"decim_area_um2 = {cost['area_um2']:.1f}")
+        print(f"decim_leakage_uw = {cost['leakage_uw']:.3g}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow"))
+    folder.mkdir(parents=True, exist_ok=True)
+    for block in BLOCKS:
+        report_block(block, folder)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ==============================================================================
-# flow_sta.tcl    ctrl's routed database timed at one corner
+# flow_sta.tcl    a routed block timed at one corner
 # ==============================================================================
 
 set results $::env(FLOW_RESULTS)
@@ -29,3 +29,15 @@ foreach net [[ord::get_db_block] getNets] {
   }
 }
 puts "unrouted nets $unrouted"
+
+# Cell area without fill, and power
+set block    [ord::get_db_block]
+set per_um   [$block getDbUnitsPerMicron]
+set area     0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getType] eq "CORE_SPACER"} continue
+  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($per_um * $per_um)}]
+}
+puts [format "cell area %.3f um^2" $area]
+report_power

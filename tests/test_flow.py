@@ -91,3 +91,47 @@ def test_route_report_and_log_must_agree():
 def test_a_missing_corner_fails():
     with pytest.raises(ValueError):
         flow.summary({"slow": flow.corner_figures(log())}, drc=0)
+
+
+# ------------------------------------------------------------------------------
+# Cell area and leakage
+# ------------------------------------------------------------------------------
+
+POWER = """cell area 4211.384 um^2
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             7.31e-05   1.34e-05   6.75e-10   8.65e-05  47.0%
+Combinational          4.63e-05   5.11e-05   9.03e-10   9.75e-05  53.0%
+Clock                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+----------------------------------------------------------------
+Total                  1.19e-04   6.45e-05   1.58e-09   1.84e-04 100.0%
+                          64.9%      35.1%       0.0%
+"""
+
+
+def test_known_area_and_leakage():
+    figures = flow.cost_figures(log() + POWER)
+    assert figures["area_um2"] == pytest.approx(4211.384)
+    assert figures["leakage_uw"] == pytest.approx(1.58e-3)
+
+
+@pytest.mark.parametrize("text", [
+    log(),
+    log() + POWER.replace("cell area 4211.384 um^2\n", ""),
+    log() + POWER.replace("Total                  1.19e-04", "Total                  n/a"),
+    log() + POWER.replace("1.58e-09", "0.00e+00"),
+    log() + POWER.replace("cell area 4211.384", "cell area 0.000"),
+    log() + POWER + POWER.split("\n", 1)[1],
+])
+def test_missing_or_garbled_cost_fails(text):
+    with pytest.raises(ValueError):
+        flow.cost_figures(text)
+
+
+def test_each_block_has_its_own_folder():
+    ctrl = flow.block_paths("ctrl")
+    decim = flow.block_paths("decim")
+    assert ctrl[0].parts[-6:] == ("build", "flow", "results", "sky130hd", "ctrl", "base")
+    assert decim[0].parts[-6:] == ("build", "flow_decim", "results", "sky130hd", "decim", "base")
+    assert decim[1].name == decim[2].name == "base"
