@@ -24,6 +24,11 @@ CORNERS = {
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 
+# decim's leakage is read at the hottest fast Liberty, the nearest to the
+# power-down row's 125 C; at the timing's fast corner (-40 C) it is about
+# 1,600 times smaller.
+LEAKAGE = "sky130_fd_sc_hd__ff_100C_1v95.lib"
+
 # OpenSTA prints about 1e30 where nothing is constrained
 NO_PATH = 1e20
 
@@ -92,10 +97,10 @@ def block_paths(block):
     return work / "results" / base, work / "reports" / base, work / "logs" / base
 
 
-def run_corner(block, name, folder):
+def run_corner(block, name, folder, liberty=None):
     results = block_paths(block)[0]
     log = folder / (f"flow_{name}.log" if block == "ctrl" else f"flow_{block}_{name}.log")
-    env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_LIB=str(KIT_LIB / CORNERS[name]))
+    env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_LIB=str(KIT_LIB / (liberty or CORNERS[name])))
     with log.open("w") as out:
         status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
                                  str(ROOT / "benches/flow_sta.tcl")],
@@ -121,14 +126,13 @@ def report_block(block, folder):
         corners[name] = corner_figures(text)
         print(f"{prefix}setup_{name}_ns = {corners[name]['setup']:.3f}")
         print(f"{prefix}hold_{name}_ns = {corners[name]['hold']:.3f}")
-        if block == "decim" and name == "fast":
-            cost = cost_figures(text)
     drc = drc_count((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
     print(f"{prefix}drc_violations = {drc}")
 
     for name, value in summary(corners, drc).items():
         print(f"{prefix}{name} = {value:.3f}" if name.endswith("_ns") else f"{prefix}{name} = {value:.0f}")
     if block == "decim":
+        cost = cost_figures(run_corner(block, "leakage", folder, LEAKAGE))
         print(f"decim_area_um2 = {cost['area_um2']:.1f}")
         print(f"decim_leakage_uw = {cost['leakage_uw']:.3g}")
 
