@@ -10,7 +10,7 @@ CELL_NETS  := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
-MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
+MODEL_SRC  := rtl/ctrl.sv rtl/decim.sv model/roaslope_model.sv model/tb_model.sv
 
 .PHONY: all cells flow ctrl model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
 all: cells flow ctrl model

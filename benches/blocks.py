@@ -715,7 +715,7 @@ def print_figures(figures, parameters):
 # Model runs
 # ------------------------------------------------------------------------------
 
-MODEL_SOURCES = ["rtl/ctrl.sv", "model/roaslope_model.sv", "model/tb_model.sv"]
+MODEL_SOURCES = ["rtl/ctrl.sv", "rtl/decim.sv", "model/roaslope_model.sv", "model/tb_model.sv"]
 
 
 def compile_model(folder, name, parameters):
@@ -730,8 +730,7 @@ def compile_model(folder, name, parameters):
     return binary
 
 
-def run_model(folder, name, parameters, plusargs):
-    """Codes of one model run."""
+def _simulate(folder, name, parameters, plusargs):
     folder = Path(folder).resolve()
     binary = compile_model(folder, name, parameters)
     out = folder / f"{name}.codes"
@@ -744,6 +743,35 @@ def run_model(folder, name, parameters, plusargs):
     if codes.size == 0:
         raise BlockError(f"model run {name} wrote no codes")
     return codes
+
+
+def run_model(folder, name, parameters, plusargs):
+    """Codes of one model run."""
+    return _simulate(folder, name, parameters, plusargs)
+
+
+def read_words(path):
+    """decim's words and dout_valid flags, one "word flag" pair a line."""
+    words, flags = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        parts = line.split()
+        if len(parts) != 2 or not all(re.fullmatch(r"-?\d+", part) for part in parts) or parts[1] not in ("0", "1"):
+            raise BlockError(f"{path}, line {number}: {line!r} is not a word and a dout_valid flag")
+        words.append(int(parts[0]))
+        flags.append(int(parts[1]))
+    if not words:
+        raise BlockError(f"{path} holds no words")
+    return np.array(words, dtype=float), np.array(flags, dtype=float)
+
+
+def run_model_words(folder, name, parameters, plusargs, rate):
+    """Codes of one model run, with decim's words and dout_valid flags at the rate pin given (0 to 3)."""
+    path = Path(folder).resolve() / f"{name}.words"
+    path.unlink(missing_ok=True)
+    codes = _simulate(folder, name, parameters, [*plusargs, f"+rate={rate}", f"+words={path}"])
+    if not path.exists():
+        raise BlockError(f"model run {name} wrote no words")
+    return codes, *read_words(path)
 
 
 def two_state_step(conductance, gain, funity, duration):

@@ -187,6 +187,9 @@ def read_figures(text, names):
 # Spectra
 # ------------------------------------------------------------------------------
 
+MIN_NOISE_BINS = 8
+
+
 def _blackman_harris(count):
     index = np.arange(count)
     terms = (0.35875, -0.48829, 0.14128, -0.01168)
@@ -199,9 +202,13 @@ def sndr_db(codes, sample_rate, band, signal_hz, full_scale=None, spread=4):
     With full_scale, it also returns the tone's level in dBFS (a sine of that peak is 0 dBFS).
     """
     codes = _vector(codes, "codes")
-    count = codes.size
-    if count < 1024:
+    if codes.size < 1024:
         raise ValueError("an SNDR needs at least 1024 codes")
+    return _band_sndr(codes, sample_rate, band, signal_hz, full_scale, spread)
+
+
+def _band_sndr(codes, sample_rate, band, signal_hz, full_scale, spread):
+    count = codes.size
     window = _blackman_harris(count)
     spectrum = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
     bin_width = sample_rate / count
@@ -209,6 +216,8 @@ def sndr_db(codes, sample_rate, band, signal_hz, full_scale=None, spread=4):
     top = int(band / bin_width)
     if not spread < tone <= top - spread:
         raise ValueError("the tone is not inside the band")
+    if top - 3 * spread - 1 < MIN_NOISE_BINS:
+        raise ValueError(f"the band holds {top} bins, too few beside the tone to read its noise")
     in_band = np.zeros(spectrum.size, dtype=bool)
     in_band[spread + 1:top + 1] = True
     signal_bins = np.zeros(spectrum.size, dtype=bool)
@@ -223,6 +232,45 @@ def sndr_db(codes, sample_rate, band, signal_hz, full_scale=None, spread=4):
     # Parseval over the one-sided spectrum: the tone's bins hold count * A^2/4 * sum(w^2).
     amplitude = np.sqrt(4 * signal / (count * np.sum(window ** 2)))
     return ratio, float(20 * np.log10(amplitude / full_scale))
+
+
+# ------------------------------------------------------------------------------
+# Decimated words
+# ------------------------------------------------------------------------------
+
+WORD_LIMIT = 2 ** 23
+MIN_WORDS = 256
+
+
+def valid_words(words, flags, count):
+    """The last count words of a record, every one after the last word with dout_valid low."""
+    words = _vector(words, "words")
+    flags = _vector(flags, "dout_valid flags", words.size)
+    if np.any(words != np.round(words)) or np.any(words < -WORD_LIMIT) or np.any(words >= WORD_LIMIT):
+        raise ValueError("a word is not a 24-bit two's complement integer")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise ValueError("a dout_valid flag is neither 0 nor 1")
+    low = np.nonzero(flags == 0)[0]
+    tail = words[low[-1] + 1:] if low.size else words
+    if tail.size < count:
+        raise ValueError(f"{tail.size} valid words follow the last invalid one, {count} needed")
+    return tail[tail.size - count:]
+
+
+def decimated_sndr_db(words, flags, output_rate, band, signal_hz, count, full_scale=None, spread=4):
+    """SNDR of the last count valid words of a decimation filter, with their own window.
+
+    The tone must complete a whole number of cycles in the count words. With
+    full_scale (the word of a full-scale sine's peak), it also returns the level
+    in dBFS.
+    """
+    if count < MIN_WORDS:
+        raise ValueError(f"an SNDR of words needs at least {MIN_WORDS} of them")
+    record = valid_words(words, flags, count)
+    cycles = signal_hz * count / output_rate
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise ValueError(f"{signal_hz:g} Hz makes {cycles:.4f} cycles in {count} words, not a whole number")
+    return _band_sndr(record, output_rate, band, signal_hz, full_scale, spread)
 
 
 # ------------------------------------------------------------------------------

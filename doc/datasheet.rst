@@ -22,7 +22,8 @@ next conversion and the comparator's offset and the run-down overshoot are
 shaped with the quantization error. A single tri-level PWM DAC feeds the
 code back into the first integrator as one pulse of \|q\| counter periods,
 centred in the sampling period whatever the code, so its linearity needs no
-element matching.
+element matching. A sinc3 decimation filter (decim) turns the codes into
+24-bit words at 8, 4, 2 or 1 kS/s.
 
 The block diagram shows the signal path.
 
@@ -30,11 +31,12 @@ The block diagram shows the signal path.
 
     INP --Rin--+                                  +---------------+
     INN --Rin--+-- int1 --V1--+-- int2 --V2------>| quant (int3)  |--V3--> comp --> ctrl --> CODE, DRDY, VALID
-               |              +------------------>| integrate,    |                 |
-             Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP
-               |                                  +---------------+
-    VREFP/VREFN/VCM --> dac <-- UP, DN as even and odd strobes (one pulse of |q| counter periods, centred on k = 8)
-    bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl and the integrating caps
+               |              +------------------>| integrate,    |                 |          |
+             Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP   +--> decim --> DOUT, DOUT_RDY, DOUT_VALID
+               |                                  +---------------+                                   ^
+    VREFP/VREFN/VCM --> dac <-- UP, DN as even and odd strobes                                    RATE[1:0]
+    (one pulse of |q| counter periods, centred on k = 8)
+    bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl, decim and the integrating caps
 
 Every OTA is a fully differential two-stage Miller amplifier with an NMOS
 LVT input pair and resistive common-mode feedback. The resistors are
@@ -43,8 +45,10 @@ constant-gm generator with its own start-up biases every block and tells the
 control logic when its current is up. The conversion control (ctrl) is
 synthesised to sky130_fd_sc_hd cells and placed and routed by the kit's
 stock OpenROAD flow. It gates its counter clock off while rst is high, so
-that in power-down only the clock input's three buffers switch. The first
-integrator is drawn in Magic; the other blocks are schematics.
+that in power-down only the clock input's three buffers switch. decim goes
+through the same flow as a block of its own and gates its clock in the same
+way. The first integrator is drawn in Magic; the other blocks are
+schematics.
 
 2 Pins
 ======
@@ -88,6 +92,19 @@ The macro has the pins in the next table.
    * - VALID
      - digital out
      - high once the loop has settled after a reset
+   * - RATE[1:0]
+     - digital in
+     - decimation ratio R = 32, 64, 128, 256 for 0 to 3 (8, 4, 2, 1 kS/s)
+   * - DOUT[23:0]
+     - digital out
+     - filtered word, two's complement, updated once every R codes
+   * - DOUT_RDY
+     - digital out
+     - high for one CLK_C period when DOUT takes a new word
+   * - DOUT_VALID
+     - digital out
+     - high with a word whose 3R - 2 codes all came with VALID high and at
+       the present rate
 
 3 Operating conditions
 ======================
@@ -165,14 +182,15 @@ each kit cell as Magic extracts it and the routed wire capacitance (wake, pd,
 and in dac_pulse its four strobe flip-flops with their clock paths), and
 "ctrl gate level" is the same routed netlist in Icarus through d_cosim (the
 long whole-circuit runs). Model rows come from the real-number model with
-the block parameters of the same corner (section 8). Rows marked stretch gate
+the block parameters of the same corner (section 9). Rows marked stretch gate
 nothing. The noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices make no noise in a transient.
 
 .. include:: tables/characteristics.rst
 
-Every row is met at every corner of its row in that run, which ended
-SIGNOFF PASS. The power-down current, 1.63 uA at ff_hot, holds 1.18 uA from
+Every row that run held is met at every corner of its row, and the run
+ended SIGNOFF PASS. The row decim_sndr came after it and has no value there
+yet. The power-down current, 1.63 uA at ff_hot, holds 1.18 uA from
 the logic, read by a 0 V source between ctrl's supply pin and its cells in
 the same run; ctrl's counter clock is gated off while it is held in reset.
 The wake bench simulates ctrl's routed netlist as transistors, each kit cell
@@ -230,14 +248,80 @@ each pulse on one of four strobes (up or dn, for even or odd lengths), each
 straight from a rising-edge flip-flop, so that both edges of every pulse
 pass the same cells; the DAC merges each pair in matched NORs.
 
-6 Power-down and wake
+6 Decimation filter
+===================
+
+decim is a third-order cascaded integrator-comb (sinc3) filter. Three
+integrators run at 256 kHz and take CODE on every rising edge of DRDY, and
+three combs run at the output rate, once every R codes. Both work in 29-bit
+modulo arithmetic (5 + 3 log2 256 bits), so a wrap in the integrators is
+undone by the combs. The comb output is scaled by
+2^(20 - 3 log2 R), so that every rate has the same full scale. decim runs on
+CLK_C, is held in reset with ctrl and gates its clock off while it is.
+
+The next table gives the word format.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Format
+     - two's complement, 24 bits
+   * - Constant code +8, -8
+     - 2^23 - 1 (saturated), -2^23
+   * - One code step
+     - 2^20
+   * - Input full scale, +-0.8 V
+     - +-0.870 x 2^23 (7,294,442) at the nominal loop gain, 16 x 10/23
+       levels per 0.8 V
+   * - Rounding
+     - exact at R = 32 and 64; at R = 128 and 256 the sum is shifted right
+       by 1 and 4 bits, rounding toward minus infinity
+
+A word holds the R codes since the previous word and the 2R - 2 before
+them. The word boundaries count from the first code after reset, or after
+a change of RATE. DOUT and DOUT_RDY change on the CLK_C rising edge one
+period after the rising edge of DRDY that carries a word's last code.
+DOUT_RDY stays high for one CLK_C period and DOUT holds until the next word.
+DOUT_VALID counts codes, not words. It is high only when the 3R - 2 codes of
+the word all came with VALID high and at the present rate, so the first
+valid word ends with the (3R - 2)th to (4R - 3)th code taken with VALID high
+(94 to 125 codes, 367 to 488 us, at R = 32). RATE is synchronised to CLK_C by two flip-flops,
+and a change clears the filter, so that the third word at the new rate is
+the first valid one and is exact.
+
+.. include:: tables/decim_rates.rst
+
+The band edges are one eighth of the output rate, except 256 Hz at R = 128.
+
+.. figure:: plots/decim_response.png
+
+   decim's magnitude at each rate against the input frequency, with each
+   band edge dashed. It is computed from the sinc3 formula, not simulated
+   (python3 scripts/plots.py --formula).
+
+The model bench runs decim's RTL on the model's codes in Icarus at every
+corner. RATE = 0 takes the -3 dBFS sine at 328.1 Hz, whose last 512 valid
+words are judged in the 1 kHz band, and RATE = 2 a -3 dBFS sine at 85.9 Hz,
+whose last 256 valid words are judged in a 256 Hz band. Each record of
+words gets its own Blackman-Harris window, the tone completes a whole number
+of cycles in it, and only the words after the last one with DOUT_VALID low
+are used. The row decim_sndr of section 4 holds the R = 32 figure to 72 dB.
+
+.. include:: tables/decim.rst
+
+7 Power-down and wake
 =====================
 
 PD high turns off the bias generator and every OTA and the comparator, opens
 the DAC's switches, holds ctrl in reset and shorts the integrating
-capacitors. Internally, rst is PD or the bias generator's ok low, so the same
+capacitors. It also turns off decim's supply header, so that decim loses its
+state, and its outputs are held low on the always-on supply until it is
+powered again. Internally, rst is PD or the bias generator's ok low, so the same
 reset also covers power-up with PD held low. CODE and DRDY are low and VALID
-is low while rst is high.
+is low while rst is high, as are DOUT, DOUT_RDY and DOUT_VALID.
 
 rst asserts ctrl at once and is released on the second CLK_C rising edge
 after it falls. ctrl then waits for the next CLK_S rising edge, so the first
@@ -258,14 +342,14 @@ after rst falls. Settling is the time until the bias current is
 within 1% of its final value and both integrator output common modes within
 10 mV of theirs, from the release or from the end of the ramp.
 
-7 Untrimmed offsets
+8 Untrimmed offsets
 ===================
 
 No offset is trimmed.
 
 .. include:: tables/offsets.rst
 
-8 Model parameters
+9 Model parameters
 ==================
 
 The real-number model (model/roaslope_model.sv) steps each integrator as a
@@ -279,7 +363,10 @@ supply at 1.0245 MHz. The model bench extracts every parameter at its corner
 from short block benches (AC runs of the three integrators, a quantizer
 transient, the DAC pulse bench, a comparator ramp and int1's .noise) and then
 runs a -3 dBFS sine at 328.125 Hz and a 20 mV supply tone at 1.0245 MHz, each
-over 16,384 periods.
+judged over 16,384 periods after 64 settling periods. The sine runs 16,640
+periods, so that decim gives 512 valid words at R = 32 from it, and a third
+run of 33,536 periods carries the sine at 85.9375 Hz through decim at
+R = 128 (section 6).
 
 .. include:: tables/parameters.rst
 
@@ -291,8 +378,8 @@ floor. Note that the supply-tone row reads the model's noise around 500 Hz,
 because the tone itself is near -155 dBFS at tt (Roaslope design notes,
 section 20).
 
-9 Typical performance curves
-============================
+10 Typical performance curves
+=============================
 
 The curves come from the runs named under each one. `make model-runs` runs
 the model bench at each corner and then the long records with its parameters;
@@ -331,7 +418,7 @@ section 4.
    int1's input-referred noise density, .noise estimate, extracted (whole
    sign-off run of commit 38f55a2, noise bench).
 
-10 Layout
+11 Layout
 =========
 
 The first integrator is drawn by layout/int1.tcl in Magic. The OTA's input

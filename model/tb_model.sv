@@ -37,11 +37,16 @@ module tb_model;
   parameter real SUPPLY_GAIN2 = 0.0;
   parameter real SUPPLY_GAIN3 = 0.0;
 
-  logic       clk_c = 1'b1;
-  logic       clk_s = 1'b0;
-  logic       rst   = 1'b0;
-  logic [4:0] code;
-  logic       drdy, valid;
+  logic        clk_c    = 1'b1;
+  logic        clk_s    = 1'b0;
+  logic        rst      = 1'b0;
+  logic        words_on = 1'b0;
+  logic        clk_decim;
+  logic [4:0]  code;
+  logic        drdy, valid;
+  logic [1:0]  rate     = 2'd0;
+  logic [23:0] dout;
+  logic        dout_rdy, dout_valid;
 
   roaslope_model #(
     .TAU_IN(TAU_IN), .TAU_DAC(TAU_DAC), .TAU_2(TAU_2),
@@ -54,8 +59,17 @@ module tb_model;
     .SUPPLY_GAIN1(SUPPLY_GAIN1), .SUPPLY_GAIN2(SUPPLY_GAIN2), .SUPPLY_GAIN3(SUPPLY_GAIN3)
   ) dut (.*);
 
+  decim filter (
+    .clk(clk_decim), .rst, .code, .drdy, .valid, .rate,
+    .dout, .dout_rdy, .dout_valid
+  );
+
   // Clocks: CLK_S rises on CLK_C falling edges
   always #(COUNT_UNITS / 2) clk_c = ~clk_c;
+
+  // decim's clock runs only in runs that write words, so that the other model
+  // runs (mod_dc, the long records) do not pay for simulating it.
+  assign clk_decim = clk_c & words_on;
 
   initial begin
     #(COUNT_UNITS / 2);
@@ -69,8 +83,8 @@ module tb_model;
 
   // Stimulus: DC level, step, or sine, all differential, and supply ripple
   real    dc_volts, step_volts, amplitude, frequency, ripple, ripple_hz, seconds;
-  integer periods, release_periods, file, taken;
-  string  path;
+  integer periods, release_periods, file, words_file, taken, rate_pin;
+  string  path, words_path;
 
   initial begin
     if (!$value$plusargs("dc=%f", dc_volts))         dc_volts = 0.0;
@@ -82,8 +96,16 @@ module tb_model;
     if (!$value$plusargs("periods=%d", periods))     periods = 256;
     if (!$value$plusargs("release=%d", release_periods)) release_periods = 2;
     if (!$value$plusargs("out=%s", path))            path = "codes.txt";
+    if (!$value$plusargs("rate=%d", rate_pin))       rate_pin = 0;
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "cannot open %s", path);
+    if ($value$plusargs("words=%s", words_path)) begin
+      words_file = $fopen(words_path, "w");
+      if (words_file == 0) $fatal(1, "cannot open %s", words_path);
+      words_on = 1'b1;
+    end
+    if (rate_pin < 0 || rate_pin > 3) $fatal(1, "rate %0d is not 0 to 3", rate_pin);
+    rate = 2'(rate_pin);
     dut.vin = 0.0;
     dut.vsupply = 0.0;
   end
@@ -109,6 +131,10 @@ module tb_model;
     rst = 1'b0;
   end
 
+  // Words: the signed word and dout_valid, taken mid-pulse
+  always @(negedge clk_c)
+    if (words_on && dout_rdy) $fdisplay(words_file, "%0d %0d", $signed(dout), dout_valid);
+
   // One signed code per period, on the rising edge of DRDY
   initial begin
     taken = 0;
@@ -118,6 +144,7 @@ module tb_model;
       taken = taken + 1;
       if (taken == periods) begin
         $fclose(file);
+        if (words_on) $fclose(words_file);
         $finish;
       end
     end

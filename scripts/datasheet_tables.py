@@ -10,12 +10,14 @@ script (make datasheet-tables), never edit them.
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sinc3  # noqa: E402
 from run_logs import printed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,6 +60,20 @@ PARAMETERS = [
     ("param_supply_gain2", "supply gain to int2 output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
     ("param_supply_gain3", "supply gain to quantizer output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
 ]
+
+# decim's figures: bench, printed name, label, unit
+DECIM_FIGURES = [
+    ("model", "sndr_db", "Modulator's codes: SNDR, -3 dBFS at 328.1 Hz, 1 kHz band", "dB"),
+    ("model", "decim_sndr_db", "Words at R = 32 from the same run: SNDR, 1 kHz band", "dB"),
+    ("model", "decim_sndr_256_db", "Words at R = 128: SNDR, -3 dBFS at 85.9 Hz, 256 Hz band", "dB"),
+    ("pd", "ipd_decim_ua", "decim's share of the power-down current, through its own meter", "uA"),
+    ("flow", "decim_setup_slack_ns", "Setup slack of the routed decim", "ns"),
+    ("flow", "decim_hold_slack_ns", "Hold slack of the routed decim", "ns"),
+    ("flow", "decim_violations", "DRC, antenna and unrouted violations of the routed decim", ""),
+    ("flow", "decim_area_um2", "Core cell area of the routed decim", "um2"),
+    ("flow", "decim_leakage_uw", "Leakage of the routed decim at the fast Liberty corner", "uW"),
+]
+NOT_RUN = "not in this run"
 
 
 def log_of(folder):
@@ -208,13 +224,68 @@ def offsets(signoff, run):
     return text + table(["Corner", "int1, mV (10 samples)", "Modulator, mV", "Comparator, mV (10 samples)"], body)
 
 
+def bench_figure(signoff, bench, key):
+    """A figure as each run of a bench printed it, by folder (corner or sample); None when no run printed it."""
+    folder = signoff / "roaslope/spec" / bench
+    if not folder.is_dir():
+        return None
+    logs = {}
+    for place in sorted(path for path in folder.iterdir() if path.is_dir()):
+        log = log_of(place)
+        logs[place.name] = printed(log)
+        named = re.search(rf"^\s*{key}\s*=", log.read_text(errors="replace"), re.MULTILINE)
+        if named and key not in logs[place.name]:
+            raise SystemExit(f"datasheet_tables: {key} in {log} is not a number")
+    found = {place: values[key] for place, values in logs.items() if key in values}
+    if not found:
+        return None
+    if missing := [place for place in logs if place not in found]:
+        raise SystemExit(f"datasheet_tables: {bench} printed {key} at {', '.join(found)} but not at {', '.join(missing)}")
+    return found
+
+
+def decim(signoff, run):
+    report = signoff / "roaslope/report.json"
+    if not report.exists():
+        raise SystemExit(f"datasheet_tables: missing {report}")
+    if json.loads(report.read_text()).get("name") != "roaslope":
+        raise SystemExit(f"datasheet_tables: {report} is not a report of roaslope")
+    body = []
+    for bench, key, label, unit in DECIM_FIGURES:
+        found = bench_figure(signoff, bench, key)
+        if found is None:
+            body.append([label, "", "", "", unit, NOT_RUN, f"{bench}.{key}"])
+            continue
+        typ = number(found["tt"]) if "tt" in found else ""
+        body.append([label, number(min(found.values())), typ, number(max(found.values())), unit,
+                     ", ".join(found), f"{bench}.{key}"])
+    text = (f"The next table gives decim's figures from {run}, as its benches printed them at each corner "
+            f"where they ran. A figure that no bench printed in that run reads \"{NOT_RUN}\".\n\n")
+    return text + table(["Figure", "Min", "Typ", "Max", "Unit", "Where", "Printed as"], body,
+                        [40, 9, 9, 9, 6, 14, 13])
+
+
+def decim_rates():
+    body = [[f"{row['pin']}", f"{row['ratio']}", f"{row['output_hz'] / 1e3:g}", f"{row['band_hz']:g}",
+             f"{row['droop_db']:.3f}", f"{row['nyquist_db']:.2f}", f"{row['delay_samples']:g}",
+             f"{row['delay_us']:.1f}"] for row in sinc3.rows()]
+    text = ("The next table gives each rate's output rate, band edge, droop and group delay, computed from "
+            "the sinc3 formula (scripts/sinc3.py) at 256 kHz. A sample is one modulator period, 3.906 us, and "
+            "the gain at half the output rate is the droop at the edge of the widest band that rate could "
+            "carry.\n\n")
+    return text + table(["rate[1:0]", "R", "Output rate, kS/s", "Band edge, Hz", "Droop at band edge, dB",
+                         "Gain at fs/(2R), dB", "Group delay, samples", "Group delay, us"], body)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     signoff, run = Path(sys.argv[1]), sys.argv[2]
     parts = {"characteristics": characteristics(signoff, run),
              "parameters": parameters(signoff, run),
-             "offsets": offsets(signoff, run)}
+             "offsets": offsets(signoff, run),
+             "decim": decim(signoff, run),
+             "decim_rates": decim_rates()}
     out = ROOT / "doc/tables"
     out.mkdir(exist_ok=True)
     for name, part in parts.items():

@@ -4,6 +4,7 @@
 """Write doc/plots/*.png from the model runs and a sign-off run's folders.
 
 Usage: python3 scripts/plots.py MODEL_RUNS SIGNOFF_OUT
+       python3 scripts/plots.py --formula    (only the plots drawn from formulas, no runs needed)
 The PNG files are generated: rerun this script (make plots), never edit them.
 """
 
@@ -19,6 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import modulator  # noqa: E402
+import sinc3  # noqa: E402
 from run_logs import printed  # noqa: E402
 
 RATE = 256e3
@@ -71,6 +73,25 @@ def model_sndr_level(runs, out):
     plt.ylabel("SNDR in 1 kHz (dB)")
     plt.legend(fontsize=7)
     finish(out, "sndr_level.png", "Model with block parameters, SNDR against input level (make model-runs)")
+
+
+# ------------------------------------------------------------------------------
+# From formulas
+# ------------------------------------------------------------------------------
+
+def decim_response(out):
+    frequency = np.geomspace(10, RATE / 2, 6000)
+    plt.figure(figsize=FIGSIZE)
+    for ratio, colour in zip(sinc3.RATIOS, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
+        plt.semilogx(frequency, sinc3.magnitude_db(frequency, ratio), linewidth=0.7, color=colour,
+                     label=f"R = {ratio}, {RATE / ratio / 1e3:g} kS/s")
+        plt.axvline(sinc3.BANDS_HZ[ratio], color=colour, linestyle="--", linewidth=0.6)
+    plt.xlim(10, RATE / 2)
+    plt.ylim(-120, 5)
+    plt.xlabel("Input frequency (Hz)")
+    plt.ylabel("Gain (dB)")
+    plt.legend(fontsize=7, loc="lower left")
+    finish(out, "decim_response.png", "decim's sinc3 magnitude from its formula, band edges dashed (scripts/sinc3.py)")
 
 
 # ------------------------------------------------------------------------------
@@ -139,11 +160,15 @@ def whole_circuit_codes(signoff, out):
 
 
 def main():
+    out = ROOT / "doc/plots"
+    out.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1:] == ["--formula"]:
+        decim_response(out)
+        return
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     runs, signoff = Path(sys.argv[1]), Path(sys.argv[2])
-    out = ROOT / "doc/plots"
-    out.mkdir(parents=True, exist_ok=True)
+    decim_response(out)
     model_spectrum(runs, out)
     model_sndr_level(runs, out)
     dc_error(runs, signoff, out)

@@ -229,3 +229,28 @@ def test_a_slow_ota_loses_charge_in_the_integrate_window():
     assert 0.75 < ratio_slow < ratio_fast < 0.97
     # The lost share is about 1/(2 pi funity) over the window, so half the bandwidth doubles it.
     assert (1 - ratio_slow) / (1 - ratio_fast) == pytest.approx(2, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# decim's words
+# ------------------------------------------------------------------------------
+
+def test_words_and_flags_are_read_in_order(tmp_path):
+    path = tmp_path / "run.words"
+    path.write_text("89824 0\n-8388608 1\n8388607 1\n")
+    words, flags = blocks.read_words(path)
+    assert list(words) == [89824, -8388608, 8388607]
+    assert list(flags) == [0, 1, 1]
+
+
+@pytest.mark.parametrize("text", ["", "12\n", "12 1 0\n", "12 x\n", "1.5 1\n", "12 2\n", "12 1\nnan 1\n"])
+def test_garbled_words_fail(tmp_path, text):
+    path = tmp_path / "run.words"
+    path.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_words(path)
+
+
+def test_missing_words_fail(tmp_path):
+    with pytest.raises(OSError):
+        blocks.read_words(tmp_path / "none.words")

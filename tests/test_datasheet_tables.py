@@ -71,3 +71,74 @@ def test_every_bench_of_the_modulator_gets_a_label():
     assert labels["mod_dc"] == "int1 extracted, ctrl gate level, others schematic"
     assert labels["mod_typ"] == ("int1 extracted, ctrl gate level, its power from its routed cells extracted, "
                                  "others schematic")
+
+
+# ------------------------------------------------------------------------------
+# decim's tables
+# ------------------------------------------------------------------------------
+
+def sign_off_run(root, logs, report=True):
+    """A sign-off folder with report.json and one log per bench and corner."""
+    base = root / "roaslope"
+    base.mkdir(parents=True)
+    if report:
+        (base / "report.json").write_text('{"name": "roaslope", "verdict": "PASS"}')
+    for (bench, place), text in logs.items():
+        folder = base / "spec" / bench / place
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return root
+
+
+def decim_rows(text):
+    """Rows of the decim table as lists of cells, header first."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_decim_figures_over_the_corners(tmp_path):
+    logs = {("model", "tt"): "sndr_db = 87.6\ndecim_sndr_db = 87.2\ndecim_sndr_256_db = 95.0\n",
+            ("model", "ss_cold"): "sndr_db = 86.0\ndecim_sndr_db = 85.1\ndecim_sndr_256_db = 93.0\n",
+            ("model", "ff_hot"): "sndr_db = 88.0\ndecim_sndr_db = 87.9\ndecim_sndr_256_db = 96.5\n",
+            ("pd", "ff_hot"): "ipd_ua = 1.9\nipd_decim_ua = 0.31\n"}
+    rows = decim_rows(datasheet_tables.decim(sign_off_run(tmp_path, logs), "run"))
+    byname = {row[-1]: row for row in rows[1:]}
+    assert byname["model.decim_sndr_db"][1:6] == ["85.1", "87.2", "87.9", "dB", "ff_hot, ss_cold, tt"]
+    assert byname["model.decim_sndr_256_db"][1:4] == ["93", "95", "96.5"]
+    assert byname["pd.ipd_decim_ua"][1:6] == ["0.31", "", "0.31", "uA", "ff_hot"]
+    assert len(rows) == 1 + len(datasheet_tables.DECIM_FIGURES)
+
+
+def test_decim_figures_never_run_read_not_run(tmp_path):
+    logs = {("model", "tt"): "sndr_db = 87.6\n", ("flow", "tt"): "setup_slack_ns = 15.5\n"}
+    rows = decim_rows(datasheet_tables.decim(sign_off_run(tmp_path, logs), "run"))
+    for row in rows[1:]:
+        if row[-1] != "model.sndr_db":
+            assert row[1:4] == ["", "", ""] and row[5] == datasheet_tables.NOT_RUN, row
+
+
+@pytest.mark.parametrize("logs", [
+    {("model", "tt"): "decim_sndr_db = 87.2\n", ("model", "ff_hot"): "sndr_db = 88.0\n"},
+    {("model", "tt"): "decim_sndr_db = nan\n"},
+    {("model", "tt"): "decim_sndr_db = 87.2 dB?\n"},
+])
+def test_decim_figures_missing_at_a_corner_or_garbled_fail(tmp_path, logs):
+    with pytest.raises(SystemExit):
+        datasheet_tables.decim(sign_off_run(tmp_path, logs), "run")
+
+
+def test_decim_table_needs_the_report(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet_tables.decim(sign_off_run(tmp_path, {("model", "tt"): "decim_sndr_db = 87.2\n"}, report=False), "run")
+
+
+def test_decim_rates_from_the_formula():
+    rows = decim_rows(datasheet_tables.decim_rates())
+    assert [row[:2] for row in rows[1:]] == [["0", "32"], ["1", "64"], ["2", "128"], ["3", "256"]]
+    assert rows[1][4] == "-0.673" and rows[3][4] == "-0.706"
+    assert rows[1][6:] == ["46.5", "181.6"]

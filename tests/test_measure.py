@@ -234,6 +234,87 @@ def test_sndr_refuses_tone_out_of_band_and_short_records():
 
 
 # ------------------------------------------------------------------------------
+# Decimated words
+# ------------------------------------------------------------------------------
+
+WORD_RATE = 8e3
+FULL_WORD = 2 ** 23
+
+
+def words_with_spur(count=512, tone_bin=21, spur_bin=45, spur_dbc=-60.0, lead=0):
+    """A -3 dBFS sine of whole words with a spur at spur_dbc, behind lead invalid words."""
+    index = np.arange(count)
+    amplitude = FULL_WORD / np.sqrt(2)
+    words = np.round(amplitude * np.sin(2 * np.pi * tone_bin * index / count)
+                     + amplitude * 10 ** (spur_dbc / 20) * np.sin(2 * np.pi * spur_bin * index / count))
+    words = np.concatenate((np.full(lead, -FULL_WORD), words))
+    flags = np.concatenate((np.zeros(lead), np.ones(count)))
+    return words, flags, tone_bin * WORD_RATE / count
+
+
+def test_decimated_sndr_of_a_tone_and_a_spur():
+    words, flags, frequency = words_with_spur()
+    ratio, level = measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency, 512, full_scale=FULL_WORD)
+    assert ratio == pytest.approx(60.0, abs=0.1)
+    assert level == pytest.approx(-3.01, abs=0.02)
+
+
+def test_decimated_sndr_follows_the_spur():
+    words, flags, frequency = words_with_spur(spur_dbc=-66.0)
+    assert measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency, 512) == pytest.approx(66.0, abs=0.1)
+
+
+def test_decimated_sndr_drops_the_invalid_words_ahead():
+    words, flags, frequency = words_with_spur(lead=7)
+    ratio = measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency, 512)
+    assert ratio == pytest.approx(60.0, abs=0.1)
+
+
+def test_valid_words_are_the_last_after_the_last_invalid():
+    words = np.arange(10.0)
+    flags = np.array([0, 1, 1, 0, 1, 1, 1, 1, 1, 1.0])
+    assert list(measure.valid_words(words, flags, 4)) == [6, 7, 8, 9]
+    assert list(measure.valid_words(words, flags, 6)) == [4, 5, 6, 7, 8, 9]
+    with pytest.raises(ValueError):
+        measure.valid_words(words, flags, 7)
+
+
+def test_an_invalid_word_inside_the_record_fails():
+    words, flags, frequency = words_with_spur()
+    flags[300] = 0
+    with pytest.raises(ValueError):
+        measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency, 512)
+
+
+def test_a_tone_off_its_bin_fails():
+    words, flags, frequency = words_with_spur()
+    with pytest.raises(ValueError):
+        measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency * 1.01, 512)
+
+
+@pytest.mark.parametrize("change", ["empty", "nan", "fraction", "overflow", "flag", "length", "short"])
+def test_garbled_or_missing_words_fail(change):
+    words, flags, frequency = words_with_spur()
+    count = 512
+    if change == "empty":
+        words, flags = [], []
+    elif change == "nan":
+        words[10] = np.nan
+    elif change == "fraction":
+        words[10] += 0.5
+    elif change == "overflow":
+        words[10] = FULL_WORD
+    elif change == "flag":
+        flags[10] = 2
+    elif change == "length":
+        flags = flags[:-1]
+    elif change == "short":
+        count = 128
+    with pytest.raises(ValueError):
+        measure.decimated_sndr_db(words, flags, WORD_RATE, 1e3, frequency, count)
+
+
+# ------------------------------------------------------------------------------
 # Conversion timing
 # ------------------------------------------------------------------------------
 

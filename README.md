@@ -6,16 +6,19 @@ integrates the loop filter's output for four counter periods and then runs down 
 run-down time, counted at 4.096 MHz, is the code. A single tri-level PWM DAC feeds the code back as one pulse
 of |q| counter periods centred in the sampling period, so its linearity needs no element matching. The
 modulator samples at 256 kHz (OSR 128) for a 1 kHz band, with a differential full scale of +-0.8 V around
-0.9 V, from one 1.8 V supply shared with a digital core. PD puts it to sleep and releasing PD wakes it.
+0.9 V, from one 1.8 V supply shared with a digital core. PD puts it to sleep and releasing PD wakes it. A
+sinc3 decimation filter (decim) turns the codes into 24-bit words at 8, 4, 2 or 1 kS/s (R = 32 to 256,
+set by RATE).
 
 ```
  INP --Rin--+                                  +---------------+
  INN --Rin--+-- int1 --V1--+-- int2 --V2------>| quant (int3)  |--V3--> comp --> ctrl --> CODE, DRDY, VALID
-            |              +------------------>| integrate,    |                 |
-          Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP
-            |                                  +---------------+
- VREFP/VREFN/VCM --> dac <-- UP, DN as even and odd strobes (one pulse of |q| counter periods, centred on k = 8)
- bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl and the integrating caps
+            |              +------------------>| integrate,    |                 |          |
+          Rdac                                 | run-down      |<-- INTEG, RDP, RDN, DUMP   +--> decim --> DOUT, DOUT_RDY, DOUT_VALID
+            |                                  +---------------+                                   ^
+ VREFP/VREFN/VCM --> dac <-- UP, DN as even and odd strobes                                    RATE[1:0]
+ (one pulse of |q| counter periods, centred on k = 8)
+ bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl, decim and the integrating caps
 ```
 
 ## Results
@@ -45,10 +48,16 @@ unless a corner is named, are given in the table.
 | Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
+| decim's words, R = 32: SNDR at -3 dBFS, 328 Hz, 1 kHz band | 72 dB | not in that run | model through decim's RTL |
+| decim's words, R = 128: SNDR at -3 dBFS, 86 Hz, 256 Hz band | none | not in that run | model through decim's RTL |
+| decim's share of the power-down current at ff_hot | none of its own | not in that run | pd |
+| decim flow: setup and hold slack, violations | 0 ns, 0 | not in that run | routed netlist |
+| decim flow: core cell area, leakage at the fast corner | none | not in that run | routed netlist |
 
 That run ended SIGNOFF PASS for both configurations, with every row met at every corner of its row and the
 four planted faults caught. It took 84 minutes on 8 cores, past the 45-minute bound and the 30-minute aim,
-which stays open in signoff/pending (Roaslope design notes, section 27.4).
+which stays open in signoff/pending (Roaslope design notes, section 27.4). decim came after that run, so its
+rows wait for the next whole run.
 
 The long whole-circuit runs (mean-code error, power) simulate ctrl's routed gate-level netlist through
 ngspice's d_cosim; the wake bench (release and power-up cases) and pd simulate it as transistors, with each
@@ -90,11 +99,11 @@ The folders follow the blocks, as the table shows.
 |-----------|---------------------------------------------------------------------|
 | cells/    | xschem leaf cells: ota, int1, int2, quant, comp, dac, bias           |
 | netlist/  | roaslope.spice, the top level above the cells                       |
-| rtl/      | ctrl.sv, the conversion control                                     |
-| flow/     | ctrl's ORFS configuration, constraints and run script               |
+| rtl/      | ctrl.sv, the conversion control; decim.sv, the decimation filter    |
+| flow/     | ctrl's and decim's ORFS configurations, constraints and run script  |
 | model/    | the real-number model, its bench and the coefficient runs           |
 | benches/  | one deck or script per bench, the measurement code, ctrl's d_cosim wrapper |
-| scripts/  | ctrl's SPICE writer, the plots, VALID's held count                  |
+| scripts/  | ctrl's SPICE writer, the plots and tables, decim's sinc3 response, VALID's held count |
 | signoff/  | the sign-off configuration, the locked limits and the pending list   |
 | layout/   | int1.tcl, the Magic script that draws int1                          |
 | crossings/| the crossings configuration, run by make crossings outside CI       |
