@@ -5,8 +5,9 @@
 
 Usage: python3 scripts/datasheet_tables.py SIGNOFF_OUT RUN_NAME
 SIGNOFF_OUT is the build/signoff folder of the run, RUN_NAME the words that
-name the run in the tables' sentences. The output is generated: rerun this
-script (make datasheet-tables), never edit them.
+name the run in the tables' sentences. decim_rates.rst comes from the sinc3
+formula alone. The output is generated: rerun this script (make
+datasheet-tables), never edit them.
 """
 
 import csv
