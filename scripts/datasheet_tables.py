@@ -72,7 +72,7 @@ DECIM_FIGURES = [
     ("flow", "decim_hold_slack_ns", "Hold slack of the routed decim", "ns"),
     ("flow", "decim_violations", "DRC, antenna and unrouted violations of the routed decim", ""),
     ("flow", "decim_area_um2", "Core cell area of the routed decim", "um2"),
-    ("flow", "decim_leakage_uw", "Leakage of the routed decim at the fast Liberty corner", "uW"),
+    ("flow", "decim_leakage_uw", "Leakage of the routed decim, OpenSTA at the ff, 100 C, 1.95 V Liberty", "uW"),
 ]
 NOT_RUN = "not in this run"
 
