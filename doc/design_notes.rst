@@ -3264,3 +3264,80 @@ derate, small clock buffers, no latency balancing and no port buffers. The
 first route on this machine took 4.4 minutes of wall time and 7.0 CPU
 minutes: 227 dfrtp_1 and one latch, 17,193 um^2 of cells after synthesis,
 setup slack 120.4 ns at the flow's own report and no routing DRC.
+
+28.3 The filter's checks
+------------------------
+
+benches/decim_tb.sv drives decim as ctrl does (DRDY high for two CLK_C
+periods in every 16) and compares every word with a reference written
+apart: a direct sum over the sinc3 impulse response, built by convolving
+three boxcars of length R, with the same scale, floor, saturation and
+validity rule. Its cases are an impulse, a step, constant +8 and -8,
+alternating +-8 and random codes at every rate, rate changes in the middle
+of a word (64, 32, 256, 128), resets in the middle of a word (one during a
+DRDY pulse, one held for 40 clocks), VALID low for one sample, and at
+R = 256 VALID rising on the last sample of a word, one sample before it,
+and exactly 766 and 765 samples before a word's end (design review A2). At
+tt it made 368,370 checks over 169 words with no failure, and its failures
+add into logic.failures.
+
+Before it was trusted, the bench was run against eight one-line changes of
+decim.sv in a scratch copy, none committed. Each failed checks: the
+validity count one sample short or long (2 failures each), VALID low not
+clearing the count (29), a rate change not clearing the integrators (8),
+the R = 128 shift rounding to nearest (13), the positive limit one code low
+(4), the third comb delay taking the wrong register (147), and dout_rdy
+held past one clock (335,333).
+
+The gate-level reset test now holds decim's routed netlist beside ctrl's at
+R = 32, so its 26 outputs count in logic.unknown_outputs, and it fails if
+no word follows the reset (3 words did). With decim's reset tied low in a
+copy it counted 237,031 unknown outputs.
+
+The planted fault decim_comb_delay makes the first comb delay take the
+third integrator before the word's last sample is added, so that comb spans
+R + 1 samples. signoff's --only takes whole groups, so the fault was checked
+by hand: on a patched copy `make decim` rerouted decim (4.7 minutes, 7.1
+CPU minutes) and benches/logic.py printed failures = 122; the reset test
+stayed at 0 unknown outputs. The whole run then checks it as a [[fault]].
+
+The flow bench times decim's routed database at ctrl's slow and fast
+Liberty with the 5% derate: setup slack 120.44 ns, hold slack 0.103 ns and
+no DRC, antenna or unrouted-net violation; 18,639 um^2 of cells without
+fill, taps included. Its leakage is read from OpenSTA's report_power at the
+ff, 100 C, 1.95 V Liberty, 20.8 uW, since at the timing's fast corner
+(-40 C) it is about 1,600 times smaller. On the 5 uA row that is four
+times the limit for decim alone, which is what design review A3 found and
+why decim sits behind a header. The logic bench grew by about 11 s and
+the flow bench by about 14 s; routing decim adds 4.6 minutes of wall time
+and 7.4 CPU minutes to the build, and its fault's rebuild about as much to
+the faults group.
+
+28.4 The decimated SNDR
+-----------------------
+
+The model's testbench (model/tb_model.sv) instantiates decim on ctrl's
+code, DRDY and VALID, with its clock gated off except in runs that ask for
+words (+words=), so mod_dc's and `make model-runs`' model runs do not
+simulate it. The model bench takes the words at R = 32 from its -3 dBFS
+sine run and a second sine at 85.9 Hz at R = 128, and judges each record
+with its own coherent Blackman-Harris window, using only the words after
+the last one with DOUT_VALID low (measure.decimated_sndr_db).
+
+The sine run first gave only 508 valid words at R = 32: VALID rises with
+code 97, a valid word needs 94 codes after it, and the run ended before the
+last word's final code reached decim. It now runs 16,640 periods instead of
+16,448, and the modulator is still judged on the same codes 64 to 16,447,
+so sndr_db did not move (88.334 dB at tt before and after). The R = 128 run
+takes 33,536 periods, sized for 256 valid words.
+
+At tt (`signoff sim ... model --corner tt`) the words gave 88.660 dB at
+R = 32 against 88.334 dB for the codes, and 94.915 dB at R = 128 in 256 Hz.
+The words read 0.33 dB higher because the droop cuts the shaped noise near
+1 kHz by up to 0.67 dB and the 328 Hz tone by only 0.07 dB; the same sinc3
+over the codes without decimating gives 88.647 dB, so the noise folded back
+by decimation adds nothing measurable. Every word of both records equals a
+direct sinc3 sum of the codes. The bench went from 9.0 to about 10 to 12
+CPU minutes at tt (5.5 to 6 to 7 minutes of wall time on the shared
+machine); the R = 128 run alone takes 148 s and is now the bench's longest
+process.

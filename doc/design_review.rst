@@ -7,9 +7,12 @@ Roaslope design review
 
 The plan was reviewed before any design work by reading and arithmetic, each
 finding backed by a failing case. A second review of the plan added R10 and
-R11, a review of the first landing R12 to R15, and a review of the signed-off design R16 to R21. The table gives each finding with its failing case, its severity, the fix
-taken in the design, and the test or run in this project that covers it. The
-state column says what has been run so far.
+R11, a review of the first landing R12 to R15, a review of the signed-off
+design R16 to R21, and a review of the plan beyond the specification A1 to
+A5, of which A2 and A3 bear on the decimation filter built so far. The table
+gives each finding with its failing case, its severity, the fix taken in the
+design, and the test or run in this project that covers it. The state column
+says what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +242,32 @@ state column says what has been run so far.
      - model at tt, ss_cold and ff_hot; tests/test_mismatch.py.
      - Run: supply gains 1.7e-3 to 7.3e-3; tone still reads the model's
        noise near -99 dBFS, the tone itself being near -155 dBFS
+   * - A2
+     - dout_valid counted words: with VALID rising on the last sample of a
+       word, the third word at R = 256 still held 253 samples from before
+       VALID, about 0.27 level off after a -0.4 to +0.4 V change across
+       power-down.
+     - Valid words wrong by more than the DC limit
+     - dout_valid counts samples: a counter cleared by VALID low, a rate
+       change and rst must reach 3R - 2 before a word counts. A rate change
+       also clears the filter (design notes, section 28.1).
+     - The logic bench's decim cases against a direct sinc3 sum: VALID
+       rising on the last sample of a word and one sample before it at
+       R = 256, VALID low for one sample, rate changes and resets mid-word.
+     - Run: logic at tt outside CI, 0 failures in 368,370 decim checks
+   * - A3
+     - decim as a soft block on the core's rail left the power-down row;
+       counted, its clock draws about 21 uA and its leakage 5 to 6 uA at
+       ff_hot.
+     - Blocks pd_current
+     - decim inside the macro on vdd_dec behind a PD-controlled header
+       (cells/header.sch), its clock gated from rst, its outputs clamped
+       low on the always-on rail.
+     - pd at ff_hot with decim's extracted cells behind the header and its
+       share through its own meter; wake with the header and decim in
+       d_cosim.
+     - Run: OpenSTA puts the routed decim's leakage at 20.8 uW at the ff,
+       100 C, 1.95 V Liberty, four times the row on its own
 
 2 Runs behind the table
 =======================
