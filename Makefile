@@ -5,15 +5,15 @@
 SHELL      := /bin/bash
 PYTHON     ?= python3
 BUILD      := build
-CELLS      := ota int1 int2 quant comp dac bias
+CELLS      := ota int1 int2 quant comp dac bias header
 CELL_NETS  := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \
               --tcl 'set undo_type memory; set top_is_subckt 1'
 MODEL_SRC  := rtl/ctrl.sv model/roaslope_model.sv model/tb_model.sv
 
-.PHONY: all cells flow ctrl model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
-all: cells flow ctrl model
+.PHONY: all cells flow ctrl decim model layout run model-runs plots datasheet-tables logic check test crossings loop-step clean
+all: cells flow ctrl decim model
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -82,6 +82,34 @@ $(BUILD)/ctrl/ctrl_cosim.vvp: $(FLOW_NET) benches/ctrl_cosim.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(FLOW_NET) benches/ctrl_cosim.v \
 	  > $(BUILD)/ctrl/iverilog.log 2>&1 || { cat $(BUILD)/ctrl/iverilog.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Decimation filter
+# ------------------------------------------------------------------------------
+
+decim: $(BUILD)/decim/decim.spice $(BUILD)/decim/decim_load.spice $(BUILD)/decim/decim_cosim.vvp \
+       $(BUILD)/cosim/logic_cosim.vvp
+
+$(BUILD)/decim/decim.spice: $(DECIM_NET) scripts/decim_spice.py scripts/ctrl_spice.py scripts/kit_cells.tcl
+	@mkdir -p $(BUILD)/decim
+	$(PYTHON) scripts/decim_spice.py $(DECIM_NET) $(BUILD)/flow_decim/decim_final.spef $@
+
+# Written with decim.spice: decim's rail as one capacitor for the d_cosim runs
+$(BUILD)/decim/decim_load.spice: $(BUILD)/decim/decim.spice ;
+
+$(BUILD)/decim/decim_cosim.vvp: $(DECIM_NET) benches/decim_cosim.v
+	@mkdir -p $(BUILD)/decim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s decim_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(DECIM_NET) benches/decim_cosim.v \
+	  > $(BUILD)/decim/iverilog.log 2>&1 || { cat $(BUILD)/decim/iverilog.log; exit 1; }
+
+# ctrl and decim in one program: Icarus runs one simulation per ngspice process
+$(BUILD)/cosim/logic_cosim.vvp: $(FLOW_NET) $(DECIM_NET) benches/ctrl_cosim.v benches/decim_cosim.v benches/logic_cosim.v
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s logic_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(FLOW_NET) $(DECIM_NET) \
+	  benches/ctrl_cosim.v benches/decim_cosim.v benches/logic_cosim.v \
+	  > $(BUILD)/cosim/iverilog.log 2>&1 || { cat $(BUILD)/cosim/iverilog.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic testbench and reset test

@@ -23,47 +23,79 @@ START = 4e-6
 # g = 42.7 gives 2 ns edges at T_COUNT, and 16 g the same at T_SAMPLE.
 EDGE_GAIN = 2 * np.arctanh(0.8) * T_COUNT / (2 * np.pi * 2e-9)
 LEAD_IN = 12e-6
+# The decimated word's pins in the top's order, each loaded by one gate input and its wire
+DOUT_PINS = [f"dout_{bit}" for bit in range(23, -1, -1)] + ["dout_rdy", "dout_valid"]
+DOUT_LOADS = "\n".join(f"cl_{pin} {pin} 0 5f" for pin in DOUT_PINS)
 OUTPUTS = ["integ", "rdp", "rdn", "latch", "dump", "up_even", "up_odd", "dn_even", "dn_odd",
            "code_0", "code_1", "code_2", "code_3", "code_4", "drdy", "valid"]
 
 
 # ------------------------------------------------------------------------------
-# Control logic through d_cosim
+# Logic through d_cosim
 # ------------------------------------------------------------------------------
 
-def cosim_ctrl(vdd, program="./ctrl_cosim.vvp"):
-    """A drop-in .subckt ctrl: the routed gate-level netlist in Icarus.
+DECIM_INPUTS = ["clk", "rst"] + [f"code_{bit}" for bit in range(5)] + ["drdy", "valid", "rate_0", "rate_1"]
+DECIM_OUTPUTS = [f"dout_{bit}" for bit in range(24)] + ["dout_rdy", "dout_valid"]
+# pins, kit cell that re-drives each output, and other lines of each block's shell
+BLOCKS = {
+    "ctrl": (["clk_c", "clk_s", "rst", "comp"], OUTPUTS, "sky130_fd_sc_hd__buf_2", []),
+    "decim": (DECIM_INPUTS, DECIM_OUTPUTS, "sky130_fd_sc_hd__buf_1",
+              ["* decim's rail load from its routed cells and wiring", "xload vdd vss decim_load"]),
+}
 
-    Its outputs are re-driven by kit buffers, so the analog
-    blocks see real edges and drive. ngspice lowers the case of sim_args, so
-    the program is named relative to the run folder.
+
+def shell(block, vdd):
+    """A drop-in .subckt for one block: bridges to and from the shared d_cosim.
+
+    Its outputs are re-driven by kit buffers on the block's own vdd pin, so
+    the analog side sees real edges and drive, and a block behind the header
+    goes dark with its rail.
     """
-    digital_in = " ".join(f"d_{name}" for name in ("clk_c", "clk_s", "rst", "comp"))
-    digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
-    bridged = " ".join(f"a_{name}" for name in OUTPUTS)
-    buffers = "\n".join(f"xbuf_{name} a_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in OUTPUTS)
-    return f"""
-.subckt ctrl clk_c clk_s rst comp {' '.join(OUTPUTS)} vdd vss
-ain   [clk_c clk_s rst comp] [{digital_in}] ctrl_in
-.model ctrl_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-10 fall_delay=1e-10
-acore [{digital_in}] [{digital_out}] ctrl_core
-.model ctrl_core d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-10
-aout  [{digital_out}] [{bridged}] ctrl_out
-.model ctrl_out dac_bridge out_low=0 out_high={vdd:.4f} t_rise=1n t_fall=1n
-{buffers}
-.ends ctrl
-"""
+    inputs, outputs, buffer, extra = BLOCKS[block]
+    digital_in = " ".join(f"dg_{block}_{name}" for name in inputs)
+    digital_out = " ".join(f"dg_{block}_{name}" for name in outputs)
+    bridged = " ".join(f"a_{name}" for name in outputs)
+    buffers = "\n".join(f"xbuf_{name} a_{name} vss vss vdd vdd {name} {buffer}" for name in outputs)
+    return "\n".join([
+        f".subckt {block} {' '.join(inputs + outputs)} vdd vss",
+        f"ain   [{' '.join(inputs)}] [{digital_in}] {block}_in",
+        f".model {block}_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-10 fall_delay=1e-10",
+        f"aout  [{digital_out}] [{bridged}] {block}_out",
+        f".model {block}_out dac_bridge out_low=0 out_high={vdd:.4f} t_rise=1n t_fall=1n",
+        buffers, *extra, f".ends {block}"])
+
+
+def cosim(vdd, blocks, program):
+    """The routed gate-level netlists of blocks in one d_cosim instance, with a shell for each.
+
+    Icarus runs one simulation a process (a second d_cosim instance stops with
+    "This VVP simulation has already run"), so the blocks share one program
+    and reach its instance through global digital nodes. ngspice lowers the
+    case of sim_args, so the program is named relative to the run folder.
+    """
+    inputs = [f"dg_{block}_{name}" for block in blocks for name in BLOCKS[block][0]]
+    outputs = [f"dg_{block}_{name}" for block in blocks for name in BLOCKS[block][1]]
+    return "\n".join([
+        "",
+        *(shell(block, vdd) for block in blocks),
+        f".global {' '.join(inputs + outputs)}",
+        f"acosim [{' '.join(inputs)}] [{' '.join(outputs)}] logic_core",
+        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-10',
+        ""])
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
+TRANSISTOR_LOGIC = f".include {ROOT / 'build/ctrl/ctrl.spice'}\n.include {ROOT / 'build/decim/decim.spice'}"
+
+
 def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cosim"):
     """A transient of the whole modulator at one differential DC input.
 
-    logic = "cosim" simulates ctrl's gate-level netlist in Icarus; "transistors"
-    its kit-cell SPICE netlist.
+    logic = "cosim" simulates ctrl's and decim's gate-level netlists in Icarus;
+    "transistors" their kit-cell SPICE netlists.
     """
     # ctrl waits for the first CLK_S rising edge after its reset releases, so
     # the first code comes one or two sampling periods after the clocks start
@@ -74,7 +106,8 @@ def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cos
 .include {header}
 .include {netlist}
 .include {KIT_CELLS}
-{cosim_ctrl(vdd) if logic == "cosim" else f".include {ROOT / 'build/ctrl/ctrl.spice'}"}
+{cosim(vdd, ["ctrl", "decim"], "./logic_cosim.vvp") if logic == "cosim" else TRANSISTOR_LOGIC}
+.include {ROOT / 'build/decim/decim_load.spice'}
 .include {ROOT / 'netlist/roaslope.spice'}
 
 * Supply and references through real source impedances
@@ -104,7 +137,14 @@ rclks  clks_src  clk_s 50
 vpd    pd_src    0 pwl(0 0 2u {vdd} 3u {vdd} 3.1u 0)
 rpd    pd_src    pd 50
 
-xdut vdd 0 inp inn vrefp vrefn vcm clk_c clk_s pd {' '.join(CODE_BITS)} drdy valid roaslope
+* Decimation ratio 32 through 50 ohm
+vrate1 rate1_src 0 0
+rrate1 rate1_src rate_1 50
+vrate0 rate0_src 0 0
+rrate0 rate0_src rate_0 50
+
+xdut vdd 0 inp inn vrefp vrefn vcm clk_c clk_s pd {' '.join(CODE_BITS)} drdy valid rate_1 rate_0
++ {' '.join(DOUT_PINS)} roaslope
 
 * Each output drives one gate input of the next stage
 xl4 code_4 0 0 vdd vdd o4 sky130_fd_sc_hd__buf_1
@@ -114,6 +154,7 @@ xl1 code_1 0 0 vdd vdd o1 sky130_fd_sc_hd__buf_1
 xl0 code_0 0 0 vdd vdd o0 sky130_fd_sc_hd__buf_1
 xld drdy   0 0 vdd vdd od sky130_fd_sc_hd__buf_1
 xlv valid  0 0 vdd vdd ov sky130_fd_sc_hd__buf_1
+{DOUT_LOADS}
 
 .save v(drdy) {codes} vvdd#branch vrefp#branch vrefn#branch vvcm#branch v(vdd) v(vrefp) v(vrefn) v(vcm)
 * d_cosim makes ngspice cut trtol to 1 for the whole circuit. The analog
@@ -238,9 +279,9 @@ def simulate(levels, periods, folder, jobs=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    program = folder / "ctrl_cosim.vvp"
+    program = folder / "logic_cosim.vvp"
     program.unlink(missing_ok=True)
-    program.symlink_to(ROOT / "build/ctrl/ctrl_cosim.vvp")
+    program.symlink_to(ROOT / "build/cosim/logic_cosim.vvp")
 
     def one(volts):
         name = f"dc{volts:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")

@@ -37,8 +37,43 @@ rclks  clks_src  clk_s 50
 vpd    pd_src    0 pwl(0 0 {tramp} {vdd*(tpd>0)} {max(tpd,tramp+1n)} {vdd*(tpd>0)} {max(tpd,tramp+1n)+2n} 0)
 rpd    pd_src    pd 50
 
-xdut vdd 0 inp inn vrefp vrefn vcm clk_c clk_s pd c4 c3 c2 c1 c0 drdy valid roaslope
+* Decimation ratio 32 through 50 ohm
+vrate1 rate1_src 0 0
+rrate1 rate1_src rate_1 50
+vrate0 rate0_src 0 0
+rrate0 rate0_src rate_0 50
+
+xdut vdd 0 inp inn vrefp vrefn vcm clk_c clk_s pd c4 c3 c2 c1 c0 drdy valid rate_1 rate_0
++ dout_23 dout_22 dout_21 dout_20 dout_19 dout_18 dout_17 dout_16 dout_15 dout_14 dout_13 dout_12 dout_11 dout_10 dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dout_rdy dout_valid roaslope
 xlv valid 0 0 vdd vdd ov sky130_fd_sc_hd__buf_1
 xld drdy  0 0 vdd vdd od sky130_fd_sc_hd__buf_1
 
-.save v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(valid) v(clk_c) v(drdy)
+* Each word pin loaded by one gate input and its wire
+cl_rdy dout_rdy   0 5f
+cl_val dout_valid 0 5f
+cl_0  dout_0  0 5f
+cl_1  dout_1  0 5f
+cl_2  dout_2  0 5f
+cl_3  dout_3  0 5f
+cl_4  dout_4  0 5f
+cl_5  dout_5  0 5f
+cl_6  dout_6  0 5f
+cl_7  dout_7  0 5f
+cl_8  dout_8  0 5f
+cl_9  dout_9  0 5f
+cl_10 dout_10 0 5f
+cl_11 dout_11 0 5f
+cl_12 dout_12 0 5f
+cl_13 dout_13 0 5f
+cl_14 dout_14 0 5f
+cl_15 dout_15 0 5f
+cl_16 dout_16 0 5f
+cl_17 dout_17 0 5f
+cl_18 dout_18 0 5f
+cl_19 dout_19 0 5f
+cl_20 dout_20 0 5f
+cl_21 dout_21 0 5f
+cl_22 dout_22 0 5f
+cl_23 dout_23 0 5f
+
+.save v(xdut.ib1) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(valid) v(clk_c) v(drdy) v(vdd) v(xdut.vdd_dec)

@@ -54,3 +54,44 @@ def phase_errors(table, vdd):
     clock = modulator.rising_edges(time, modulator.column(table, "v(clk_c)"), vdd / 2)
     ready = modulator.rising_edges(time, modulator.column(table, "v(drdy)"), vdd / 2)
     return measure.phase_errors(clock, ready)
+
+
+# ------------------------------------------------------------------------------
+# decim's rail at release
+# ------------------------------------------------------------------------------
+
+RAIL_BAND = 0.01
+BEFORE = 1e-6
+AFTER_ON = 0.5e-6
+
+
+def header_on(table, release):
+    """Time from PD release until vdd_dec stays within 1% of VDD."""
+    time = modulator.column(table, "time")
+    supply = modulator.column(table, "v(vdd)")
+    rail = modulator.column(table, "v(xdut.vdd_dec)")
+    after = time >= release
+    if not np.any(after) or time[-1] - release < AFTER_ON:
+        raise ValueError("the run ends before the release")
+    outside = after & (supply - rail > RAIL_BAND * supply)
+    if outside[-1]:
+        raise ValueError("vdd_dec is not within 1% of VDD at the end of the run")
+    if not np.any(outside):
+        return 0.0
+    return float(time[np.nonzero(outside)[0][-1] + 1] - release)
+
+
+def vdd_dip(table, release, on_time):
+    """VDD's largest fall below its mean of the microsecond before release, while the header turns on.
+
+    Returns the dip and, for comparison, the same fall within that
+    microsecond, which is the clock's ripple in power-down.
+    """
+    time = modulator.column(table, "time")
+    supply = modulator.column(table, "v(vdd)")
+    before = (time >= release - BEFORE) & (time < release)
+    during = (time >= release) & (time <= release + on_time + AFTER_ON)
+    if np.count_nonzero(before) < 10 or np.count_nonzero(during) < 2:
+        raise ValueError("too few points around the release")
+    level = float(np.mean(supply[before]))
+    return float(np.max(level - supply[during])), float(np.max(level - supply[before]))

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import ctrl_spice  # noqa: E402
+import decim_spice  # noqa: E402
 
 CELLS = {
     "sky130_fd_sc_hd__inv_1": {"pins": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "devices": 2},
@@ -219,3 +220,63 @@ def test_a_strobe_without_its_flip_flop_fails():
     _ports, instances = ctrl_spice.read_netlist(strobe_netlist(skip="dn_odd"))
     with pytest.raises(SystemExit):
         ctrl_spice.strobe_cells(instances)
+
+
+# ------------------------------------------------------------------------------
+# decim through the same writer
+# ------------------------------------------------------------------------------
+
+DECIM_HEADER = """module decim (clk, drdy, dout_rdy, dout_valid, rst, valid, code, dout, rate);
+ input clk;
+ input drdy;
+ output dout_rdy;
+ output dout_valid;
+ input rst;
+ input valid;
+ input [4:0] code;
+ output [23:0] dout;
+ input [1:0] rate;
+"""
+
+
+def test_decim_ports_take_the_top_netlists_order():
+    text = DECIM_HEADER + " sky130_fd_sc_hd__inv_1 _1_ (.A(rate[1]), .Y(dout[23]));\nendmodule\n"
+    ports, instances = ctrl_spice.read_netlist(text)
+    lines, _empty = ctrl_spice.write_spice(ports, instances, CELLS, decim_spice.PORTS, "decim")
+    assert lines == ["x0 rate_1 vss vss vddl vddl dout_23 sky130_fd_sc_hd__inv_1"]
+    assert decim_spice.PORTS[:2] == ["clk", "rst"] and decim_spice.PORTS[-1] == "dout_valid"
+    assert len(decim_spice.PORTS) == 37
+    # ctrl's list does not pass for decim
+    with pytest.raises(SystemExit):
+        ctrl_spice.write_spice(ports, instances, CELLS)
+
+
+def test_decim_ports_match_the_top_netlist():
+    top = (Path(__file__).resolve().parents[1] / "netlist/roaslope.spice").read_text()
+    start = top.index("xdecim")
+    words = top[start:top.index("decim\n", start)].replace("\n+", " ").split()[1:]
+    assert len(words) == len(decim_spice.PORTS) + 2 and words[-2:] == ["vdd_dec", "VSS"]
+    assert words[decim_spice.PORTS.index("rate_1")] == "RATE_1"
+    assert words[decim_spice.PORTS.index("dout_0")] == "dec_0"
+
+
+def test_capacitances_with_and_without_units():
+    assert decim_spice.farads("0.0139f") == pytest.approx(1.39e-17)
+    assert decim_spice.farads("2.1e-15") == pytest.approx(2.1e-15)
+    assert decim_spice.farads("1.5p") == pytest.approx(1.5e-12)
+    with pytest.raises(SystemExit):
+        decim_spice.farads("1.5x")
+    with pytest.raises(SystemExit):
+        decim_spice.farads("VPWR")
+
+
+def test_rail_load_counts_each_placed_cell():
+    definitions = [".subckt ex_inv A VGND VNB VPB VPWR Y", "X0 Y A VGND VNB nfet", "C0 A Y 2f", "C1 VPWR Y 1f",
+                   ".ends", ".subckt ex_buf A VGND VNB VPB VPWR X", "C0 A X 0.5f", ".ends"]
+    totals = decim_spice.cell_capacitances(definitions)
+    assert totals == pytest.approx({"ex_inv": 3e-15, "ex_buf": 0.5e-15})
+    lines = ["x0 a 0 0 v v b ex_inv", "x1 b 0 0 v v c ex_inv", "x2 c 0 0 v v d ex_buf"]
+    wires, inside = decim_spice.rail_load(lines, ["cw0 a vss 1e-15", "cw1 b vss 2f"], totals)
+    assert wires == pytest.approx(3e-15) and inside == pytest.approx(6.5e-15)
+    with pytest.raises(SystemExit):
+        decim_spice.rail_load(["x0 a 0 0 v v b ex_nand"], [], totals)

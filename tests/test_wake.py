@@ -13,13 +13,17 @@ import wake  # noqa: E402
 
 
 def test_each_case_has_its_ramp_release_and_stop():
-    release = wake.deck("release", "/h.spice", "/n.spice")
-    powerup = wake.deck("powerup", "/h.spice", "/n.spice")
+    release = wake.deck("release", "/h.spice", "/n.spice", 1.8)
+    powerup = wake.deck("powerup", "/h.spice", "/n.spice", 1.8)
     assert ".param tramp=2e-06 tpd=5e-06" in release and "tran 20n 2.9e-05 0 20n" in release
     assert ".param tramp=1e-05 tpd=0" in powerup and "tran 20n 3.4e-05 0 20n" in powerup
     for text in (release, powerup):
         assert text.index(".include /h.spice") < text.index(".include /n.spice") < text.index("ctrl.spice")
         assert "set num_threads=1" in text
+        # decim alone in d_cosim, its shell and rail load before the top that uses them
+        assert text.count("d_cosim") == 1 and 'sim_args=["./decim_cosim.vvp"]' in text
+        assert text.index(".subckt decim ") < text.index("decim_load.spice") < text.index("roaslope.spice") \
+            or text.index("decim_load.spice") < text.index(".subckt decim ") < text.index("roaslope.spice")
 
 
 def steady_table(release, stop=29e-6, ready_every=16):

@@ -100,3 +100,47 @@ def test_phase_errors_without_drdy_fails():
     data["v(drdy)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         wake_post.phase_errors(data, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# decim's rail at release
+# ------------------------------------------------------------------------------
+
+def rail(on_time, dip, release=5e-6, stop=12e-6):
+    """VDD at 1.8 V with a 2 mV ripple, a dip at release, and vdd_dec rising linearly to VDD in on_time."""
+    time = np.arange(0, stop, 1e-9)
+    supply = 1.8 + 1e-3 * np.sin(2 * np.pi * time / 244e-9)
+    supply -= dip * np.exp(-np.clip(time - release, 0, None) / 50e-9) * (time >= release)
+    level = np.clip((time - release) / on_time, 0, 1) * (time >= release)
+    return {"time": time, "v(vdd)": supply, "v(xdut.vdd_dec)": level * supply}
+
+
+def test_header_on_time_of_a_known_ramp():
+    # Within 1% of VDD at 99% of the ramp
+    assert wake_post.header_on(rail(1e-6, 0.0), 5e-6) == pytest.approx(0.99e-6, abs=2e-9)
+    assert wake_post.header_on(rail(3e-6, 0.0), 5e-6) == pytest.approx(2.97e-6, abs=2e-9)
+
+
+def test_header_that_never_turns_on_fails():
+    data = rail(1e-6, 0.0)
+    data["v(xdut.vdd_dec)"] = 0.5 * data["v(vdd)"]
+    with pytest.raises(ValueError):
+        wake_post.header_on(data, 5e-6)
+    del data["v(xdut.vdd_dec)"]
+    with pytest.raises(ValueError):
+        wake_post.header_on(data, 5e-6)
+
+
+def test_vdd_dip_against_the_ripple_before_release():
+    dip, ripple = wake_post.vdd_dip(rail(1e-6, 20e-3), 5e-6, 1e-6)
+    assert ripple == pytest.approx(1e-3, rel=0.01)
+    # The dip, give or take the ripple at the release
+    assert dip == pytest.approx(20e-3, abs=1.1e-3)
+    small, _ = wake_post.vdd_dip(rail(1e-6, 5e-3), 5e-6, 1e-6)
+    assert small == pytest.approx(5e-3, abs=1.1e-3)
+
+
+def test_vdd_dip_without_points_before_release_fails():
+    data = rail(1e-6, 20e-3, release=5e-9)
+    with pytest.raises(ValueError):
+        wake_post.vdd_dip(data, 5e-9, 1e-6)
