@@ -70,7 +70,7 @@ run
 
 * Turn-on and the rail's charge before rst releases
 let gap = v(vdd) - v(vdd_dec)
-meas tran on_at when gap=v(band) fall=last
+meas tran on_at when gap=v(band) fall=1
 meas tran charge integ v.xdecim.vlogic#branch from=0.5u to=1.5u
 meas tran rail find v(vdd_dec) at=1.5u
 

@@ -44,18 +44,18 @@ BLOCKS = {
 }
 
 
-def shell(block, vdd):
+def shell(block, vdd, buffered=True):
     """A drop-in .subckt for one block: bridges to and from the shared d_cosim.
 
-    Its outputs are re-driven by kit buffers on the block's own vdd pin, so
-    the analog side sees real edges and drive, and a block behind the header
-    goes dark with its rail.
+    Buffered, its outputs are re-driven by kit buffers on the block's own vdd
+    pin, so the analog side sees real edges and drive, and a block behind the
+    header goes dark with its rail. Otherwise the bridge drives the pins.
     """
     inputs, outputs, buffer, extra = BLOCKS[block]
     digital_in = " ".join(f"dg_{block}_{name}" for name in inputs)
     digital_out = " ".join(f"dg_{block}_{name}" for name in outputs)
-    bridged = " ".join(f"a_{name}" for name in outputs)
-    buffers = "\n".join(f"xbuf_{name} a_{name} vss vss vdd vdd {name} {buffer}" for name in outputs)
+    bridged = " ".join(f"a_{name}" if buffered else name for name in outputs)
+    buffers = "\n".join(f"xbuf_{name} a_{name} vss vss vdd vdd {name} {buffer}" for name in outputs if buffered)
     return "\n".join([
         f".subckt {block} {' '.join(inputs + outputs)} vdd vss",
         f"ain   [{' '.join(inputs)}] [{digital_in}] {block}_in",
@@ -65,7 +65,7 @@ def shell(block, vdd):
         buffers, *extra, f".ends {block}"])
 
 
-def cosim(vdd, blocks, program):
+def cosim(vdd, blocks, program, buffered=("ctrl", "decim")):
     """The routed gate-level netlists of blocks in one d_cosim instance, with a shell for each.
 
     Icarus runs one simulation a process (a second d_cosim instance stops with
@@ -77,7 +77,7 @@ def cosim(vdd, blocks, program):
     outputs = [f"dg_{block}_{name}" for block in blocks for name in BLOCKS[block][1]]
     return "\n".join([
         "",
-        *(shell(block, vdd) for block in blocks),
+        *(shell(block, vdd, block in buffered) for block in blocks),
         f".global {' '.join(inputs + outputs)}",
         f"acosim [{' '.join(inputs)}] [{' '.join(outputs)}] logic_core",
         f'.model logic_core d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-10',
@@ -88,7 +88,17 @@ def cosim(vdd, blocks, program):
 # Deck
 # ------------------------------------------------------------------------------
 
-TRANSISTOR_LOGIC = f".include {ROOT / 'build/ctrl/ctrl.spice'}\n.include {ROOT / 'build/decim/decim.spice'}"
+TRANSISTOR_LOGIC = "\n".join([f".include {ROOT / 'build/ctrl/ctrl.spice'}", f".include {ROOT / 'build/decim/decim.spice'}",
+                              f".include {ROOT / 'netlist/isolation.spice'}"])
+
+# The long runs take decim's outputs straight from its bridges and clamp them
+# inside the d_cosim program, with the same kit cell (benches/logic_cosim.v):
+# 26 and2b cells and 26 buffers as transistors doubled the CPU time of a level.
+ISOLATION_PINS = ["rst"] + [f"dec_{bit}" for bit in range(24)] + ["dec_rdy", "dec_valid"] + DECIM_OUTPUTS
+GATE_LEVEL_ISOLATION = "\n".join([
+    f".subckt isolation {' '.join(ISOLATION_PINS)} vdd vss",
+    *(f"r{name} dec_{name[5:]} {name} 1" for name in DECIM_OUTPUTS),
+    ".ends isolation"])
 
 
 def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cosim"):
@@ -106,7 +116,7 @@ def deck(volts, periods, vdd, header, netlist, data_path, tmax=20e-9, logic="cos
 .include {header}
 .include {netlist}
 .include {KIT_CELLS}
-{cosim(vdd, ["ctrl", "decim"], "./logic_cosim.vvp") if logic == "cosim" else TRANSISTOR_LOGIC}
+{cosim(vdd, ["ctrl", "decim"], "./logic_cosim.vvp", ["ctrl"]) + GATE_LEVEL_ISOLATION if logic == "cosim" else TRANSISTOR_LOGIC}
 .include {ROOT / 'build/decim/decim_load.spice'}
 .include {ROOT / 'netlist/roaslope.spice'}
 

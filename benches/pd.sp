@@ -5,6 +5,7 @@
 
 .include ../build/ctrl/ctrl.spice
 .include ../benches/decim_off.inc
+.include ../netlist/isolation.spice
 .include ../netlist/roaslope.spice
 
 .param tc=244.140625n ts=3.90625u

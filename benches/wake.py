@@ -48,6 +48,7 @@ def deck(case, header, netlist, vdd):
 .include {ROOT / 'build/ctrl/ctrl.spice'}
 .include {ROOT / 'build/decim/decim_load.spice'}
 {modulator.cosim(vdd, ["decim"], "./decim_cosim.vvp")}
+.include {ROOT / 'netlist/isolation.spice'}
 .include {ROOT / 'netlist/roaslope.spice'}
 
 .param tramp={ramp:.3g} tpd={release:.3g}

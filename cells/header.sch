@@ -97,8 +97,8 @@ spiceprefix=X
 }
 T {W/L=0.42/4: weak on purpose.
 Slews the header's gate over
-about 0.3 us, so the inrush into
-decim's rail stays near 1 mA} 440 -80 0 0 0.2 0.2 {}
+about 1 us, so the inrush into
+decim's rail stays below 0.3 mA} 440 -80 0 0 0.2 0.2 {}
 N 420 -230 420 -300 {lab=vdd}
 N 420 -70 420 0 {lab=vss}
 N 380 -200 380 -150 {lab=pdb}
@@ -114,7 +114,7 @@ L=0.5
 W=1000
 body=vdd
 nf=40
-mult=2
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -124,9 +124,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-T {HVT, L=0.5: 0.6 nA off at ff_hot.
-W=2 x 1000: about 7 ohm at ss_cold,
-for a drop below 20 mV at decim's peak.
+T {HVT, L=0.5: off current in nA at ff_hot.
+W=7 x 1000: 2.1 ohm at ss_cold, 13.7 mV
+at decim's 6.6 mA peak (20 mV allowed).
 The kit's bins end at W=1.01 mm.} 640 -240 0 0 0.2 0.2 {}
 N 600 -180 600 -300 {lab=vdd}
 N 600 -120 600 -40 {lab=vdds}

@@ -23,36 +23,9 @@ xdecim  CLK_C rst CODE_0 CODE_1 CODE_2 CODE_3 CODE_4 DRDY VALID RATE_0 RATE_1
 + dec_0 dec_1 dec_2 dec_3 dec_4 dec_5 dec_6 dec_7 dec_8 dec_9 dec_10 dec_11 dec_12 dec_13 dec_14 dec_15 dec_16 dec_17 dec_18 dec_19 dec_20 dec_21 dec_22 dec_23
 + dec_rdy dec_valid vdd_dec VSS decim
 
-* Isolation on the always-on rail. The clamp follows rst, not PD: rst covers
-* PD, and also holds the outputs low while the header ramps and decim leaves
-* reset. and2b takes the floating input at its nand stage only, behind the
-* transistor that rst cuts, so no current crosses a gate while decim is off.
-xiso0   rst dec_0     VSS VSS VDD VDD DOUT_0     sky130_fd_sc_hd__and2b_1
-xiso1   rst dec_1     VSS VSS VDD VDD DOUT_1     sky130_fd_sc_hd__and2b_1
-xiso2   rst dec_2     VSS VSS VDD VDD DOUT_2     sky130_fd_sc_hd__and2b_1
-xiso3   rst dec_3     VSS VSS VDD VDD DOUT_3     sky130_fd_sc_hd__and2b_1
-xiso4   rst dec_4     VSS VSS VDD VDD DOUT_4     sky130_fd_sc_hd__and2b_1
-xiso5   rst dec_5     VSS VSS VDD VDD DOUT_5     sky130_fd_sc_hd__and2b_1
-xiso6   rst dec_6     VSS VSS VDD VDD DOUT_6     sky130_fd_sc_hd__and2b_1
-xiso7   rst dec_7     VSS VSS VDD VDD DOUT_7     sky130_fd_sc_hd__and2b_1
-xiso8   rst dec_8     VSS VSS VDD VDD DOUT_8     sky130_fd_sc_hd__and2b_1
-xiso9   rst dec_9     VSS VSS VDD VDD DOUT_9     sky130_fd_sc_hd__and2b_1
-xiso10  rst dec_10    VSS VSS VDD VDD DOUT_10    sky130_fd_sc_hd__and2b_1
-xiso11  rst dec_11    VSS VSS VDD VDD DOUT_11    sky130_fd_sc_hd__and2b_1
-xiso12  rst dec_12    VSS VSS VDD VDD DOUT_12    sky130_fd_sc_hd__and2b_1
-xiso13  rst dec_13    VSS VSS VDD VDD DOUT_13    sky130_fd_sc_hd__and2b_1
-xiso14  rst dec_14    VSS VSS VDD VDD DOUT_14    sky130_fd_sc_hd__and2b_1
-xiso15  rst dec_15    VSS VSS VDD VDD DOUT_15    sky130_fd_sc_hd__and2b_1
-xiso16  rst dec_16    VSS VSS VDD VDD DOUT_16    sky130_fd_sc_hd__and2b_1
-xiso17  rst dec_17    VSS VSS VDD VDD DOUT_17    sky130_fd_sc_hd__and2b_1
-xiso18  rst dec_18    VSS VSS VDD VDD DOUT_18    sky130_fd_sc_hd__and2b_1
-xiso19  rst dec_19    VSS VSS VDD VDD DOUT_19    sky130_fd_sc_hd__and2b_1
-xiso20  rst dec_20    VSS VSS VDD VDD DOUT_20    sky130_fd_sc_hd__and2b_1
-xiso21  rst dec_21    VSS VSS VDD VDD DOUT_21    sky130_fd_sc_hd__and2b_1
-xiso22  rst dec_22    VSS VSS VDD VDD DOUT_22    sky130_fd_sc_hd__and2b_1
-xiso23  rst dec_23    VSS VSS VDD VDD DOUT_23    sky130_fd_sc_hd__and2b_1
-xisordy rst dec_rdy   VSS VSS VDD VDD DOUT_RDY   sky130_fd_sc_hd__and2b_1
-xisoval rst dec_valid VSS VSS VDD VDD DOUT_VALID sky130_fd_sc_hd__and2b_1
+* Isolation on the always-on rail (netlist/isolation.spice)
+xiso    rst dec_0 dec_1 dec_2 dec_3 dec_4 dec_5 dec_6 dec_7 dec_8 dec_9 dec_10 dec_11 dec_12 dec_13 dec_14 dec_15 dec_16 dec_17 dec_18 dec_19 dec_20 dec_21 dec_22 dec_23 dec_rdy dec_valid
++ DOUT_0 DOUT_1 DOUT_2 DOUT_3 DOUT_4 DOUT_5 DOUT_6 DOUT_7 DOUT_8 DOUT_9 DOUT_10 DOUT_11 DOUT_12 DOUT_13 DOUT_14 DOUT_15 DOUT_16 DOUT_17 DOUT_18 DOUT_19 DOUT_20 DOUT_21 DOUT_22 DOUT_23 DOUT_RDY DOUT_VALID VDD VSS isolation
 
 * Loop filter, quantizer and feedback
 xint1   INP INN dacp dacn v1p v1n VCM ib1 rst PD VDD VSS int1

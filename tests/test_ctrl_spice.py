@@ -280,3 +280,9 @@ def test_rail_load_counts_each_placed_cell():
     assert wires == pytest.approx(3e-15) and inside == pytest.approx(6.5e-15)
     with pytest.raises(SystemExit):
         decim_spice.rail_load(["x0 a 0 0 v v b ex_nand"], [], totals)
+
+
+def test_power_down_stand_in_has_decims_pins():
+    text = (Path(__file__).resolve().parents[1] / "benches/decim_off.inc").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".subckt decim "))
+    assert line.split()[2:] == decim_spice.PORTS + ["vdd", "vss"]

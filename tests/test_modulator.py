@@ -116,3 +116,21 @@ def test_dc_figures_gain_offset_and_sign():
     assert errors[0.4] - errors[-0.4] == pytest.approx(100 * 2 * 0.4 * 0.01 / 1.6, rel=1e-3)
     swapped = {0.4: (neg, None, None), -0.4: (pos, None, None)}
     assert modulator.dc_figures(swapped, 0.4, 8, 2, "plain")[2] < -190
+
+
+def test_deck_holds_one_d_cosim_for_both_blocks():
+    text = modulator.deck(0.4, 4, VDD, "/h.spice", "/n.spice", "/d.data")
+    assert text.count("d_cosim simulation=") == 1 and 'sim_args=["./logic_cosim.vvp"]' in text
+    inputs, outputs = text.split("acosim [")[1].split("] logic_core")[0].split("] [")
+    assert len(inputs.split()) == 4 + 11 and len(outputs.split()) == 16 + 26
+    assert inputs.split()[4] == "dg_decim_clk" and outputs.split()[-1] == "dg_decim_dout_valid"
+    # ctrl re-driven by buffers; decim's bridges drive the gate-level isolation's wires
+    assert text.count("sky130_fd_sc_hd__buf_2") == 16 and "xbuf_dout" not in text
+    assert text.count(" 1\n") >= 26 and ".subckt isolation rst dec_0" in text
+    # every new pin of the top is connected: RATE through a source, DOUT loaded
+    assert "rate_1 rate_0\n+ dout_23" in text and text.count(" 0 5f") == 26
+
+
+def test_transistor_deck_includes_the_real_isolation():
+    text = modulator.deck(0.4, 4, VDD, "/h.spice", "/n.spice", "/d.data", logic="transistors")
+    assert "d_cosim simulation=" not in text and "netlist/isolation.spice" in text and "decim.spice" in text

@@ -21,7 +21,7 @@ def test_each_case_has_its_ramp_release_and_stop():
         assert text.index(".include /h.spice") < text.index(".include /n.spice") < text.index("ctrl.spice")
         assert "set num_threads=1" in text
         # decim alone in d_cosim, its shell and rail load before the top that uses them
-        assert text.count("d_cosim") == 1 and 'sim_args=["./decim_cosim.vvp"]' in text
+        assert text.count("d_cosim simulation=") == 1 and 'sim_args=["./decim_cosim.vvp"]' in text
         assert text.index(".subckt decim ") < text.index("decim_load.spice") < text.index("roaslope.spice") \
             or text.index("decim_load.spice") < text.index(".subckt decim ") < text.index("roaslope.spice")
 
