@@ -3,7 +3,9 @@
 * ==============================================================================
 
 .subckt roaslope VDD VSS INP INN VREFP VREFN VCM CLK_C CLK_S PD
-+ CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 DRDY VALID
++ CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 DRDY VALID RATE_1 RATE_0
++ DOUT_23 DOUT_22 DOUT_21 DOUT_20 DOUT_19 DOUT_18 DOUT_17 DOUT_16 DOUT_15 DOUT_14 DOUT_13 DOUT_12 DOUT_11 DOUT_10 DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0
++ DOUT_RDY DOUT_VALID
 
 * Bias and the always-on reset: rst = PD or not ok
 xbias   PD ok ib1 ib2 ib3 ib4 VDD VSS bias
@@ -14,6 +16,16 @@ xdecap  VDD VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 xctrl   CLK_C CLK_S rst comp integ rdp rdn latch dump up_even up_odd dn_even dn_odd
 + CODE_0 CODE_1 CODE_2 CODE_3 CODE_4 DRDY VALID VDD VSS ctrl
+
+* Decimation filter on vdd_dec, behind the header
+xhead   PD VDD vdd_dec VSS header
+xdecim  CLK_C rst CODE_0 CODE_1 CODE_2 CODE_3 CODE_4 DRDY VALID RATE_0 RATE_1
++ dec_0 dec_1 dec_2 dec_3 dec_4 dec_5 dec_6 dec_7 dec_8 dec_9 dec_10 dec_11 dec_12 dec_13 dec_14 dec_15 dec_16 dec_17 dec_18 dec_19 dec_20 dec_21 dec_22 dec_23
++ dec_rdy dec_valid vdd_dec VSS decim
+
+* Isolation on the always-on rail (netlist/isolation.spice)
+xiso    rst dec_0 dec_1 dec_2 dec_3 dec_4 dec_5 dec_6 dec_7 dec_8 dec_9 dec_10 dec_11 dec_12 dec_13 dec_14 dec_15 dec_16 dec_17 dec_18 dec_19 dec_20 dec_21 dec_22 dec_23 dec_rdy dec_valid
++ DOUT_0 DOUT_1 DOUT_2 DOUT_3 DOUT_4 DOUT_5 DOUT_6 DOUT_7 DOUT_8 DOUT_9 DOUT_10 DOUT_11 DOUT_12 DOUT_13 DOUT_14 DOUT_15 DOUT_16 DOUT_17 DOUT_18 DOUT_19 DOUT_20 DOUT_21 DOUT_22 DOUT_23 DOUT_RDY DOUT_VALID VDD VSS isolation
 
 * Loop filter, quantizer and feedback
 xint1   INP INN dacp dacn v1p v1n VCM ib1 rst PD VDD VSS int1
