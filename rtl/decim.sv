@@ -55,6 +55,20 @@ module decim (
 
   assign take = drdy & ~drdy_last;
 
+  // Sample clock
+  // The filter's registers change only on a sample or a rate change, one CLK_C
+  // period in 16 at most, so their clock is gated by the same kind of latch:
+  // the clock tree and the 200 or so flip-flops behind it are still between
+  // samples.
+  logic sample_enable, sample_low, clk_sample;
+
+  assign sample_enable = take | rate_change;
+
+  always_latch
+    if (!clk_run) sample_low = sample_enable;
+
+  assign clk_sample = clk_run & sample_low;
+
   // Word phase
   logic [7:0] phase, last_phase;
   logic       word;
@@ -62,7 +76,7 @@ module decim (
   assign last_phase = 8'((32 << rate_now) - 1);
   assign word       = take && phase == last_phase;
 
-  always_ff @(posedge clk_run or negedge rst_n)
+  always_ff @(posedge clk_sample or negedge rst_n)
     if (!rst_n)           phase <= '0;
     else if (rate_change) phase <= '0;
     else if (take)        phase <= word ? 8'd0 : phase + 8'd1;
@@ -80,7 +94,7 @@ module decim (
   assign integ2_next = integ2 + integ1_next;
   assign integ3_next = integ3 + integ2_next;
 
-  always_ff @(posedge clk_run or negedge rst_n)
+  always_ff @(posedge clk_sample or negedge rst_n)
     if (!rst_n)           {integ1, integ2, integ3} <= '0;
     else if (rate_change) {integ1, integ2, integ3} <= '0;
     else if (take) begin
@@ -97,7 +111,7 @@ module decim (
   assign comb2 = comb1 - delay2;
   assign comb3 = comb2 - delay3;
 
-  always_ff @(posedge clk_run or negedge rst_n)
+  always_ff @(posedge clk_sample or negedge rst_n)
     if (!rst_n)           {delay1, delay2, delay3} <= '0;
     else if (rate_change) {delay1, delay2, delay3} <= '0;
     else if (word) begin
@@ -139,17 +153,17 @@ module decim (
     else if (take && clean_count < window)      clean_count <= clean_count + 10'd1;
 
   // Word out
-  always_ff @(posedge clk_run or negedge rst_n)
+  always_ff @(posedge clk_sample or negedge rst_n)
     if (!rst_n) begin
       dout       <= '0;
-      dout_rdy   <= 1'b0;
       dout_valid <= 1'b0;
-    end else begin
-      dout_rdy <= word && !rate_change;
-      if (word && !rate_change) begin
-        dout       <= limited;
-        dout_valid <= valid && clean_next;
-      end
+    end else if (word && !rate_change) begin
+      dout       <= limited;
+      dout_valid <= valid && clean_next;
     end
+
+  always_ff @(posedge clk_run or negedge rst_n)
+    if (!rst_n) dout_rdy <= 1'b0;
+    else        dout_rdy <= word && !rate_change;
 
 endmodule
