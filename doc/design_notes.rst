@@ -3341,3 +3341,82 @@ direct sinc3 sum of the codes. The bench went from 9.0 to about 10 to 12
 CPU minutes at tt (5.5 to 6 to 7 minutes of wall time on the shared
 machine); the R = 128 run alone takes 148 s and is now the bench's longest
 process.
+
+28.5 decim's rail
+-----------------
+
+decim sits on vdd_dec behind the header leaf (cells/header.sch), an HVT
+PMOS of L = 0.5 um and 7 x 1000 um (W = 1000 um, nf = 40, mult = 7: the
+kit's pfet_01v8_hvt bins end at W = 1.01 mm a device, so a single device of
+1.5 mm found no model). A two-stage driver from PD turns it off at once and
+on over about 1 us, so the rail charges with less than 0.3 mA of inrush.
+Its 26 outputs pass and2b_1 cells on the always-on rail
+(netlist/isolation.spice), clamped by rst rather than PD: rst is high
+whenever PD is, and also while the header ramps and decim leaves reset. An
+and2b takes the floating input only behind the transistor that rst turns
+off, so an unpowered decim draws nothing through them.
+
+The header was first sized for decim's mean current and a guessed peak, 2 x
+1000 um. One run of decim's extracted cells at ss_cold
+(crossings/header.toml, run by hand, 40.5 CPU minutes) gave a 6.59 mA peak
+on a clock edge, 85.4 uA mean, 16.35 pF of rail load and a drop of 45.5 mV
+against the 20 mV of the plan: the header's 6.9 ohm at ss_cold sets the drop,
+and decim's own rail capacitance smooths only a tenth of it. With 6.59 mA
+held as DC the header alone drops 50.5 mV at 2 x 1000 um and 13.7 mV at
+7 x 1000 um, which was taken; the transient drop in the one extracted run
+was 0.9 of its DC figure. The extracted run was not repeated at the new
+size (signoff/pending, decim-header-drop).
+
+decim's extracted cells (scripts/decim_spice.py, 2,040 cells on their own
+rail behind a 0 V meter, as ctrl's) bring 107,471 equations, 280 s of
+subcircuit expansion and 12.7 GB to one ngspice process, because every
+instance of the kit's FET subcircuits carries its own copies of the binned
+models. The first pd run with them reached 14.2 GB, and the kernel's OOM
+killer stopped the header run beside it. pd therefore holds vdd_dec at VSS
+through decim's meter (benches/decim_off.inc). decim can never draw more
+than the header passes, and the header passes the most with its drain at
+VSS, so ipd_decim_ua bounds decim's share from above; the deck with decim's
+cells stays out of CI (signoff/pending, decim-pd-cells). At ff_hot
+(`signoff sim ... pd --corner ff_hot`) pd gave 1.6611 uA (1.6297 uA
+before), 1.1818 uA of it ctrl's and 0.00168 uA through decim's meter, in 6.9
+CPU minutes against 7.3 before.
+
+Icarus runs one simulation per process: a second d_cosim instance in the
+same deck stopped with "This VVP simulation has already run and can not be
+reused". mod_typ and mod_dc therefore run ctrl and decim in one program
+(benches/logic_cosim.v), reached from each block's shell subcircuit through
+.global digital nodes, with decim's isolation cells inside the program (as
+transistors beside it they doubled a level's CPU time). wake, where ctrl is
+its extracted cells, runs decim's program alone, with its rail load from the
+flow (build/decim/decim_load.spice, 15.1 pF: 5.5 pF of wiring and 9.6 pF in
+the cells, 8% below the extracted run's figure) and `.option xtrtol=7`, as
+the long runs have. A short release run at tt showed that the d_cosim
+instance does not stall beside KLU.
+
+At tt, wake (`signoff sim ... wake --corner tt`) gave its figures as before
+(settle 3.139 us, power-up 0.396 us, no phase error, VALID never high) and
+the header's turn-on in 0.761 us with a VDD dip of 0.98 mV at release, in
+46.1 CPU minutes against 38.6 in an earlier run under other load. One level
+of the long runs at +0.4 V and tt (24 periods, run outside signoff) took
+172 s before decim, 188 s with decim at gate level and 163 s with decim's
+program removed. The header_drop measure first took the rail's last return
+into its 1% band, which the clock-edge drops cross again (4.15 us where the
+rail was settled at 1.5 us); it now takes the first.
+
+28.6 The sample clock
+---------------------
+
+With every register on the run clock, decim's clock tree and its 227
+flip-flops switched on all 16 CLK_C edges of a sampling period, though the
+filter changes on one of them: that is the 85 uA mean of section 28.5 and
+most of decim's Icarus events in the long runs. The filter's registers
+(integrators, comb delays, word phase, DOUT and DOUT_VALID, 207
+flip-flops) now sit on a clock gated by a latch from the sample strobe or a
+rate change, as ctrl's code registers are; the synchroniser, the DRDY edge
+detector, the sample count and DOUT_RDY stay on the run clock. The words are
+cycle for cycle those of the first cut: the logic bench gave 0 failures in
+368,370 checks, the planted comb fault 122 failures, and the reset test no
+unknown output. The routed decim has 98.78 ns of setup and 0.106 ns of hold
+slack, no violation, 18,941 um^2 of cells and 21.1 uW of leakage at ff,
+100 C, 1.95 V. The header's size and the long runs' cost were not measured
+again after this change; the whole run of section 28.7 gives the cost.
