@@ -46,8 +46,8 @@ control logic when its current is up. The conversion control (ctrl) is
 synthesised to sky130_fd_sc_hd cells and placed and routed by the kit's
 stock OpenROAD flow. It gates its counter clock off while rst is high, so
 that in power-down only the clock input's three buffers switch. decim goes
-through the same flow as a block of its own and gates its clock in the same
-way. The first integrator is drawn in Magic; the other blocks are
+through the same flow as a block of its own, gates its clock in the same
+way, and clocks its filter registers only on a sample or a change of RATE. The first integrator is drawn in Magic; the other blocks are
 schematics.
 
 2 Pins
@@ -319,7 +319,12 @@ PD high turns off the bias generator and every OTA and the comparator, opens
 the DAC's switches, holds ctrl in reset and shorts the integrating
 capacitors. It also turns off decim's supply header, so that decim loses its
 state, and its outputs are held low on the always-on supply until it is
-powered again. Internally, rst is PD or the bias generator's ok low, so the same
+powered again. The header is an HVT PMOS of L = 0.5 um and 7 x 1000 um,
+sized for a drop of 13.7 mV at decim's 6.59 mA clock-edge peak at ss_cold
+taken as DC; a two-stage driver turns it off at once and on over about
+1 us, so the rail charges with less than 0.3 mA. The isolation gates clamp
+DOUT, DOUT_RDY and DOUT_VALID while rst is high, which covers the header's
+ramp and decim's reset as well as power-down. Internally, rst is PD or the bias generator's ok low, so the same
 reset also covers power-up with PD held low. CODE and DRDY are low and VALID
 is low while rst is high, as are DOUT, DOUT_RDY and DOUT_VALID.
 
