@@ -171,7 +171,7 @@ input's, so DC inputs up to +-0.75 V convert without clipping the loop.
 ============================
 
 Every figure below comes from the whole sign-off run that CI makes (`make
-test`, a clean clone of commit 38f55a2, 2026-12-25), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+test`, a clean clone of commit da4e1b4, 2026-12-25), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
 low). The source column says what was simulated. "int1 extracted" means that
 the drawn int1 is its extracted netlist (capacitance only) and every other
@@ -188,11 +188,15 @@ periodic noise analysis and its devices make no noise in a transient.
 
 .. include:: tables/characteristics.rst
 
-Every row that run held is met at every corner of its row, and the run
-ended SIGNOFF PASS. The row decim_sndr came after it and has no value there
-yet. The power-down current, 1.63 uA at ff_hot, holds 1.18 uA from
-the logic, read by a 0 V source between ctrl's supply pin and its cells in
-the same run; ctrl's counter clock is gated off while it is held in reset.
+Every row is met at every corner of its row, and the run ended SIGNOFF
+PASS. The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
+logic, read by a 0 V source between ctrl's supply pin and its cells in the
+same run; ctrl's counter clock is gated off while it is held in reset.
+decim's share, 0.0017 uA, is a bound: pd holds decim's rail at VSS behind
+the header, so that its meter reads the header's off current at its largest,
+because decim's extracted cells need 12.7 GB in one ngspice process. The
+power row does not yet count decim's rail, which the long runs simulate at
+gate level; both stand open in signoff/pending.
 The wake bench simulates ctrl's routed netlist as transistors, each kit cell
 as Magic extracts it from the kit's layout and each net with its routed wire
 capacitance, in both its cases (Roaslope design notes, section 18).
@@ -390,9 +394,9 @@ The curves come from the runs named under each one. `make model-runs` runs
 the model bench at each corner and then the long records with its parameters;
 `make plots` writes the pictures from those records and from the last
 sign-off run. The pictures below were written from `make model-runs` at tt,
-ss_cold and ff_hot on commit 71932cd (2026-12-25; the model and its bench
-are the same in 38f55a2) and from the whole sign-off run of 38f55a2 named in
-section 4.
+ss_cold and ff_hot on commit 71932cd (2026-12-25; the model is the same in
+da4e1b4, whose testbench adds decim, which those runs leave off) and from
+the whole sign-off run of da4e1b4 named in section 4.
 
 .. figure:: plots/spectrum.png
 
@@ -407,7 +411,7 @@ section 4.
 .. figure:: plots/dc_error.png
 
    Mean-code error against DC input: transistor points from the whole
-   sign-off run of commit 38f55a2 (mod_dc at +-0.4 V, every corner; mod_typ
+   sign-off run of commit da4e1b4 (mod_dc at +-0.4 V, every corner; mod_typ
    at +-0.75 V, tt) over the model's line (make model-runs, commit 71932cd,
    the same 24 + 128 period window).
 
@@ -416,12 +420,12 @@ section 4.
    int1's supply rejection against frequency, extracted, 10 mismatch samples
    at each corner, the worst of the DAC's idle and reference states at each
    frequency, the reference states on either strobe (whole sign-off run of
-   commit 38f55a2, psrr bench).
+   commit da4e1b4, psrr bench).
 
 .. figure:: plots/noise_density.png
 
    int1's input-referred noise density, .noise estimate, extracted (whole
-   sign-off run of commit 38f55a2, noise bench).
+   sign-off run of commit da4e1b4, noise bench).
 
 11 Layout
 =========

@@ -3420,3 +3420,55 @@ unknown output. The routed decim has 98.78 ns of setup and 0.106 ns of hold
 slack, no violation, 18,941 um^2 of cells and 21.1 uW of leakage at ff,
 100 C, 1.95 V. The header's size and the long runs' cost were not measured
 again after this change; the whole run of section 28.7 gives the cost.
+
+28.7 The whole run with decim
+-----------------------------
+
+`.ci/run` on a fresh clone of commit da4e1b4, started as `d=$(mktemp -d) &&
+git clone -q . $d/roaslope && cp -r ../shared $d/ && cd $d/roaslope && time
+bash .ci/run` on 8 cores with nothing else running but the ps sampler, took
+69.7 minutes of wall time (real 69m40.7s, 4,181 s), 464 CPU minutes (user)
+and 3.3 (sys), and exited 0. Both configurations ended SIGNOFF PASS: int1's,
+and roaslope's with the 37 rows of the spec group met in 3,257 s and its
+four faults caught in 688 s, decim_comb_delay among them. The 45-minute
+bound is missed by 25 minutes.
+
+Its rows: mean-code error 0.1035% at tt and 0.0439 to 0.1001% at +-0.4 V
+(one count in 128 periods from the run of section 27.4 at tt), agreement 0
+to 0.0562%, psrr 47.62 dB, noise 18.20 uVrms, wake 2.558 to 4.251 us,
+pd_current 1.661 uA with 0.0017 uA through decim's meter, power 251.22 uW,
+SNDR 87.73 to 88.23 dB, decim_sndr 88.23 to 88.66 dB, the 256 Hz figure
+93.87 to 94.97 dB, decim's setup and hold slack 98.78 and 0.106 ns with no
+violation, the header's turn-on 0.618 to 1.103 us and VDD's dip at it 0.54
+to 1.38 mV. The datasheet's tables, its dc_error curve and the README are
+written from this run.
+
+Profile (ps every 15 s; fault runs counted apart; "ratio" is the minutes
+limit of signoff/roaslope.toml over the span of the bench's slowest corner):
+
+=========  =========  ===============================  =========  ==========  =====
+Bench      Processes  Span of its slowest corner, min  CPU, min   Limit, min  Ratio
+=========  =========  ===============================  =========  ==========  =====
+mod_dc     19         50.9 (ff_hot)                    173        140         2.75
+mod_typ    4          49.8                             53         150         3.01
+wake       6          45.5 (ss_cold)                   130        160         3.52
+model      69 (+51)   12.7 (tt)                        25 (+22)   30          2.36
+pd         1          14.8                             7          55          3.72
+dac_pulse  3          2.1 (tt)                         6          20          9.5
+psrr       30         0.5                              8          10          20
+noise      3          0.3                              1          10          33
+=========  =========  ===============================  =========  ==========  =====
+
+The run was 14 minutes and 109 CPU minutes shorter than that of section
+27.4, though it adds decim to the long runs, wake, the model, the logic and
+flow benches, the build and the faults. The decks that did not change ran
+faster by as much (psrr 8.1 CPU minutes against 10, dac_pulse 6.1 against 9),
+so the machine was quicker in this run, as it was slower in that of section
+27.4; whole runs on this machine cannot show decim's cost. The measures of
+sections 28.3 to 28.5 are the ones to go by: one level of the long runs +9%
+with decim at gate level before its sample clock (not measured after it),
+wake +7.5 CPU minutes at tt under other load, pd nothing measurable, the
+model bench about +2.5 CPU minutes a corner, the logic and flow benches
+under half a minute, decim's route 7.4 CPU minutes in the build and as much
+again for its fault. ci-time stays in signoff/pending with this run's
+figure.

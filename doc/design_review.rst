@@ -254,7 +254,8 @@ says what has been run so far.
      - The logic bench's decim cases against a direct sinc3 sum: VALID
        rising on the last sample of a word and one sample before it at
        R = 256, VALID low for one sample, rate changes and resets mid-word.
-     - Run: logic at tt outside CI, 0 failures in 368,370 decim checks
+     - Run: 0 failures in 368,370 decim checks in the whole run of da4e1b4
+       (design notes, section 28.7); the planted comb fault gave 122
    * - A3
      - decim as a soft block on the core's rail left the power-down row;
        counted, its clock draws about 21 uA and its leakage 5 to 6 uA at
@@ -266,8 +267,12 @@ says what has been run so far.
      - pd at ff_hot with decim's extracted cells behind the header and its
        share through its own meter; wake with the header and decim in
        d_cosim.
-     - Run: OpenSTA puts the routed decim's leakage at 20.8 uW at the ff,
-       100 C, 1.95 V Liberty, four times the row on its own
+     - Run: the routed decim leaks 21.1 uW at the ff, 100 C, 1.95 V Liberty
+       (OpenSTA), four times the row on its own; behind the header pd_current
+       is 1.661 uA at ff_hot with 0.0017 uA through decim's meter, a bound
+       taken with decim's rail held at VSS, since its extracted cells are not
+       yet in the deck (signoff/pending, decim-pd-cells); wake gives the
+       header's turn-on in 0.618 to 1.103 us (whole run of da4e1b4)
 
 2 Runs behind the table
 =======================
