@@ -3418,8 +3418,8 @@ cycle for cycle those of the first cut: the logic bench gave 0 failures in
 368,370 checks, the planted comb fault 122 failures, and the reset test no
 unknown output. The routed decim has 98.78 ns of setup and 0.106 ns of hold
 slack, no violation, 18,941 um^2 of cells and 21.1 uW of leakage at ff,
-100 C, 1.95 V. The header's size and the long runs' cost were not measured
-again after this change; the whole run of section 28.7 gives the cost.
+100 C, 1.95 V. The header's size and the cost of a long-run level were not
+measured again after this change (section 28.7).
 
 28.7 The whole run with decim
 -----------------------------
