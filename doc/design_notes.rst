@@ -3472,3 +3472,23 @@ model bench about +2.5 CPU minutes a corner, the logic and flow benches
 under half a minute, decim's route 7.4 CPU minutes in the build and as much
 again for its fault. ci-time stays in signoff/pending with this run's
 figure.
+
+28.8 The header's drop on decim's cells
+---------------------------------------
+
+After the whole run, `signoff sim crossings/header.toml header_drop --corner
+ss_cold` ran once more on decim's extracted cells, with the header at
+7 x 1000 um and the sample clock of section 28.6, alone on the machine
+(38.8 minutes of wall time, 38.6 CPU minutes, 12.8 GB). It gave a 6.96 mA
+peak and a 78 uA mean on decim's rail while converting, the header on
+1.106 us after release, and a drop of 27.1 mV against the 20 mV of the
+plan. The DC sizing of section 28.5 had predicted 13.7 mV: the rail's own
+capacitance carries less of the clock edge than the first run suggested,
+and the drop is about twice the DC figure. A wider header would add to the
+power-down leakage, so the next attempt is a MIM decoupling capacitor on
+vdd_dec, sized from the charge of one clock edge, with the same run
+repeated; the row stays in signoff/pending (decim-header-drop) with both
+attempts. The sample clock lowered the mean current only from 85 to 78 uA
+in this bench, whose four samples give the gated registers little to
+skip; the clock tree before the sample gate and the ungated registers draw
+most of it.

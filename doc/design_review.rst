@@ -272,7 +272,9 @@ says what has been run so far.
        is 1.661 uA at ff_hot with 0.0017 uA through decim's meter, a bound
        taken with decim's rail held at VSS, since its extracted cells are not
        yet in the deck (signoff/pending, decim-pd-cells); wake gives the
-       header's turn-on in 0.618 to 1.103 us (whole run of da4e1b4)
+       header's turn-on in 0.618 to 1.103 us (whole run of da4e1b4); the
+       header drops 27.1 mV at decim's clock-edge peak at ss_cold, against
+       20 mV (design notes, section 28.8)
 
 2 Runs behind the table
 =======================

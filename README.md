@@ -63,7 +63,8 @@ through ngspice's d_cosim; the wake bench (release and power-up cases) and pd si
 with each kit cell as Magic extracts it from the kit's layout and the routed wire capacitance. In wake decim
 runs at gate level behind its header's transistors. In pd decim's rail is held at VSS behind the header, so
 its share is the header's off current, a bound; its extracted cells need 12.7 GB in one ngspice process and
-are not yet in that deck. The power row leaves out decim's rail. Both stand in signoff/pending. Every analog
+are not yet in that deck. The power row leaves out decim's rail, and decim's header drops 27.1 mV at its
+clock-edge peak at ss_cold against the 20 mV aimed at. All three stand in signoff/pending. Every analog
 block is transistors in every run.
 
 ![int1 layout](doc/plots/int1_layout.png)
