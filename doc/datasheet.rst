@@ -325,9 +325,11 @@ capacitors. It also turns off decim's supply header, so that decim loses its
 state, and its outputs are held low on the always-on supply until it is
 powered again. The header is an HVT PMOS of L = 0.5 um and 7 x 1000 um,
 sized for a drop of 13.7 mV at decim's 6.59 mA clock-edge peak at ss_cold
-taken as DC. On decim's extracted cells at ss_cold the transient drop is
-27.1 mV at a 6.96 mA peak, above the 20 mV aimed at, and stays open in
-signoff/pending. A two-stage driver turns it off at once and on over about
+taken as DC (the header's schematic alone). With decim's extracted cells
+behind it at ss_cold the transient drop is 27.1 mV at a 6.96 mA peak, above
+the 20 mV aimed at (`signoff sim crossings/header.toml header_drop` on the
+design of commit da4e1b4, run by hand outside CI; design notes, section
+28.8), and stays open in signoff/pending. A two-stage driver turns it off at once and on over about
 1 us, so the rail charges with less than 0.3 mA. The isolation gates clamp
 DOUT, DOUT_RDY and DOUT_VALID while rst is high, which covers the header's
 ramp and decim's reset as well as power-down. Internally, rst is PD or the bias generator's ok low, so the same

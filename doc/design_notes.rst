@@ -3492,3 +3492,24 @@ attempts. The sample clock lowered the mean current only from 85 to 78 uA
 in this bench, whose four samples give the gated registers little to
 skip; the clock tree before the sample gate and the ungated registers draw
 most of it.
+
+28.9 Smaller failures met on the way
+------------------------------------
+
+measure.sndr_db refused the 512 words of R = 32, because it takes at least
+1,024 samples. The words go through measure.decimated_sndr_db, which takes
+the words after the last one with DOUT_VALID low, needs at least 256 of
+them and a tone on a whole bin of the record, and shares the windowed band
+sum with sndr_db; both now refuse a band with fewer than 8 noise bins beside
+the tone.
+
+In the model's testbench a net declared with an initial value
+(logic clk_decim = 0) and driven by a continuous assignment failed
+elaboration in Icarus. The declaration now has no initial value.
+
+A cleanup of the two testbenches' common check task into one include
+(benches/logic_tb.sv and benches/decim_tb.sv share 11 lines) was written and
+run (the logic bench's figures unchanged, the planted comb fault still 122
+failures), then taken back, because it came after the whole run of section
+28.7 and the committed benches were to stay those that the run had judged.
+It is left for the next change to the benches.

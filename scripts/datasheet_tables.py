@@ -62,19 +62,24 @@ PARAMETERS = [
     ("param_supply_gain3", "supply gain to quantizer output, 1.0245 MHz, worst of 10 mismatch samples", 1, "V/V"),
 ]
 
-# decim's figures: bench, printed name, label, unit
+# decim's figures: bench, printed name, label, unit, what was simulated
+MODEL = "model, decim's RTL"
+ROUTED = "routed netlist"
 DECIM_FIGURES = [
-    ("model", "sndr_db", "Modulator's codes: SNDR, -3 dBFS at 328.1 Hz, 1 kHz band", "dB"),
-    ("model", "decim_sndr_db", "Words at R = 32 from the same run: SNDR, 1 kHz band", "dB"),
-    ("model", "decim_sndr_256_db", "Words at R = 128: SNDR, -3 dBFS at 85.9 Hz, 256 Hz band", "dB"),
-    ("pd", "ipd_decim_ua", "decim's share of the power-down current: its header's current with the rail held at VSS, a bound", "uA"),
-    ("wake", "header_on_us", "Header turn-on after PD release", "us"),
-    ("wake", "vdd_dip_mv", "VDD dip at the header's turn-on", "mV"),
-    ("flow", "decim_setup_slack_ns", "Setup slack of the routed decim", "ns"),
-    ("flow", "decim_hold_slack_ns", "Hold slack of the routed decim", "ns"),
-    ("flow", "decim_violations", "DRC, antenna and unrouted violations of the routed decim", ""),
-    ("flow", "decim_area_um2", "Core cell area of the routed decim", "um2"),
-    ("flow", "decim_leakage_uw", "Leakage of the routed decim, OpenSTA at the ff, 100 C, 1.95 V Liberty", "uW"),
+    ("model", "sndr_db", "Modulator's codes: SNDR, -3 dBFS at 328.1 Hz, 1 kHz band", "dB", "model"),
+    ("model", "decim_sndr_db", "Words at R = 32 from the same run: SNDR, 1 kHz band", "dB", MODEL),
+    ("model", "decim_sndr_256_db", "Words at R = 128: SNDR, -3 dBFS at 85.9 Hz, 256 Hz band", "dB", MODEL),
+    ("pd", "ipd_decim_ua", "decim's share of the power-down current: its header's current with the rail held at VSS, a bound",
+     "uA", "header schematic, decim's rail held at VSS"),
+    ("wake", "header_on_us", "Header turn-on after PD release", "us",
+     "header schematic, decim gate level with its rail's capacitance, int1 and ctrl's routed cells extracted"),
+    ("wake", "vdd_dip_mv", "VDD dip at the header's turn-on", "mV",
+     "header schematic, decim gate level with its rail's capacitance, int1 and ctrl's routed cells extracted"),
+    ("flow", "decim_setup_slack_ns", "Setup slack of the routed decim", "ns", ROUTED),
+    ("flow", "decim_hold_slack_ns", "Hold slack of the routed decim", "ns", ROUTED),
+    ("flow", "decim_violations", "DRC, antenna and unrouted violations of the routed decim", "", ROUTED),
+    ("flow", "decim_area_um2", "Core cell area of the routed decim", "um2", ROUTED),
+    ("flow", "decim_leakage_uw", "Leakage of the routed decim, OpenSTA at the ff, 100 C, 1.95 V Liberty", "uW", ROUTED),
 ]
 NOT_RUN = "not in this run"
 
@@ -254,18 +259,18 @@ def decim(signoff, run):
     if json.loads(report.read_text()).get("name") != "roaslope":
         raise SystemExit(f"datasheet_tables: {report} is not a report of roaslope")
     body = []
-    for bench, key, label, unit in DECIM_FIGURES:
+    for bench, key, label, unit, source in DECIM_FIGURES:
         found = bench_figure(signoff, bench, key)
         if found is None:
-            body.append([label, "", "", "", unit, NOT_RUN, f"{bench}.{key}"])
+            body.append([label, "", "", "", unit, NOT_RUN, source, f"{bench}.{key}"])
             continue
         typ = number(found["tt"]) if "tt" in found else ""
         body.append([label, number(min(found.values())), typ, number(max(found.values())), unit,
-                     ", ".join(found), f"{bench}.{key}"])
+                     ", ".join(found), source, f"{bench}.{key}"])
     text = (f"The next table gives decim's figures from {run}, as its benches printed them at each corner "
             f"where they ran. A figure that no bench printed in that run reads \"{NOT_RUN}\".\n\n")
-    return text + table(["Figure", "Min", "Typ", "Max", "Unit", "Where", "Printed as"], body,
-                        [40, 9, 9, 9, 6, 14, 13])
+    return text + table(["Figure", "Min", "Typ", "Max", "Unit", "Where", "Source", "Printed as"], body,
+                        [30, 8, 8, 8, 5, 12, 17, 12])
 
 
 def decim_rates():

@@ -111,6 +111,8 @@ def test_decim_figures_over_the_corners(tmp_path):
     assert byname["model.decim_sndr_db"][1:6] == ["85.1", "87.2", "87.9", "dB", "ff_hot, ss_cold, tt"]
     assert byname["model.decim_sndr_256_db"][1:4] == ["93", "95", "96.5"]
     assert byname["pd.ipd_decim_ua"][1:6] == ["0.31", "", "0.31", "uA", "ff_hot"]
+    assert byname["model.decim_sndr_db"][6] == "model, decim's RTL"
+    assert byname["pd.ipd_decim_ua"][6].startswith("header schematic")
     assert len(rows) == 1 + len(datasheet_tables.DECIM_FIGURES)
 
 

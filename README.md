@@ -50,7 +50,7 @@ unless a corner is named, are given in the table.
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
 | decim's words, R = 32: SNDR at -3 dBFS, 328 Hz, 1 kHz band | 72 dB | 88.2 dB | model through decim's RTL |
 | decim's words, R = 128: SNDR at -3 dBFS, 86 Hz, 256 Hz band | none | 93.9 dB | model through decim's RTL |
-| decim's share of the power-down current at ff_hot, a bound: its header's current into a rail held at VSS | none of its own | 0.0017 uA | pd |
+| decim's share of the power-down current at ff_hot, a bound: its header's current into a rail held at VSS | none of its own | 0.0017 uA | header schematic, decim's rail held at VSS; int1 and ctrl's routed cells extracted |
 | decim flow: setup and hold slack, violations | 0 ns, 0 | 98.8 ns, 0.106 ns, 0 | routed netlist |
 | decim flow: cell area, leakage at the ff, 100 C, 1.95 V Liberty | none | 18,941 um2, 21.1 uW | routed netlist |
 
@@ -64,7 +64,9 @@ with each kit cell as Magic extracts it from the kit's layout and the routed wir
 runs at gate level behind its header's transistors. In pd decim's rail is held at VSS behind the header, so
 its share is the header's off current, a bound; its extracted cells need 12.7 GB in one ngspice process and
 are not yet in that deck. The power row leaves out decim's rail, and decim's header drops 27.1 mV at its
-clock-edge peak at ss_cold against the 20 mV aimed at. All three stand in signoff/pending. Every analog
+clock-edge peak at ss_cold against the 20 mV aimed at (header schematic, decim's cells extracted;
+`signoff sim crossings/header.toml header_drop` on the design of da4e1b4, run by hand, design notes
+section 28.8). All three stand in signoff/pending. Every analog
 block is transistors in every run.
 
 ![int1 layout](doc/plots/int1_layout.png)
