@@ -5,8 +5,8 @@
 
 * DAC state: 0 idle (VCM), 1 up (dacp on VREFP, dacn on VREFN), -1 dn. In the
 * reference states the input DC cancels the DAC current at the summing nodes,
-* Rin over Rdac being 23 over 10 units, which is int1's operating point while
-* converting.
+* Rin over Rdac being 23 over 10 units, so int1's outputs carry no current.
+* That input is +-1.84 V, outside the +-0.8 V full scale.
 .param dacstate=0
 .param vref_p=1.3 vref_n=0.5
 .param vin_dc='dacstate*(vref_p-vref_n)*23/10'

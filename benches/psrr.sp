@@ -5,13 +5,13 @@
 
 .param ainput=1 asupply=0
 
-* DAC state: 0 idle (VCM), 1 up (dacp on VREFP, dacn on VREFN), -1 dn. In the
-* reference states the input DC cancels the DAC current at the summing nodes,
-* Rin over Rdac being 23 over 10 units, which is int1's operating point while
-* converting.
-.param dacstate=0
+* DAC state: 0 idle (VCM), 1 up (dacp on VREFP, dacn on VREFN), -1 dn. vin_dc
+* is the differential input that int1 is held at, inside the +-0.8 V full
+* scale. In the states that carry a current (a DAC state or an input off
+* zero), that current reaches the output stage through C1's place, as it does
+* during a DAC pulse while converting: see the DC loop below.
+.param dacstate=0 vin_dc=0 carry=0
 .param vref_p=1.3 vref_n=0.5
-.param vin_dc='dacstate*(vref_p-vref_n)*23/10'
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -40,11 +40,17 @@ Cout   cout   0 5f
 * Input and DC loop of int1
 * ------------------------------------------------------------------------------
 
-* C1 cannot be reached from here, so its DC loop is closed through the input
-* terminals: each side is driven with 1e-3 of the opposite output, which is the
-* same as 1 GOhm (1000 Rin) across C1. A slow term (corner 1e-6 Hz) adds DC
-* gain so that mismatch offset cannot rail the outputs. Both gains pass through
-* this same loop, so their ratio is unchanged.
+* C1's DC loop. Each input side is driven with 1e-3 of the opposite output,
+* which is the same as 1 GOhm (1000 Rin) across C1. In the idle state at 0 V
+* (carry = 0) a slow term (corner 1e-6 Hz) adds DC gain through the input,
+* so the input settles at the voltage that nulls int1's current: its offset.
+* In every other state (carry = 1) the input stays at vin_dc and an
+* inductance of 1e14 H across each half of C1, from summing node to output,
+* closes the DC loop: it carries the DAC current less the input current, so
+* int1's output stage delivers that current as it does during a DAC pulse.
+* It resonates with C1 at 0.005 Hz and is 6e13 Ohm at 0.1 Hz, 400 times C1.
+* In the idle state at 0 V 1e15 Ohm in series opens it. Both gains pass
+* through this same loop, so their ratio is unchanged.
 Vsig   sig    0 dc 0 ac {ainput}
 Esp    sfp    0 v1n vcm 1
 Rsp    sfp    ffp 159.155k
@@ -52,8 +58,12 @@ Csp    ffp    0 1
 Esn    sfn    0 v1p vcm 1
 Rsn    sfn    ffn 159.155k
 Csn    ffn    0 1
-Edp    drvp   vcm vol='0.5*vin_dc+0.5*v(sig)+1e-3*v(sfp)+v(ffp)'
-Edn    drvn   vcm vol='-0.5*vin_dc-0.5*v(sig)+1e-3*v(sfn)+v(ffn)'
+Edp    drvp   vcm vol='0.5*vin_dc+0.5*v(sig)+1e-3*v(sfp)+(1-carry)*v(ffp)'
+Edn    drvn   vcm vol='-0.5*vin_dc-0.5*v(sig)+1e-3*v(sfn)+(1-carry)*v(ffn)'
+Lcp    xi1.sp lcp 1e14
+Rcp    lcp    v1n {1e-3+(1-carry)*1e15}
+Lcn    xi1.sn lcn 1e14
+Rcn    lcn    v1p {1e-3+(1-carry)*1e15}
 Rinp   drvp   inp 1k
 Rinn   drvn   inn 1k
 
@@ -83,35 +93,32 @@ xq     v1p v1n v2p v2n vrefp vrefn vcm hi lo lo v3p v3n ib3 hi pd vdd 0 quant
 set num_threads=1
 save v1p v1n inp inn ok vdd vcm vrefp vrefn dacp dacn xi1.sp xi1.sn
 
-* Each DAC state is its own operating point and pair of AC runs. A run that
+* Each state is its own operating point and pair of AC runs. A run that
 * fails leaves ngspice on the empty plot made before it, so every figure below
 * is read from fresh vectors or the bench fails.
+*
+* The states: the DAC idle, up or dn (up_odd and dn_odd on the odd strobe),
+* with the differential input at 0 V or at +-0.8 V, full scale, in the same
+* sense as the DAC's current and in the other. The idle state at 0 V keeps
+* the input loop and gives the offset; every other state carries its current
+* through int1's output stage.
+set names    = ( idle idle_p0v8 idle_m0v8 up_0v up_p0v8 up_m0v8 dn_0v dn_p0v8 dn_m0v8 up_odd_0v dn_odd_0v )
+set polarity = ( 0    0         0         1     1       1       -1    -1      -1      1         -1        )
+set oddness  = ( 0    0         0         0     0       0       0     0       0       1         1         )
+set input    = ( 0    0.8       -0.8      0     0.8     -0.8    0     0.8     -0.8    0         0         )
+set carries  = ( 0    1         1         1     1       1       1     1       1       1         1         )
 set worst_state = none
-foreach state idle up up_odd dn dn_odd
-  set polarity = 0
-  set oddness = 0
-  strcmp differs $state up
-  if $differs = 0
-    set polarity = 1
-  end
-  strcmp differs $state up_odd
-  if $differs = 0
-    set polarity = 1
-    set oddness = 1
-  end
-  strcmp differs $state dn
-  if $differs = 0
-    set polarity = -1
-  end
-  strcmp differs $state dn_odd
-  if $differs = 0
-    set polarity = -1
-    set oddness = 1
-  end
+set n = 0
+foreach state $names
+  let next = $n + 1
+  set n = "$&next"
+  set pol = $polarity[$n]
 
   * operating point check
-  alterparam dacstate = $polarity
-  alterparam odd = $oddness
+  alterparam dacstate = $pol
+  alterparam odd = $oddness[$n]
+  alterparam vin_dc = $input[$n]
+  alterparam carry = $carries[$n]
   alterparam ainput = 1
   alterparam asupply = 0
   reset
@@ -124,18 +131,22 @@ foreach state idle up up_odd dn dn_odd
   let vin = v(inp)-v(inn)
   let dacp_target = v(vcm)
   let dacn_target = v(vcm)
-  if $polarity > 0
+  if $pol > 0
     let dacp_target = v(vrefp)
     let dacn_target = v(vrefn)
   end
-  if $polarity < 0
+  if $pol < 0
     let dacp_target = v(vrefn)
     let dacn_target = v(vrefp)
   end
   let dacp_error = v(dacp)-dacp_target
   let dacn_error = v(dacn)-dacn_target
   echo "psrr: op $state: V1 cm $&cm V, dm $&dm_mv mV, summing nodes $&sum_p and $&sum_n V, input $&vin V, dacp $&v(dacp) V, dacn $&v(dacn) V"
-  if abs(cm-0.9) < 0.05 and abs(dm_mv) < 100 and abs(sum_p-v(vcm)) < 0.02 and abs(sum_n-v(vcm)) < 0.02 and abs(dacp_error) < 0.02 and abs(dacn_error) < 0.02 and v(ok) > 0.5*v(vdd)
+  let vin_error = vin-$input[$n]
+  if $carries[$n] = 0
+    let vin_error = 0
+  end
+  if abs(vin_error) < 0.005 and abs(cm-0.9) < 0.05 and abs(dm_mv) < 100 and abs(sum_p-v(vcm)) < 0.02 and abs(sum_n-v(vcm)) < 0.02 and abs(dacp_error) < 0.02 and abs(dacn_error) < 0.02 and v(ok) > 0.5*v(vdd)
     echo "psrr: op $state is int1's operating point"
   else
     echo "psrr: int1, the DAC or the bias cell is not at its operating point in state $state"
@@ -144,7 +155,7 @@ foreach state idle up up_odd dn dn_odd
 
   * The DC loop holds the input at the voltage that nulls int1's current, so
   * in the idle state its differential is int1's input-referred offset, untrimmed.
-  if $polarity = 0
+  if $carries[$n] = 0
     let offset_mv = 1000*abs(vin)
     echo "offset_mv = $&offset_mv"
   end
@@ -178,7 +189,7 @@ foreach state idle up up_odd dn dn_odd
   end
 
   * worst state and its curve so far
-  if $polarity = 0
+  if $n = 1
     let worst_curve = curve
     set worst_state = $state
   else
