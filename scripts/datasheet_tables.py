@@ -26,6 +26,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = {"roaslope": ["signoff/roaslope.limits.toml", "signoff/roaslope.toml"],
            "int1": ["signoff/int1.toml"]}
 SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed netlist"}
+# The conditions of a row that its locked text leaves out
+ROW_NOTES = {"psrr": "DAC idle, up and dn, input held at 0 V and at +-0.8 V"}
 DRAWN = "int1"
 
 # An instance of the drawn cell, or the top netlist that holds it
@@ -192,7 +194,10 @@ def characteristics(signoff, run):
                 raise SystemExit(f"datasheet_tables: row {row['name']} names no bench of {config}")
             source = source_of(benches[bench], chosen[0]["netlist"])
             name = row["name"] + (" (int1 alone)" if config == "int1" else "")
-            body.append([f"{name}: {row.get('about', '')}", limit, number(min(numbers)), typ,
+            about = row.get("about", "")
+            if config == "roaslope" and row["name"] in ROW_NOTES:
+                about += f"; {ROW_NOTES[row['name']]}"
+            body.append([f"{name}: {about}", limit, number(min(numbers)), typ,
                          number(max(numbers)), row.get("unit", ""), source])
     text = (f"The next table gives every row of the specification and of the project, from {run}. Min and "
             "max are taken over the corners and mismatch samples at which the row is judged, and typ is the "

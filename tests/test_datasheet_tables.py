@@ -144,3 +144,19 @@ def test_decim_rates_from_the_formula():
     assert [row[:2] for row in rows[1:]] == [["0", "32"], ["1", "64"], ["2", "128"], ["3", "256"]]
     assert rows[1][4] == "-0.673" and rows[3][4] == "-0.706"
     assert rows[1][6:] == ["46.5", "181.6"]
+
+
+def test_row_notes_follow_the_locked_text(tmp_path):
+    for config in ("roaslope", "int1"):
+        (tmp_path / config / "spec").mkdir(parents=True)
+        (tmp_path / config / "spec" / "values.csv").write_text(
+            "row,where,value,unit,netlist\n"
+            "psrr,tt sample 1,58.3,dB,layout\npsrr,ss_cold sample 2,51.2,dB,layout\n"
+            "noise,tt,18.2,uVrms,layout\n")
+    text = datasheet_tables.characteristics(tmp_path, "run")
+    psrr = [line for line in text.splitlines() if line.startswith("   * - psrr:")]
+    assert psrr == ["   * - psrr: First integrator differential supply rejection, worst from DC to 100 kHz "
+                    "(extracted, under mismatch); " + datasheet_tables.ROW_NOTES["psrr"]]
+    assert "   * - noise: First integrator input-referred noise" in text
+    assert "     - 51.2" in text and "     - 58.3" in text
+    assert "0 V and at +-0.8 V" not in text.split("   * - psrr:")[0]
