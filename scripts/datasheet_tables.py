@@ -27,7 +27,8 @@ CONFIGS = {"roaslope": ["signoff/roaslope.limits.toml", "signoff/roaslope.toml"]
            "int1": ["signoff/int1.toml"]}
 SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed netlist"}
 # The conditions of a row that its locked text leaves out
-ROW_NOTES = {"psrr": "DAC idle, up and dn, input held at 0 V and at +-0.8 V"}
+ROW_NOTES = {"psrr": "DAC idle, up and dn, input held at 0 V and at +-0.8 V",
+             "wake": "PD released just after power-up"}
 DRAWN = "int1"
 
 # An instance of the drawn cell, or the top netlist that holds it

@@ -152,11 +152,13 @@ def test_row_notes_follow_the_locked_text(tmp_path):
         (tmp_path / config / "spec" / "values.csv").write_text(
             "row,where,value,unit,netlist\n"
             "psrr,tt sample 1,58.3,dB,layout\npsrr,ss_cold sample 2,51.2,dB,layout\n"
-            "noise,tt,18.2,uVrms,layout\n")
+            "noise,tt,18.2,uVrms,layout\nwake,ss_cold,4.2,us,schematic\n")
     text = datasheet_tables.characteristics(tmp_path, "run")
     psrr = [line for line in text.splitlines() if line.startswith("   * - psrr:")]
     assert psrr == ["   * - psrr: First integrator differential supply rejection, worst from DC to 100 kHz "
                     "(extracted, under mismatch); " + datasheet_tables.ROW_NOTES["psrr"]]
+    assert any(line.startswith("   * - wake: ") and line.endswith("; PD released just after power-up")
+               for line in text.splitlines())
     assert "   * - noise: First integrator input-referred noise" in text
     assert "     - 51.2" in text and "     - 58.3" in text
     assert "0 V and at +-0.8 V" not in text.split("   * - psrr:")[0]
