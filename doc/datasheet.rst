@@ -202,8 +202,11 @@ as Magic extracts it from the kit's layout and each net with its routed wire
 capacitance, in both its cases (Roaslope design notes, section 18).
 
 The mean-code rows are untrimmed. The typical row averages 64 periods with
-sinc2 weights after 24 settling periods, and the DC rows average 128 periods
-plainly after 24. Power is the mean of VDD times its current plus the power
+sinc2 weights after 24 settling periods. In these runs PD is released 1.1 us
+after a 2 us supply ramp and the clocks start after the release. The figure
+depends on the loop's state at the release, and after a long power-down the
+same window reads a larger error. The DC rows average 128 periods plainly
+after 24. Power is the mean of VDD times its current plus the power
 drawn from each reference over the typical row's window, plus ctrl's own
 power from a transistor run of its routed cells fed four codes of the same
 window (11.50 uW at tt), at the level of +-0.75 V whose total is larger
@@ -348,8 +351,11 @@ integrators and the block parameters of each corner: the code settles
 leaves 43 codes of margin.
 
 The wake, power-up and VALID rows of section 4 were taken with clocks
-running, +0.1 V in, PD released 5 us into the run (the wake bench's release
-case) or held low through a 10 us supply ramp (its power-up case). While rst
+running, +0.1 V in, PD released 5 us into the run, 3 us after the end of a
+2 us supply ramp (the wake bench's release case), or held low through a
+10 us supply ramp (its power-up case). The wake figures therefore hold for a
+short power-down. After a longer power-down both integrator outputs start
+from their power-down level and settle later. While rst
 is high ctrl's counter clock is gated off, and it restarts with a whole pulse
 after rst falls. Settling is the time until the bias current is
 within 1% of its final value and both integrator output common modes within

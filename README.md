@@ -34,7 +34,7 @@ unless a corner is named, are given in the table.
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Mean-code error at +-0.75 V, tt | 1 % of span | 0.104 % | int1 extracted, ctrl gate level |
+| Mean-code error at +-0.75 V, tt, PD released just after power-up | 1 % of span | 0.104 % | int1 extracted, ctrl gate level |
 | Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
 | Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model, and int1 extracted with ctrl gate level |
 | SNDR at -3 dBFS, 328 Hz | 72 dB | 87.7 dB | model |
@@ -43,7 +43,7 @@ unless a corner is named, are given in the table.
 | int1 supply rejection, 10 mismatch samples, DAC idle, up and dn on either strobe | 46 dB | 47.62 dB | extracted |
 | DAC pulse-width offset, driven by ctrl's strobe cells | 0.2 ns | 0.103 ns | int1 and ctrl's strobe cells extracted |
 | DAC odd against even codes | 0.1 ns | 0.009 ns | int1 and ctrl's strobe cells extracted |
-| Wake from PD release | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
+| Wake from PD release, PD released just after power-up | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
 | Power-down current at ff_hot | 5 uA | 1.66 uA | int1 and ctrl's routed cells extracted, decim's rail held at VSS behind its header |
 | Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
