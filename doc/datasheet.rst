@@ -189,7 +189,12 @@ periodic noise analysis and its devices make no noise in a transient.
 .. include:: tables/characteristics.rst
 
 Every row is met at every corner of its row, and the run ended SIGNOFF
-PASS. The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
+PASS. The psrr figure of that run came from the bench as it then was, with
+the reference states at +-1.84 V in, where int1's outputs carry no current.
+psrr now holds the DAC states with the input at 0 V and +-0.8 V, and there
+the row is not met: 38.76 dB at ss_cold, 45.68 dB at ff_hot and 46.19 dB at
+tt, worst of 10 samples (`signoff sim signoff/roaslope.toml psrr` on commit
+57d846e). It stands in signoff/pending (Roaslope design notes, section 29). The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
 logic, read by a 0 V source between ctrl's supply pin and its cells in the
 same run; ctrl's counter clock is gated off while it is held in reset.
 decim's share, 0.0017 uA, is a bound: pd holds decim's rail at VSS behind
@@ -390,7 +395,8 @@ R = 128 (section 6).
 .. include:: tables/parameters.rst
 
 The supply gains and the comparator and int1 offsets come from 10 mismatch
-samples at psrr's seeds, which the model bench runs at its corner. Each is
+samples at psrr's seeds, in psrr's idle state at 0 V, which the model bench
+runs at its corner. Each is
 the sample of largest magnitude, and a supply gain takes the sign of its real
 part at 1.0245 MHz. Without mismatch the supply gains sit at the solver's
 floor. Note that the supply-tone row reads the model's noise around 500 Hz,

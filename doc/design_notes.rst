@@ -2337,9 +2337,9 @@ parameter dacstate through alterparam, each with its own operating point and
 analyses. In the reference states the differential input DC is
 +-(VREFP - VREFN) Rin/Rdac = +-1.84 V, Rin and Rdac being 23 and 10 units of
 the same resistor, so that the input current cancels the DAC current at the
-summing nodes and int1 sits where it sits while converting. The bench's DC
-loop takes up what is left (switch resistance and mismatch, about 2 mV of
-input).
+summing nodes. The bench's DC loop takes up what is left (switch resistance
+and mismatch, about 2 mV of input). noise keeps these states; psrr now runs
+those of section 29, in which int1's outputs carry the DAC current.
 
 Each state's operating point is printed in the log, and the bench fails
 unless int1's output common mode is within 50 mV of 0.9 V, its differential
@@ -3513,3 +3513,201 @@ run (the logic bench's figures unchanged, the planted comb fault still 122
 failures), then taken back, because it came after the whole run of section
 28.7 and the committed benches were to stay those that the run had judged.
 It is left for the next change to the benches.
+
+29 Supply rejection with the DAC current in int1's output stage
+===============================================================
+
+While converting, int1's output stage delivers the DAC current less the
+input current during every DAC pulse, and the input current alone between
+pulses. psrr's reference states of section 19 held the input at +-1.84 V,
+where the two cancel, so the outputs carried no current there and the bench
+never saw a state that int1 is in while converting.
+
+29.1 The bench's states
+-----------------------
+
+psrr now runs eleven states, each with its operating point and its two AC
+runs, and psrr_db is the worst of them.
+
+=============  =========  ======================================
+State          DAC        Differential input
+=============  =========  ======================================
+idle           VCM        0 V, input loop (offset_mv)
+idle_p0v8      VCM        +0.8 V
+idle_m0v8      VCM        -0.8 V
+up_0v          up         0 V
+up_p0v8        up         +0.8 V
+up_m0v8        up         -0.8 V (DAC and input currents add)
+dn_0v          dn         0 V
+dn_p0v8        dn         +0.8 V (DAC and input currents add)
+dn_m0v8        dn         -0.8 V
+up_odd_0v      up, odd    0 V
+dn_odd_0v      dn, odd    0 V
+=============  =========  ======================================
+
+A net current into the summing nodes has no DC path through C1, so the DC
+loop of every state but the first is an inductance of 1e14 H across each
+half of C1, from summing node to output, which the bench reaches as xi1.sp
+and xi1.sn. At DC it makes int1 a follower whose output stage carries the
+whole current. It resonates with C1 at 0.005 Hz and is 400 times C1's
+impedance at 0.1 Hz, and both gains pass through it. The first idle state
+keeps the input loop of section 10, so offset_mv and the model bench's
+samples (section 20) are unchanged; 1e15 Ohm in series opens the
+inductance there. The op check also holds the input within 5 mV of its
+state. The odd states equal the even ones to every printed digit in all 30
+samples, as in section 27.3.
+
+29.2 The fault
+--------------
+
+On the design of 57d846e the row fails at ss_cold and ff_hot. The next table
+gives the worst of 10 samples of each state, before and after the repair of
+section 29.3 (`signoff sim signoff/roaslope.toml psrr --corner
+tt,ss_cold,ff_hot -j 4`, the new bench on 57d846e, and the same with -j 8 on
+7b7b0fe). The mismatch draws follow the device order, which the repair
+changes, so a sample number names a different draw before and after.
+
+=============  ===============  ===============  ===============
+State          tt, dB           ss_cold, dB      ff_hot, dB
+=============  ===============  ===============  ===============
+idle           59.91 / 55.68    53.29 / 51.84    59.69 / 59.05
+idle_p0v8      58.53 / 56.15    50.93 / 52.42    54.90 / 57.95
+idle_m0v8      54.77 / 55.22    48.58 / 51.22    57.30 / 60.27
+up_0v          48.34 / 56.96    41.44 / 50.69    48.18 / 54.34
+up_p0v8        50.87 / 57.85    44.09 / 50.95    50.36 / 55.07
+up_m0v8        46.19 / 56.14    38.76 / 50.09    46.38 / 53.66
+dn_0v          49.78 / 52.95    42.05 / 47.02    47.45 / 51.26
+dn_p0v8        47.14 / 53.09    39.35 / 47.10    45.68 / 50.75
+dn_m0v8        52.87 / 52.77    45.26 / 46.89    49.58 / 51.79
+psrr_db        46.19 / 52.77    38.76 / 46.89    45.68 / 50.75
+=============  ===============  ===============  ===============
+
+Without mismatch at ss_cold the worst state, up_m0v8, gave 40.1 dB. Its curve
+has two parts: a flat one near 52 dB from 0.1 Hz to 10 kHz, and one that
+falls 12 dB from 50 to 100 kHz (40.5 dB alone at 100 kHz). The flat part is
+R22's: the VREFN switches' NMOS gates sit at VDD, so their on-resistance
+follows VDD. The other is int1's own. With the outputs carrying opposite
+currents, the second stage's halves run at 6.1 and 8.5 uA (7.3 uA of sink
+each) and their transconductances differ. VDD's common-mode ripple on the
+first stage's outputs, which the Miller capacitors tie to the outputs at
+high frequency, then turns differential.
+
+The next table gives the scratch decks that separated the two, each a copy
+of psrr's deck at ss_cold without mismatch, edited outside the project
+(worst of six states).
+
+==========================================================  ============  ===================
+Change to the deck                                          Flat part     Worst
+==========================================================  ============  ===================
+none                                                        51.8 dB       40.1 dB
+DAC on a ripple-free supply                                 69.8 dB       41.4 dB
+second stage at 2 ib                                        52.4 dB       48.6 dB
+Miller capacitors halved                                    51.8 dB       46.7 dB
+DAC on a ripple-free supply, second stage at 2, 3, 4 ib     76 to 82 dB   51.6, 55.5, 57.4 dB
+==========================================================  ============  ===================
+
+int1's own part goes about as the square of the second stage's current: its
+imbalance falls as a share of the current, and the loop around the stage
+gains as its gm rises. At 3 and 4 ib a fixed term near 64 dB at 100 kHz
+(the idle state without mismatch) adds in up and subtracts in dn.
+
+29.3 A repair, built and not taken
+----------------------------------
+
+The repair below met the row at every corner, but two whole runs with it
+missed the project's own row powerup_phase_errors at ff_hot (section 29.4),
+so it is not in the design. psrr stays unmet in signoff/pending
+(roaslope:spec:psrr), and the repair's commits, 37f0db9 and 7b7b0fe, keep
+it for the next step.
+
+It gave int1 an OTA of its own, ota1: ota with M5 and M6 at W = 18 and M7
+and M8 at W = 36, so the second stage runs at 3 ib, and Rz at L = 30. Rz
+scales with 1/gm6. At L = 90 the tripled stage gave pm_dm1 50.6 to
+51.7 deg (8.0 dB of gain margin at ss_cold), against 99 to 105 deg before.
+int2 and quant keep ota. The layout draws M5 to M8 as three fingers each,
+interleaved (M5 M6 M6 M5 M5 M6, M7 M8 M8 M7 M7 M8), and Rz shorter. The
+cell keeps its 250,340 um2, and DRC, LVS and the planted strap fault pass.
+stab.py and ota_sat.py found the OTA devices in ota or ota1. The DAC was
+that of 57d846e: a widening of its VREFN switches was built and taken back
+(section 29.4).
+
+The next table gives the other rows that the change touches (`signoff sim`
+at the three corners; stab, ota_sat and noise on 37f0db9, whose int1 is
+that of 7b7b0fe).
+
+============================  ====================  ====================
+Figure                        Before (57d846e)      After
+============================  ====================  ====================
+psrr, worst of 10 samples     38.76 dB              46.89 dB (ss_cold)
+pm_dm1                        98.9 to 104.9 deg     99.7 to 105.0 deg
+pm_cm1                        86.7 to 97.4 deg      77.7 to 84.8 deg
+noise                         15.5 to 18.2 uVrms    15.5 to 18.2 uVrms
+headroom                      208.5 mV              208.5 mV
+============================  ====================  ====================
+
+With ota1 the row held by 0.89 dB, far short of the plan's 56 dB. The dn
+states at ss_cold set it, where the VREFN switches' VDD-following Ron adds
+its flat part (52.6 dB at ss_cold without mismatch) to int1's own rejection
+under mismatch (idle worst 51.84 dB).
+
+29.4 Attempts not taken
+-----------------------
+
+- The VREFN switches' NMOS (Msnlop, Msnlon) at W = 6 instead of 3, their g
+  and gb drivers at the VCM switch's sizes and their gates still at VDD,
+  raised the flat part of the worst curve from 52.6 to 60.3 dB and the worst
+  state from 51.7 to 54.3 dB at ss_cold without mismatch, and psrr's worst
+  of 10 samples to 50.20 dB (ss_cold), 51.56 dB (ff_hot) and 54.48 dB (tt).
+  dac_width_offset stayed at 0.039 to 0.103 ns. The whole run of ed7a099,
+  which had it, met every row but powerup_phase_errors: in wake's power-up
+  case at ff_hot ctrl gave no DRDY at 32.50 us, after a normal DAC pulse at
+  phase 8, and the run ended 22 CLK_C edges later; every earlier interval
+  held 16 edges. A rerun that was to save rst, ok and CLK_S named a vector
+  that the deck does not have, and ngspice wrote nothing after 25 minutes,
+  so the cause is not traced. The widening was the change nearest the
+  logic, so it was taken back. The whole run of 7b7b0fe, ota1 with the DAC
+  of 57d846e, missed the same row the same way (powerup_phase_errors 1 at
+  ff_hot, its other ff_hot figures of wake as in that of ed7a099; tt and
+  ss_cold had not finished), so the miss
+  follows int1's change, or any change that moves that marginal case. It
+  was stopped after wake, at 69 minutes, since the faults cannot change the
+  verdict. The next step is the power-up case at ff_hot with ctrl's rst,
+  ok, CLK_S and phase counter saved (the top's nets are xdut.ok and rst
+  inside ctrl), before ota1 is taken again.
+- R22's fix, the switches' NMOS gates driven high from VREFP, gave 60.5 dB
+  without mismatch at ss_cold (with the VREFN NMOS at W = 6), but
+  dac_width_offset rose to 1.56 ns at ss_cold and 0.51 ns at ff_hot, against
+  0.2 ns. A gate at 1.3 V leaves the VREFN NMOS about 0.1 to 0.2 V of
+  overdrive at ss_cold, so it turns on late and its Ron rose from about 530
+  to 1,800 ohm. LVT drivers at L = 0.35 (W = 3.36 and 6.72) brought the
+  offset to 0.41 ns, standard-VT drivers to 0.56 to 0.72 ns.
+- All four reference switches doubled, gates at VDD, gave 55.2 dB without
+  mismatch at ss_cold, but dac_width_offset 0.198 ns there.
+- The load degeneration resistors RD3, RD4, RD11 and RD12 as strings of two
+  units (twice the drop, half the mismatch) lifted the worst ss_cold sample
+  from 51.1 to 53.8 dB and tt's worst to 56.9 dB, but ff_hot fell to 37.2 dB,
+  its part at 100 kHz rising 14 dB from 31.6 kHz. Doubling their area alone
+  had been the largest single gain of a sweep that doubled W and L of one
+  device group at a time in ss_cold sample 8 (idle 51.8 to 54.9 dB; the
+  loads 52.8 dB, the other groups within 0.1 dB, the pair 50.1 dB). At W = 1
+  and the same length the narrower units' mismatch outweighed the drop.
+- The bench's first DC loop for the current states was a controlled current
+  from summing node to output. It held the output node directly, like a
+  1 kOhm shunt, and left the summing nodes at 1.5 V; the op check caught it.
+
+29.5 Cost
+---------
+
+The tripled stage added 38.7 uA at tt (VDD current of psrr's idle deck,
+124.2 against 162.9 uA), and the whole run of ed7a099 gave 324.9 uW of
+active power against 251.2 uW before, past the plan's 250 uW target. psrr's eleven
+states take 15.4 to 18.3 CPU minutes for its 30 runs (926 CPU seconds at
+-j 8 on 7b7b0fe, 2.2 minutes of wall time), against about 8 for its five
+states before. The whole run of ed7a099 showed mod_dc at 252 CPU minutes
+against 173 in section 28.7, and mod_typ at 71 against 53, but scratch
+simulations shared the machine with it for its last 25 minutes, and its
+DAC had the widening of section 29.4. It took 90.6 minutes of wall time
+and 618 CPU minutes (user). With the repair taken back, the design's cost
+is psrr's alone: its eleven states took 15.4 CPU minutes with ota1 (the run
+of 7b7b0fe above), against about 8 for five states before, so about 7 more;
+no whole run of the design as it stands was made.

@@ -8,8 +8,9 @@ Roaslope design review
 The plan was reviewed before any design work by reading and arithmetic, each
 finding backed by a failing case. A second review of the plan added R10 and
 R11, a review of the first landing R12 to R15, a review of the signed-off
-design R16 to R21, and a review of the plan beyond the specification A1 to
-A5, of which A2 and A3 bear on the decimation filter built so far. The table
+design R16 to R21, a review of the plan beyond the specification A1 to
+A5, of which A2 and A3 bear on the decimation filter built so far, and a
+review of the decimator landing R22. The table
 gives each finding with its failing case, its severity, the fix taken in the
 design, and the test or run in this project that covers it. The state column
 says what has been run so far.
@@ -205,9 +206,8 @@ says what has been run so far.
      - psrr and noise held the DAC at VCM; with it on the references ss_cold
        sample 1 falls to 49.95 dB.
      - The psrr margin was stated for the idle state only
-     - Both benches run idle, up and dn with the input DC that holds int1's
-       operating point, and take the worst; the switches were not widened
-       (design notes, section 19).
+     - Both benches run idle, up and dn and take the worst; the switches
+       were not widened (design notes, section 19).
      - psrr's 10 samples and noise at tt, ss_cold and ff_hot in the three
        states, each reference state on the even and on the odd strobe, a
        high strobe following VDD (design notes, section 27.3).
@@ -242,6 +242,13 @@ says what has been run so far.
      - model at tt, ss_cold and ff_hot; tests/test_mismatch.py.
      - Run: supply gains 1.7e-3 to 7.3e-3; tone still reads the model's
        noise near -99 dBFS, the tone itself being near -155 dBFS
+   * - R22
+     - psrr held its reference states at +-1.84 V; at 0 and +-0.8 V
+       ss_cold gives 38.76 dB.
+     - Blocked psrr
+     - ota1 at 3 ib met it; not taken (design notes, section 29).
+     - psrr, 11 states.
+     - Run: 38.76 dB, pending
    * - A2
      - dout_valid counted words: with VALID rising on the last sample of a
        word, the third word at R = 256 still held 253 samples from before

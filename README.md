@@ -40,7 +40,7 @@ unless a corner is named, are given in the table.
 | SNDR at -3 dBFS, 328 Hz | 72 dB | 87.7 dB | model |
 | Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.7 dBFS | model, supply gains from 10 mismatch samples |
 | int1 noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted |
-| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn on either strobe | 46 dB | 47.62 dB | extracted |
+| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn (either strobe), input held at 0 V and at +-0.8 V | 46 dB | 38.76 dB, not met (signoff/pending; `signoff sim` on 57d846e) | extracted |
 | DAC pulse-width offset, driven by ctrl's strobe cells | 0.2 ns | 0.103 ns | int1 and ctrl's strobe cells extracted |
 | DAC odd against even codes | 0.1 ns | 0.009 ns | int1 and ctrl's strobe cells extracted |
 | Wake from PD release, PD released just after power-up | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
