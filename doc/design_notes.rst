@@ -3671,9 +3671,14 @@ under mismatch (idle worst 51.84 dB).
   ss_cold had not finished), so the miss
   follows int1's change, or any change that moves that marginal case. It
   was stopped after wake, at 69 minutes, since the faults cannot change the
-  verdict. The next step is the power-up case at ff_hot with ctrl's rst,
-  ok, CLK_S and phase counter saved (the top's nets are xdut.ok and rst
-  inside ctrl), before ota1 is taken again.
+  verdict. The same deck from that run (ota1, the DAC of 57d846e), rerun by
+  hand with one more .save line for xdut.rst, xdut.ok, CLK_S, integ, latch
+  and dump and nothing else changed, gave the DRDY at 32.496 us and no
+  miss. rst stayed low and ok high after 12 us. The miss therefore follows
+  what the deck saves, not the circuit alone: a step-control or d_cosim
+  effect in wake's transistor-logic deck is the likeliest reading, not yet
+  shown. The next step is to find what makes one run of that deck miss a
+  DRDY before ota1 is taken again.
 - R22's fix, the switches' NMOS gates driven high from VREFP, gave 60.5 dB
   without mismatch at ss_cold (with the VREFN NMOS at W = 6), but
   dac_width_offset rose to 1.56 ns at ss_cold and 0.51 ns at ff_hot, against
