@@ -3662,9 +3662,10 @@ under mismatch (idle worst 51.84 dB).
   which had it, met every row but powerup_phase_errors: in wake's power-up
   case at ff_hot ctrl gave no DRDY at 32.50 us, after a normal DAC pulse at
   phase 8, and the run ended 22 CLK_C edges later; every earlier interval
-  held 16 edges. A rerun that was to save rst, ok and CLK_S named a vector
-  that the deck does not have, and ngspice wrote nothing after 25 minutes,
-  so the cause is not traced. The widening was the change nearest the
+  held 16 edges. A rerun that was to save rst, ok and CLK_S added them to
+  wrdata only; wake.inc's .save keeps just its own ten vectors, so ngspice
+  stopped on the first new name and wrote nothing after 25 minutes. The
+  later rerun below adds a .save line of its own. The cause is not traced. The widening was the change nearest the
   logic, so it was taken back. The whole run of 7b7b0fe, ota1 with the DAC
   of 57d846e, missed the same row the same way (powerup_phase_errors 1 at
   ff_hot, its other ff_hot figures of wake as in that of ed7a099; tt and
@@ -3685,7 +3686,8 @@ under mismatch (idle worst 51.84 dB).
   0.2 ns. A gate at 1.3 V leaves the VREFN NMOS about 0.1 to 0.2 V of
   overdrive at ss_cold, so it turns on late and its Ron rose from about 530
   to 1,800 ohm. LVT drivers at L = 0.35 (W = 3.36 and 6.72) brought the
-  offset to 0.41 ns, standard-VT drivers to 0.56 to 0.72 ns.
+  offset to 0.41 ns, standard-VT drivers to 0.56 to 0.72 ns. The first LVT
+  try at L = 0.15 stopped at once: pfet_01v8_lvt takes L = 0.35 at least.
 - All four reference switches doubled, gates at VDD, gave 55.2 dB without
   mismatch at ss_cold, but dac_width_offset 0.198 ns there.
 - The load degeneration resistors RD3, RD4, RD11 and RD12 as strings of two
@@ -3694,8 +3696,10 @@ under mismatch (idle worst 51.84 dB).
   its part at 100 kHz rising 14 dB from 31.6 kHz. Doubling their area alone
   had been the largest single gain of a sweep that doubled W and L of one
   device group at a time in ss_cold sample 8 (idle 51.8 to 54.9 dB; the
-  loads 52.8 dB, the other groups within 0.1 dB, the pair 50.1 dB). At W = 1
-  and the same length the narrower units' mismatch outweighed the drop.
+  loads 52.8 dB, the other groups within 0.1 dB, the pair 50.1 dB). A trial
+  of the same units at W = 1 (twice the drop on half the area) changed 12
+  resistors of W = 2 in the deck, eight of them outside the degeneration,
+  and so shows nothing; it was not repeated.
 - The bench's first DC loop for the current states was a controlled current
   from summing node to output. It held the output node directly, like a
   1 kOhm shunt, and left the summing nodes at 1.5 V; the op check caught it.
