@@ -24,12 +24,15 @@ rinn   inn_src   inn 100
 * with the kit's library netlists, which have no wiring or junction
 * capacitance, so that ngspice's step control would not cross an edge in one
 * step (design review R14). ctrl's cells are now as Magic extracts them, with
-* the routed wiring (design notes, section 18.3); the points were kept, and
-* the whole run of section 18.4 was made with them.
+* the routed wiring (design notes, section 18.3), and the points were kept.
+* A point 1 ns before each edge ends the 20 ns steps of the quiet half period
+* there, so that no edge starts with a long step behind it: after one, the
+* stored states of flip-flops whose inputs had not moved fell in the first
+* 0.2 ns step of the ramp (design notes, section 29.6).
 vclkc  clkc_src  0 pwl(0 0 0.25n {vdd/8} 0.5n {vdd/4} 0.75n {3*vdd/8} 1n {vdd/2} 1.25n {5*vdd/8}
-+ 1.5n {3*vdd/4} 1.75n {7*vdd/8} 2n {vdd} {tc/2} {vdd} {tc/2+0.25n} {7*vdd/8} {tc/2+0.5n} {3*vdd/4}
++ 1.5n {3*vdd/4} 1.75n {7*vdd/8} 2n {vdd} {tc/2-1n} {vdd} {tc/2} {vdd} {tc/2+0.25n} {7*vdd/8} {tc/2+0.5n} {3*vdd/4}
 + {tc/2+0.75n} {5*vdd/8} {tc/2+1n} {vdd/2} {tc/2+1.25n} {3*vdd/8} {tc/2+1.5n} {vdd/4}
-+ {tc/2+1.75n} {vdd/8} {tc/2+2n} 0 {tc} 0 r=0 td=1u)
++ {tc/2+1.75n} {vdd/8} {tc/2+2n} 0 {tc-1n} 0 {tc} 0 r=0 td=1u)
 rclkc  clkc_src  clk_c 50
 vclks  clks_src  0 pulse(0 {vdd} {1u+tc/2} 2n 2n {ts/2-2n} {ts})
 rclks  clks_src  clk_s 50
