@@ -194,7 +194,8 @@ the reference states at +-1.84 V in, where int1's outputs carry no current.
 psrr now holds the DAC states with the input at 0 V and +-0.8 V, and there
 the row is not met: 38.76 dB at ss_cold, 45.68 dB at ff_hot and 46.19 dB at
 tt, worst of 10 samples (`signoff sim signoff/roaslope.toml psrr` on commit
-57d846e). It stands in signoff/pending (Roaslope design notes, section 29). The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
+57d846e). It stands in signoff/pending (Roaslope design notes, section 29),
+as does the active power, 251.22 uW, just past the plan's 250 uW target. The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
 logic, read by a 0 V source between ctrl's supply pin and its cells in the
 same run; ctrl's counter clock is gated off while it is held in reset.
 decim's share, 0.0017 uA, is a bound: pd holds decim's rail at VSS behind

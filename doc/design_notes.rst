@@ -3563,9 +3563,10 @@ samples, as in section 27.3.
 On the design of 57d846e the row fails at ss_cold and ff_hot. The next table
 gives the worst of 10 samples of each state, before and after the repair of
 section 29.3 (`signoff sim signoff/roaslope.toml psrr --corner
-tt,ss_cold,ff_hot -j 4`, the new bench on 57d846e, and the same with -j 8 on
-7b7b0fe). The mismatch draws follow the device order, which the repair
-changes, so a sample number names a different draw before and after.
+tt,ss_cold,ff_hot -j 4`, the new bench on 57d846e, and the whole run of
+6a698d6, section 29.7). The mismatch draws follow the device order, which
+the repair changes, so a sample number names a different draw before and
+after.
 
 =============  ===============  ===============  ===============
 State          tt, dB           ss_cold, dB      ff_hot, dB
@@ -3573,13 +3574,13 @@ State          tt, dB           ss_cold, dB      ff_hot, dB
 idle           59.91 / 55.68    53.29 / 51.84    59.69 / 59.05
 idle_p0v8      58.53 / 56.15    50.93 / 52.42    54.90 / 57.95
 idle_m0v8      54.77 / 55.22    48.58 / 51.22    57.30 / 60.27
-up_0v          48.34 / 56.96    41.44 / 50.69    48.18 / 54.34
-up_p0v8        50.87 / 57.85    44.09 / 50.95    50.36 / 55.07
-up_m0v8        46.19 / 56.14    38.76 / 50.09    46.38 / 53.66
-dn_0v          49.78 / 52.95    42.05 / 47.02    47.45 / 51.26
-dn_p0v8        47.14 / 53.09    39.35 / 47.10    45.68 / 50.75
-dn_m0v8        52.87 / 52.77    45.26 / 46.89    49.58 / 51.79
-psrr_db        46.19 / 52.77    38.76 / 46.89    45.68 / 50.75
+up_0v          48.34 / 55.07    41.44 / 51.72    48.18 / 55.58
+up_p0v8        50.87 / 55.67    44.09 / 52.72    50.36 / 56.41
+up_m0v8        46.19 / 54.48    38.76 / 50.78    46.38 / 54.81
+dn_0v          49.78 / 55.39    42.05 / 50.41    47.45 / 52.12
+dn_p0v8        47.14 / 55.60    39.35 / 50.51    45.68 / 51.56
+dn_m0v8        52.87 / 55.13    45.26 / 50.20    49.58 / 52.71
+psrr_db        46.19 / 54.48    38.76 / 50.20    45.68 / 51.56
 =============  ===============  ===============  ===============
 
 Without mismatch at ss_cold the worst state, up_m0v8, gave 40.1 dB. Its curve
@@ -3611,75 +3612,59 @@ imbalance falls as a share of the current, and the loop around the stage
 gains as its gm rises. At 3 and 4 ib a fixed term near 64 dB at 100 kHz
 (the idle state without mismatch) adds in up and subtracts in dn.
 
-29.3 A repair, built and not taken
-----------------------------------
+29.3 A repair that met the row, not yet in the design
+-----------------------------------------------------
 
-The repair below met the row at every corner, but two whole runs with it
-missed the project's own row powerup_phase_errors at ff_hot (section 29.4),
-so it is not in the design. psrr stays unmet in signoff/pending
-(roaslope:spec:psrr), and the repair's commits, 37f0db9 and 7b7b0fe, keep
-it for the next step.
+The repair below met every row in a whole run, but that run took longer than
+a landing allows (section 29.7), so the design keeps the circuits of
+57d846e, psrr stays unmet in signoff/pending (roaslope:spec:psrr), and
+6a698d6 keeps the repair.
 
-It gave int1 an OTA of its own, ota1: ota with M5 and M6 at W = 18 and M7
-and M8 at W = 36, so the second stage runs at 3 ib, and Rz at L = 30. Rz
-scales with 1/gm6. At L = 90 the tripled stage gave pm_dm1 50.6 to
-51.7 deg (8.0 dB of gain margin at ss_cold), against 99 to 105 deg before.
-int2 and quant keep ota. The layout draws M5 to M8 as three fingers each,
-interleaved (M5 M6 M6 M5 M5 M6, M7 M8 M8 M7 M7 M8), and Rz shorter. The
-cell keeps its 250,340 um2, and DRC, LVS and the planted strap fault pass.
-stab.py and ota_sat.py found the OTA devices in ota or ota1. The DAC was
-that of 57d846e: a widening of its VREFN switches was built and taken back
-(section 29.4).
+It gives int1 an OTA of its own, ota1: ota with M5 and M6 at W = 18 and M7 and
+M8 at W = 36, so the second stage runs at 3 ib, and Rz at L = 30. Rz scales
+with 1/gm6. At L = 90 the tripled stage gave pm_dm1 50.6 to 51.7 deg (8.0 dB
+of gain margin at ss_cold), against 99 to 105 deg before. int2 and quant
+keep ota. Its layout in 6a698d6 draws M5 to M8 as three fingers each,
+interleaved (M5 M6 M6 M5 M5 M6, M7 M8 M8 M7 M7 M8), and Rz shorter. The cell
+keeps its 250,340 um2, DRC, LVS and the planted strap fault pass, and there
+stab.py and ota_sat.py find the OTA devices in ota or ota1.
 
-The next table gives the other rows that the change touches (`signoff sim`
-at the three corners; stab, ota_sat and noise on 37f0db9, whose int1 is
-that of 7b7b0fe).
+The DAC's VREFN switches (Msnlop, Msnlon) become NMOS of W = 6 instead of 3,
+with their g and gb drivers at the VCM switch's sizes and their gates still
+at VDD. Without mismatch at ss_cold, with ota1, the widening raised the flat
+part of the worst curve from 52.6 to 60.3 dB and the worst state from 51.7
+to 54.3 dB; dac_width_offset stayed at 0.039 to 0.103 ns.
 
-============================  ====================  ====================
-Figure                        Before (57d846e)      After
-============================  ====================  ====================
-psrr, worst of 10 samples     38.76 dB              46.89 dB (ss_cold)
-pm_dm1                        98.9 to 104.9 deg     99.7 to 105.0 deg
-pm_cm1                        86.7 to 97.4 deg      77.7 to 84.8 deg
-noise                         15.5 to 18.2 uVrms    15.5 to 18.2 uVrms
-headroom                      208.5 mV              208.5 mV
-============================  ====================  ====================
+The repair was built in 37f0db9. Two whole runs with it, ed7a099 and
+7b7b0fe (the second without the widening), missed the project's own row
+powerup_phase_errors at ff_hot, so 7b7b0fe and 6adc6f4 took it out again.
+Section 29.6 traces that miss to the wake bench's step control, not to the
+circuit. 6a698d6 took the repair again with the bench mended, and its whole
+run met every row; the commit after it takes the repair out once more and
+keeps the bench's mend.
 
-With ota1 the row held by 0.89 dB, far short of the plan's 56 dB. The dn
-states at ss_cold set it, where the VREFN switches' VDD-following Ron adds
-its flat part (52.6 dB at ss_cold without mismatch) to int1's own rejection
-under mismatch (idle worst 51.84 dB).
+The next table gives the rows that the repair touches.
+
+============================  ====================  ============================  ====================
+Figure                        57d846e               signoff sim on 37f0db9        Whole run of 6a698d6
+============================  ====================  ============================  ====================
+psrr, worst of 10 samples     38.76 dB (ss_cold)    50.20 dB (ss_cold)            50.20 dB (ss_cold)
+pm_dm1                        98.9 to 104.9 deg     99.7 to 105.0 deg             99.7 to 105.0 deg
+pm_cm1                        86.7 to 97.4 deg      77.7 to 84.8 deg              77.7 to 84.8 deg
+noise                         15.5 to 18.2 uVrms    15.5 to 18.2 uVrms            15.5 to 18.2 uVrms
+headroom                      208.5 mV              208.5 mV                      208.5 mV
+dac_width_offset              0.039 to 0.103 ns     0.039 to 0.103 ns             0.038 to 0.103 ns
+active power at tt            251.2 uW              324.9 uW (run of ed7a099)     324.89 uW
+============================  ====================  ============================  ====================
+
+With the repair the row holds with about 4 dB to spare but stays short of
+the plan's 56 dB target. The dn states at ss_cold set it, where
+what remains of the VREFN switches' VDD-following Ron adds to int1's own
+rejection under mismatch.
 
 29.4 Attempts not taken
 -----------------------
 
-- The VREFN switches' NMOS (Msnlop, Msnlon) at W = 6 instead of 3, their g
-  and gb drivers at the VCM switch's sizes and their gates still at VDD,
-  raised the flat part of the worst curve from 52.6 to 60.3 dB and the worst
-  state from 51.7 to 54.3 dB at ss_cold without mismatch, and psrr's worst
-  of 10 samples to 50.20 dB (ss_cold), 51.56 dB (ff_hot) and 54.48 dB (tt).
-  dac_width_offset stayed at 0.039 to 0.103 ns. The whole run of ed7a099,
-  which had it, met every row but powerup_phase_errors: in wake's power-up
-  case at ff_hot ctrl gave no DRDY at 32.50 us, after a normal DAC pulse at
-  phase 8, and the run ended 22 CLK_C edges later; every earlier interval
-  held 16 edges. A rerun that was to save rst, ok and CLK_S added them to
-  wrdata only; wake.inc's .save keeps just its own ten vectors, so ngspice
-  stopped on the first new name and wrote nothing after 25 minutes. The
-  later rerun below adds a .save line of its own. The cause is not traced. The widening was the change nearest the
-  logic, so it was taken back. The whole run of 7b7b0fe, ota1 with the DAC
-  of 57d846e, missed the same row the same way (powerup_phase_errors 1 at
-  ff_hot, its other ff_hot figures of wake as in that of ed7a099; tt and
-  ss_cold had not finished), so the miss
-  follows int1's change, or any change that moves that marginal case. It
-  was stopped after wake, at 69 minutes, since the faults cannot change the
-  verdict. The same deck from that run (ota1, the DAC of 57d846e), rerun by
-  hand with one more .save line for xdut.rst, xdut.ok, CLK_S, integ, latch
-  and dump and nothing else changed, gave the DRDY at 32.496 us and no
-  miss. rst stayed low and ok high after 12 us. The miss therefore follows
-  what the deck saves, not the circuit alone: a step-control or d_cosim
-  effect in wake's transistor-logic deck is the likeliest reading, not yet
-  shown. The next step is to find what makes one run of that deck miss a
-  DRDY before ota1 is taken again.
 - R22's fix, the switches' NMOS gates driven high from VREFP, gave 60.5 dB
   without mismatch at ss_cold (with the VREFN NMOS at W = 6), but
   dac_width_offset rose to 1.56 ns at ss_cold and 0.51 ns at ff_hot, against
@@ -3707,16 +3692,121 @@ under mismatch (idle worst 51.84 dB).
 29.5 Cost
 ---------
 
-The tripled stage added 38.7 uA at tt (VDD current of psrr's idle deck,
-124.2 against 162.9 uA), and the whole run of ed7a099 gave 324.9 uW of
-active power against 251.2 uW before, past the plan's 250 uW target. psrr's eleven
-states take 15.4 to 18.3 CPU minutes for its 30 runs (926 CPU seconds at
--j 8 on 7b7b0fe, 2.2 minutes of wall time), against about 8 for its five
-states before. The whole run of ed7a099 showed mod_dc at 252 CPU minutes
-against 173 in section 28.7, and mod_typ at 71 against 53, but scratch
-simulations shared the machine with it for its last 25 minutes, and its
-DAC had the widening of section 29.4. It took 90.6 minutes of wall time
-and 618 CPU minutes (user). With the repair taken back, the design's cost
-is psrr's alone: its eleven states took 15.4 CPU minutes with ota1 (the run
-of 7b7b0fe above), against about 8 for five states before, so about 7 more;
-no whole run of the design as it stands was made.
+The tripled stage adds 38.7 uA at tt (VDD current of psrr's idle deck,
+124.2 against 162.9 uA). The whole run of 6a698d6 gives 324.89 uW of active
+power, against 251.2 uW for the design as it stands (the run of da4e1b4),
+which is itself past the plan's 250 uW target (power-budget in
+signoff/pending). psrr's eleven states take 15.4 to 18.3 CPU minutes for
+its 30 runs, against about 8 for its five states before. wake's extra CLK_C
+points add 3% of points and CPU to each of its runs (section 29.6). The
+repair's largest cost is CI time: section 29.7.
+
+29.6 The power-up miss, traced
+------------------------------
+
+The whole runs of ed7a099 and 7b7b0fe each missed powerup_phase_errors at
+ff_hot: in wake's power-up case ctrl gave no DRDY at 32.50 us. Their
+integrator outputs agree within 0.9 mV up to 31.3 us, and after it each
+shows DAC pulses where none is due (near 31.7 to 32.1 us in the first, near
+33.0 us in the second).
+
+An earlier reading of this section said that the miss followed what the
+deck saved, because the deck rerun by hand with one more .save line gave
+the DRDY. That rerun, and every other run by hand, ran without the
+sign-off's .spiceinit, which signoff hands to ngspice through
+SPICE_USERINIT_DIR (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10,
+num_threads=1), read here from the environment of the ngspice that
+`signoff sim` started. Without it the same deck is another simulation: its
+codes part from the whole run's at 26.98 us. The reading is withdrawn.
+
+The next table gives the runs of the failing deck (the whole run of
+7b7b0fe's power-up deck at ff_hot, 34 us, one thread each, four or fewer side
+by side on 8 cores); "wrong steps" are phase-register steps other than +1
+or to 0, read 60 ns after each CLK_C rising edge from 12 us on.
+
+=======================================================  ==========  ======  ======  ===================================
+Run                                                      .spiceinit  Points  CPU s   Result
+=======================================================  ==========  ======  ======  ===================================
+Whole run of 7b7b0fe                                     sign-off's  18,349          DRDY at 32.50 us missing
+The same deck by hand                                    none        18,293  1,711   every DRDY
+The same, ctrl's phase register and inputs saved         none        18,293  1,715   every DRDY, no wrong step
+`signoff sim ... wake --corner ff_hot` on 7b7b0fe        sign-off's  18,349          DRDY missing, powerup_phase_errors 1
+The deck with the saves                                  sign-off's  18,349  1,905   DRDY missing, 2 wrong steps
+The same, a CLK_C point 1 ns before each rising edge     sign-off's  18,896  1,889   every DRDY, no wrong step
+The same, a point 1 ns before each edge (taken)          sign-off's  19,432  1,952   every DRDY, no wrong step
+The same with TMAX 5 ns; with method=gear                sign-off's                  stopped unfinished at 35 CPU minutes
+=======================================================  ==========  ======  ======  ===================================
+
+The two wrong steps lie at 30.541 and 31.273 us, each the first time point
+of a CLK_C rising ramp after an 18.4 and an 11.0 ns step. In the first step
+of the ramp (0.29 and 0.18 ns) the stored state of phase[0], and at 31.273 us
+of phase[1] and phase[2] too, falls from 1.98 V to near 0, while both clock
+leaves of ctrl's run clock are at 0 V, the set and reset net at 1.98 V, the
+D inputs and VDD unchanged. The clock edge that follows loads a count made
+from the fallen state: 5 stays 5, and 7 goes to 1 instead of 8, so the
+DRDY of phase 14 falls beyond the end of the run. Nothing that these
+flip-flops see moves, so the fall is the solver's, not the circuit's. It is
+the collapse of section 18.1, met now with the cells as Magic extracts them:
+there it came after a 17.7 ns step at 30.5410 us, here after 18.4 ns at the
+same instant. Until that point the run with the extra points agrees with
+the failing one within 0.09 mV on v1, v2, ib1 and VDD.
+
+wake.inc now gives CLK_C a point 1 ns before each of its edges, so that each
+edge is entered after steps of 0.3 ns at most instead of up to 19.8 ns.
+Section 18.1 found that a setting which passes once can fail with one more
+change, so one clean run of the failing deck proves little; the whole run
+of section 29.7 holds six more wake runs with it.
+
+29.7 The whole run of 6a698d6
+-----------------------------
+
+`.ci/run` on a fresh clone of 6a698d6 (the repair and the bench's mend),
+2026-12-26 from 07:57, with nothing else of this work running, ended
+SIGNOFF PASS for int1 and roaslope: all 37 rows met at every corner of
+their rows and the four planted faults caught (722 s). wake gave no phase
+error in any of its six runs (3 to 5 DRDY intervals each); the release
+case's worst settling fell from 4.251 to 4.211 us at ss_cold against the
+whole run of ed7a099, the same circuits without the bench's mend. The model
+rows moved as well (SNDR 87.466 against 87.352 dB at ss_cold), which is
+not traced.
+
+It took 135.4 minutes of wall time (8,123 s) and 829 CPU minutes of user
+time and 6.7 of system time (/usr/bin/time around `bash .ci/run`). The
+whole run of ed7a099 had taken 90.6 minutes and 618 CPU minutes for the
+same circuits, with scratch runs beside it; this run needed 34% more CPU
+for the same work, so the machine ran slower per instruction that morning,
+which was not looked into. The table gives the profile, read from `ps`
+every 15 s with each process's folder (CPU minutes, the bench's span from
+its first to its last process, and its longest single simulation).
+
+===============  ===========  ==========  ==================
+Bench            CPU, min     Span, min   Longest run, min
+===============  ===========  ==========  ==================
+mod_dc           362.6        117.2       116.9
+wake             198.0        80.0        79.8
+mod_typ          94.3         104.2       78.8
+model            65.4         81.9        14.5
+psrr             34.9         24.2        4.0
+dac_pulse        19.2         11.0        9.5
+openroad         13.7
+pd               10.7         22.7        22.7
+stab             1.8
+other benches    under 2 each
+===============  ===========  ==========  ==================
+
+About 16 simulations shared the 8 cores for most of the run, so each
+transistor run went at about half speed: mod_dc's six runs took 117
+minutes of wall time for about 60 CPU minutes each. mod_dc's minutes limit,
+140, is less than twice that; mod_typ's 150 and wake's 160 hold twice
+theirs.
+
+A run past 120 minutes does not land, and the landing run of 9ff8db0, the
+circuits of 57d846e, took 103 minutes (6159 s, as the issues tool reports
+it). The repair cannot land until CI's CPU time falls, mod_dc's above all,
+so the commit after 6a698d6 takes it out and keeps the bench's mend.
+`signoff sim signoff/roaslope.toml wake --corner tt,ss_cold,ff_hot -j 6` on
+the circuits of 57d846e with the bench's mend (run by hand, 33 minutes)
+met every wake row at every corner: no phase error in the six runs, 3 to 5
+DRDY intervals each, release settling 4.271 us at ss_cold (4.251 us in the
+whole run of da4e1b4 without the mend). No whole run of that commit was
+made.

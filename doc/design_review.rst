@@ -244,11 +244,12 @@ says what has been run so far.
        noise near -99 dBFS, the tone itself being near -155 dBFS
    * - R22
      - psrr held its reference states at +-1.84 V; at 0 and +-0.8 V
-       ss_cold gives 38.76 dB.
+       only 38.76 dB.
      - Blocked psrr
-     - ota1 at 3 ib met it; not taken (design notes, section 29).
+     - ota1 met it in 6a698d6, whose CI ran too long to land (design
+       notes, section 29).
      - psrr, 11 states.
-     - Run: 38.76 dB, pending
+     - Run: unmet, pending
    * - A2
      - dout_valid counted words: with VALID rising on the last sample of a
        word, the third word at R = 256 still held 253 samples from before

@@ -45,7 +45,7 @@ unless a corner is named, are given in the table.
 | DAC odd against even codes | 0.1 ns | 0.009 ns | int1 and ctrl's strobe cells extracted |
 | Wake from PD release, PD released just after power-up | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
 | Power-down current at ff_hot | 5 uA | 1.66 uA | int1 and ctrl's routed cells extracted, decim's rail held at VSS behind its header |
-| Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
+| Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW, just past the plan's 250 uW target (signoff/pending) | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
 | decim's words, R = 32: SNDR at -3 dBFS, 328 Hz, 1 kHz band | 72 dB | 88.2 dB | model through decim's RTL |
