@@ -3810,3 +3810,15 @@ met every wake row at every corner: no phase error in the six runs, 3 to 5
 DRDY intervals each, release settling 4.271 us at ss_cold (4.251 us in the
 whole run of da4e1b4 without the mend). No whole run of that commit was
 made.
+
+The review of 6917dc1 against 9ff8db0 read its whole diff: wake.inc's two
+added CLK_C points hold the level the source already had, so the clock
+waveform, the cells that drive the modulator and the row's measure are
+unchanged, and only ngspice's steps into each edge change. Each row's worst
+figure against the plan's budgets: psrr (38.76 against 56 dB), active power
+(251.22 against 250 uW) and CI time stand in signoff/pending; every other
+row keeps its margin. The whole run of 6917dc1 that the review asks for,
+timed on a fresh clone, was not made: it takes over 100 minutes here and
+could not finish in this session. Its wall time, CPU minutes and the
+benches' minutes limits against their measured times are therefore not
+recorded for it; those of 6a698d6 are above.
