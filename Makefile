@@ -5,7 +5,7 @@
 SHELL      := /bin/bash
 PYTHON     ?= python3
 BUILD      := build
-CELLS      := ota int1 int2 quant comp dac bias header
+CELLS      := ota ota1 int1 int2 quant comp dac bias header
 CELL_NETS  := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc -o $(BUILD)/cells \

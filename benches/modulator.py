@@ -170,6 +170,12 @@ xlv valid  0 0 vdd vdd ov sky130_fd_sc_hd__buf_1
 * d_cosim makes ngspice cut trtol to 1 for the whole circuit. The analog
 * blocks keep the default step control here, as in the decks without XSPICE.
 .option xtrtol=7
+* Device bypass: a transistor whose terminal voltages and current have moved
+* less than the Newton tolerances since its last evaluation keeps that
+* evaluation. It took 21% off the CPU time of a 120 us run at tt, and the
+* mean codes of mod_dc's two 128-period windows at tt came within one count
+* of the runs without it (design notes, section 30).
+.option bypass=1
 .tran {tmax:.3g} {stop:.6e} 0 {tmax:.3g}
 
 .control
@@ -283,6 +289,22 @@ def dc_figures(runs, level, average, settle, weights):
     return means, errors, gain, offset
 
 
+# These runs are CI's longest processes and set its length when every bench
+# shares the cores, so they run at a higher priority than the benches beside
+# them, which take the cores that they leave (design notes, section 30).
+PRIORITY = -5
+
+
+def run_ahead(command, log, folder):
+    """Run command to its end at PRIORITY where the user may raise it; returns its exit code."""
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    try:
+        os.setpriority(os.PRIO_PROCESS, process.pid, PRIORITY)
+    except OSError:
+        pass  # a user who may not raise it runs at the usual priority, as before
+    return process.wait()
+
+
 def simulate(levels, periods, folder, jobs=None):
     """One ngspice process per level, jobs of them side by side. Returns {volts: (codes, edges, table)}."""
     folder = Path(folder)
@@ -299,9 +321,9 @@ def simulate(levels, periods, folder, jobs=None):
         path = folder / f"{name}.sp"
         path.write_text(deck(volts, periods, vdd, header, netlist, data))
         with open(folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+            returncode = run_ahead(["ngspice", "-b", str(path)], log, folder)
         text = (folder / f"{name}.log").read_text(errors="replace")
-        if done.returncode != 0 or "error" in text.lower() and "simulation interrupted" in text.lower():
+        if returncode != 0 or "error" in text.lower() and "simulation interrupted" in text.lower():
             raise RuntimeError(f"ngspice failed at {volts:+} V; see {folder / name}.log")
         table = read_table(data)
         found, edges = codes(table, vdd)

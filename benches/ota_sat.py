@@ -10,7 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-OTA = "ota"
+# int1 has an OTA cell of its own (ota1); int2 and quant share ota
+OTAS = ("ota", "ota1")
 FLAT_INPUTS, FLAT_RAILS = ("sp", "sn"), ("vdd", "vss")
 INTEGRATORS = ("int1", "int2", "quant")
 MOS_MODEL = re.compile(r"^(sky130_fd_pr__)?[np]fet_", re.IGNORECASE)
@@ -103,10 +104,10 @@ def ota_of_int1(lines):
     _, body = subckt(lines, "int1")
     for line in body:
         tokens = [token for token in line.split() if "=" not in token]
-        if tokens[0].startswith("x") and tokens[-1] == OTA:
-            ports, ota_body = subckt(lines, OTA)
+        if tokens[0].startswith("x") and tokens[-1] in OTAS:
+            ports, ota_body = subckt(lines, tokens[-1])
             if len(ports) != 9:
-                raise SatError(f".subckt {OTA} has {len(ports)} ports, not 9")
+                raise SatError(f".subckt {tokens[-1]} has {len(ports)} ports, not 9")
             return "." + tokens[0], ports[:2], (ports[7], ports[8]), mos_devices(ota_body)
     return "", list(FLAT_INPUTS), FLAT_RAILS, mos_devices(body)
 

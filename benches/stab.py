@@ -18,7 +18,8 @@ import measure  # noqa: E402
 VCM = 0.9
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 1e9, 100
 DC_PATH = "1g"
-OTA = "ota"
+# int1 has an OTA cell of its own (ota1); int2 and quant share ota
+OTAS = ("ota", "ota1")
 
 # Figure suffix, bench instance and cell of each integrator
 LOOPS = [("1", "xint1", "int1"), ("2", "xint2", "int2"), ("3", "xquant", "quant")]
@@ -135,7 +136,7 @@ def mos_devices(lines, found, start, end):
 
 @dataclass
 class Site:
-    """Where one integrator's OTA devices sit: inside .subckt ota, or flat in the cell."""
+    """Where one integrator's OTA devices sit: inside its OTA's .subckt, or flat in the cell."""
     subckt: str
     suffix: str
     sum_p: str
@@ -181,15 +182,15 @@ def find_devices(devices, site):
 
 
 def ota_instance(lines, found, start, end):
-    """(instance name, nets on its pins) of the ota inside a cell, or None for a flat cell."""
+    """(instance name, nets on its pins, OTA cell) of the OTA inside a cell, or None for a flat cell."""
     for index in range(start + 1, end):
         tokens = words(lines, found[index])
         if tokens[0][0].lower() == "x":
             name, nodes, model = element(tokens)
-            if model == OTA:
+            if model in OTAS:
                 if len(nodes) != 9:
-                    raise StabError(f"the ota instance {name} has {len(nodes)} pins, not 9")
-                return name.lower(), nodes
+                    raise StabError(f"the {model} instance {name} has {len(nodes)} pins, not 9")
+                return name.lower(), nodes, model
     return None
 
 
@@ -206,16 +207,16 @@ def sites(text):
             site = Site(cell, "", *SUMMING, FLAT_VCM, FLAT_RAILS)
             find_devices(mos_devices(lines, found, start, end), site)
         else:
-            name, nets = instance
+            name, nets, model = instance
             if tuple(nets[:2]) != SUMMING:
-                raise StabError(f"the ota in {cell} has its inputs on {nets[0]} and {nets[1]}, not {SUMMING[0]} and {SUMMING[1]}")
-            site = Site(OTA, "." + name, "", "", "", ())
+                raise StabError(f"the {model} in {cell} has its inputs on {nets[0]} and {nets[1]}, not {SUMMING[0]} and {SUMMING[1]}")
+            site = Site(model, "." + name, "", "", "", ())
         result[cell] = (site, ports)
     return result
 
 
-def ota_site(ports):
-    return Site(OTA, "", ports[0], ports[1], ports[4], (ports[7], ports[8]))
+def ota_site(cell, ports):
+    return Site(cell, "", ports[0], ports[1], ports[4], (ports[7], ports[8]))
 
 
 # ------------------------------------------------------------------------------
@@ -232,19 +233,19 @@ def rewire_gate(lines, device, node):
 def probe_netlist(text):
     """The netlist with every OTA's pair gates and CMFB sense gate reached through probes."""
     flat = [cell for cell, (site, _) in sites(text).items() if site.subckt == cell]
-    lines, found, blocks = subckts(text, OTA)
-    targets = [(OTA, block) for block in blocks]
+    lines, found, _ = subckts(text, OTAS[0])
+    targets = [(cell, block) for cell in OTAS for block in subckts(text, cell)[2]]
+    if not targets and len(flat) < len(LOOPS):
+        raise StabError(f"no .subckt {' or '.join(OTAS)} in the netlist")
     for cell in flat:
         targets += [(cell, block) for block in subckts(text, cell)[2]]
-    if not blocks and len(flat) < len(LOOPS):
-        raise StabError(f"no .subckt {OTA} in the netlist")
 
     inserts = {}
     for name, (start, end, ports) in targets:
-        if name == OTA:
+        if name in OTAS:
             if len(ports) != 9:
-                raise StabError(f".subckt {OTA} has {len(ports)} ports, not 9")
-            site = ota_site(ports)
+                raise StabError(f".subckt {name} has {len(ports)} ports, not 9")
+            site = ota_site(name, ports)
         else:
             site = Site(name, "", *SUMMING, FLAT_VCM, FLAT_RAILS)
         find_devices(mos_devices(lines, found, start, end), site)

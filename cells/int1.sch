@@ -71,8 +71,9 @@ N 600 -80 750 -80 {lab=sp}
 N 560 -40 640 -40 {lab=sn}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l14 sig_type=std_logic lab=sn}
 N 640 -40 750 -40 {lab=sn}
-C {ota.sym} 900 0 0 0 {name=XA}
-T {same OTA in every integrator} 780 110 0 0 0.2 0.2 {}
+C {ota1.sym} 900 0 0 0 {name=XA}
+T {ota1: second stage at 3 ib, so the DAC
+current that it delivers moves its gm little} 780 110 0 0 0.2 0.2 {}
 N 750 0 720 0 {lab=outp}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l15 sig_type=std_logic lab=outp}
 N 750 40 720 40 {lab=outn}

@@ -186,7 +186,7 @@ proc ring {x0 y0 x1 y1 ctype dtype} {
 }
 
 # ==============================================================================
-# Netlist data (from build/cells/int1.spice and ota.spice; OTA nets carry no prefix here)
+# Netlist data (from build/cells/int1.spice and ota1.spice; OTA nets carry no prefix here)
 # ==============================================================================
 
 # nMOS row: name type W L  left(S) gate right(D); "-" = gap
@@ -196,8 +196,12 @@ set NROW {
     MBLN  nfet_01v8 2.4 8 vss ib o1p
     MT    nfet_01v8 12 4 vss ib tail
     MB    nfet_01v8 12 4 vss ib ib
-    M7    nfet_01v8 12 4 vss ib outp
-    M8    nfet_01v8 12 4 vss ib outn
+    M7a   nfet_01v8 12 4 vss ib outp
+    M8a   nfet_01v8 12 4 vss ib outn
+    M8b   nfet_01v8 12 4 vss ib outn
+    M7b   nfet_01v8 12 4 vss ib outp
+    M7c   nfet_01v8 12 4 vss ib outp
+    M8c   nfet_01v8 12 4 vss ib outn
     ME    nfet_01v8 14.4 4 vss ib tailc
     M9    nfet_01v8_lvt 8 2 tailc cms cmfb
     M10   nfet_01v8_lvt 8 2 tailc vcm cmr
@@ -213,8 +217,12 @@ set PAIRNETS {A {tail sp o1n} B {tail sn o1p} D {vss vss vss}}
 
 set PROW {
     LOAD  - - - - - -
-    M5    pfet_01v8_lvt 6 1 vdd o1n outp
-    M6    pfet_01v8_lvt 6 1 vdd o1p outn
+    M5a   pfet_01v8_lvt 6 1 vdd o1n outp
+    M6a   pfet_01v8_lvt 6 1 vdd o1p outn
+    M6b   pfet_01v8_lvt 6 1 vdd o1p outn
+    M5b   pfet_01v8_lvt 6 1 vdd o1n outp
+    M5c   pfet_01v8_lvt 6 1 vdd o1n outp
+    M6c   pfet_01v8_lvt 6 1 vdd o1p outn
     MPD4  pfet_01v8 1 0.5 vdd pdb o1n
     MPD5  pfet_01v8 1 0.5 vdd pdb o1p
     M11a  pfet_01v8_lvt 8 4 s11 cmfb cmfb
@@ -290,7 +298,7 @@ foreach arr [list $OTAR $MAIN] {
     foreach lab $arr {
         switch -glob $lab {
             RD[0-9]* { set w 2; set l 132.7 }
-            RZ* { set w 1; set l 90 }
+            RZ* { set w 1; set l 30 }
             default { set w 1; set l 132.7 }
         }
         set cell [resunit $w $l]

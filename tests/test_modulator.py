@@ -134,3 +134,9 @@ def test_deck_holds_one_d_cosim_for_both_blocks():
 def test_transistor_deck_includes_the_real_isolation():
     text = modulator.deck(0.4, 4, VDD, "/h.spice", "/n.spice", "/d.data", logic="transistors")
     assert "d_cosim simulation=" not in text and "netlist/isolation.spice" in text and "decim.spice" in text
+
+
+def test_run_ahead_returns_the_exit_code_and_keeps_the_output(tmp_path):
+    with open(tmp_path / "run.log", "w") as log:
+        code = modulator.run_ahead([sys.executable, "-c", "print('ran'); raise SystemExit(3)"], log, tmp_path)
+    assert code == 3 and (tmp_path / "run.log").read_text() == "ran\n"

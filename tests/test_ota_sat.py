@@ -58,6 +58,14 @@ def test_pair_and_tail_in_the_schematic():
     assert names(tail) == ["x12"]
 
 
+def test_pair_and_tail_in_int1s_own_ota_cell():
+    own = OTA.replace(".subckt ota ", ".subckt ota1 ").replace(" vdd vss ota\n", " vdd vss ota1\n")
+    below, (pair, tail) = found(own)
+    assert below == ".x9"
+    assert names(pair) == ["x3", "x7"]
+    assert names(tail) == ["x12"]
+
+
 def test_pair_fingers_and_tail_in_the_flat_int1():
     below, (pair, tail) = found(FLAT_INT1)
     assert below == ""

@@ -97,6 +97,19 @@ def test_schematic_sites_are_inside_the_ota():
     assert ports[4:6] == ["outp", "outn"]
 
 
+def test_int1_on_its_own_ota_cell_is_probed_in_both_cells():
+    own = OTA.replace(".subckt ota ", ".subckt ota1 ")
+    netlist = OTA + own + INT1.replace(" vdd vss ota\n", " vdd vss ota1\n") + OTHERS
+    places = stab.sites(netlist)
+    assert (places["int1"][0].subckt, places["int1"][0].suffix) == ("ota1", ".xa")
+    assert places["int2"][0].subckt == "ota"
+    probed = stab.probe_netlist(netlist)
+    for cell in ("ota", "ota1"):
+        body = lines_of(probed, cell)
+        assert "vstab_p inp stab_gate_p dc 0 ac 0" in body
+        assert any(line.startswith("XM9 cmfb stab_gate_c") for line in body)
+
+
 # ------------------------------------------------------------------------------
 # Surgery on the flat (extracted) int1
 # ------------------------------------------------------------------------------
