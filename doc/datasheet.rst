@@ -39,7 +39,9 @@ The block diagram shows the signal path.
     bias --> every OTA and comp;  rst = PD or not bias.ok --> ctrl, decim and the integrating caps
 
 Every OTA is a fully differential two-stage Miller amplifier with an NMOS
-LVT input pair and resistive common-mode feedback. The resistors are
+LVT input pair and resistive common-mode feedback; int1's runs its second
+stage at three times the others' current, so that its supply rejection
+holds while the DAC's current flows through its outputs. The resistors are
 res_high_po units and the capacitors cap_mim_m3_1. A self-biased
 constant-gm generator with its own start-up biases every block and tells the
 control logic when its current is up. The conversion control (ctrl) is
@@ -171,7 +173,7 @@ input's, so DC inputs up to +-0.75 V convert without clipping the loop.
 ============================
 
 Every figure below comes from the whole sign-off run that CI makes (`make
-test`, a clean clone of commit da4e1b4, 2026-12-25), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+test`, a clean clone of commit 9172551, 2026-12-26), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors
 low). The source column says what was simulated. "int1 extracted" means that
 the drawn int1 is its extracted netlist (capacitance only) and every other
@@ -181,7 +183,8 @@ column says how: "ctrl's routed cells extracted" is its routed netlist with
 each kit cell as Magic extracts it and the routed wire capacitance (wake, pd,
 and in dac_pulse its four strobe flip-flops with their clock paths), and
 "ctrl gate level" is the same routed netlist in Icarus through d_cosim (the
-long whole-circuit runs). Model rows come from the real-number model with
+long whole-circuit runs, which use ngspice's device bypass; Roaslope design
+notes, section 30). Model rows come from the real-number model with
 the block parameters of the same corner (section 9). Rows marked stretch gate
 nothing. The noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices make no noise in a transient.
@@ -189,13 +192,13 @@ periodic noise analysis and its devices make no noise in a transient.
 .. include:: tables/characteristics.rst
 
 Every row is met at every corner of its row, and the run ended SIGNOFF
-PASS. The psrr figure of that run came from the bench as it then was, with
-the reference states at +-1.84 V in, where int1's outputs carry no current.
-psrr now holds the DAC states with the input at 0 V and +-0.8 V, and there
-the row is not met: 38.76 dB at ss_cold, 45.68 dB at ff_hot and 46.19 dB at
-tt, worst of 10 samples (`signoff sim signoff/roaslope.toml psrr` on commit
-57d846e). It stands in signoff/pending (Roaslope design notes, section 29),
-as does the active power, 251.22 uW, just past the plan's 250 uW target. The power-down current, 1.66 uA at ff_hot, holds 1.18 uA from the
+PASS. psrr holds int1 with the DAC idle, up and dn and the input at 0 V and
+at +-0.8 V, where int1's output stage carries the DAC current less the
+input current. Its worst, 50.20 dB at ss_cold, meets the row but not the
+plan's 56 dB target, and the active power, 324.9 uW, is past the plan's
+250 uW target, because int1's second stage runs at three times the bias
+current for psrr (Roaslope design notes, section 29). Both stand in
+signoff/pending as plan targets. The power-down current, 1.75 uA at ff_hot, holds 1.18 uA from the
 logic, read by a 0 V source between ctrl's supply pin and its cells in the
 same run; ctrl's counter clock is gated off while it is held in reset.
 decim's share, 0.0017 uA, is a bound: pd holds decim's rail at VSS behind
@@ -216,7 +219,7 @@ after 24. Power is the mean of VDD times its current plus the power
 drawn from each reference over the typical row's window, plus ctrl's own
 power from a transistor run of its routed cells fed four codes of the same
 window (11.50 uW at tt), at the level of +-0.75 V whose total is larger
-(+0.75 V: both gave 251.22 uW in that run). The power-down current includes the
+(both levels gave 324.90 uW in that run). The power-down current includes the
 logic and the references, with the clocks running.
 
 5 Conversion timing
@@ -413,7 +416,7 @@ the model bench at each corner and then the long records with its parameters;
 sign-off run. The pictures below were written from `make model-runs` at tt,
 ss_cold and ff_hot on commit 71932cd (2026-12-25; the model is the same in
 da4e1b4, whose testbench adds decim, which those runs leave off) and from
-the whole sign-off run of da4e1b4 named in section 4.
+the whole sign-off runs named under each.
 
 .. figure:: plots/spectrum.png
 
@@ -435,14 +438,14 @@ the whole sign-off run of da4e1b4 named in section 4.
 .. figure:: plots/psrr.png
 
    int1's supply rejection against frequency, extracted, 10 mismatch samples
-   at each corner, the worst of the DAC's idle and reference states at each
-   frequency, the reference states on either strobe (whole sign-off run of
-   commit da4e1b4, psrr bench).
+   at each corner, the worst of the DAC's idle, up and dn states, with the
+   input at 0 V and +-0.8 V, at each frequency (whole sign-off run of commit
+   9172551, psrr bench).
 
 .. figure:: plots/noise_density.png
 
    int1's input-referred noise density, .noise estimate, extracted (whole
-   sign-off run of commit da4e1b4, noise bench).
+   sign-off run of commit 9172551, noise bench).
 
 11 Layout
 =========
@@ -456,7 +459,7 @@ KLayout's and Magic's DRC and LVS in signoff/int1.toml.
 
 .. figure:: plots/int1_layout.png
 
-   int1 as drawn (make layout, commit 71932cd).
+   int1 as drawn (make layout, commit 9172551).
 
 ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd
 (flow/run.sh). The transistor benches (wake, pd) simulate the routed

@@ -3612,13 +3612,12 @@ imbalance falls as a share of the current, and the loop around the stage
 gains as its gm rises. At 3 and 4 ib a fixed term near 64 dB at 100 kHz
 (the idle state without mismatch) adds in up and subtracts in dn.
 
-29.3 A repair that met the row, not yet in the design
------------------------------------------------------
+29.3 The repair
+---------------
 
-The repair below met every row in a whole run, but that run took longer than
-a landing allows (section 29.7), so the design keeps the circuits of
-57d846e, psrr stays unmet in signoff/pending (roaslope:spec:psrr), and
-6a698d6 keeps the repair.
+The repair below met every row in the whole run of 6a698d6, but that run
+took longer than a landing allows (section 29.7), so 6917dc1 took it out
+again. 4caecb2 takes it once more, with the shorter CI of section 30.
 
 It gives int1 an OTA of its own, ota1: ota with M5 and M6 at W = 18 and M7 and
 M8 at W = 36, so the second stage runs at 3 ib, and Rz at L = 30. Rz scales
@@ -3640,8 +3639,8 @@ The repair was built in 37f0db9. Two whole runs with it, ed7a099 and
 powerup_phase_errors at ff_hot, so 7b7b0fe and 6adc6f4 took it out again.
 Section 29.6 traces that miss to the wake bench's step control, not to the
 circuit. 6a698d6 took the repair again with the bench mended, and its whole
-run met every row; the commit after it takes the repair out once more and
-keeps the bench's mend.
+run met every row; 6917dc1 took the repair out once more for CI's time and
+kept the bench's mend, and 4caecb2 takes it again (section 30).
 
 The next table gives the rows that the repair touches.
 
@@ -3802,8 +3801,9 @@ theirs.
 
 A run past 120 minutes does not land, and the landing run of 9ff8db0, the
 circuits of 57d846e, took 103 minutes (6159 s, as the issues tool reports
-it). The repair cannot land until CI's CPU time falls, mod_dc's above all,
-so the commit after 6a698d6 takes it out and keeps the bench's mend.
+it). The repair could not land until CI's CPU time fell, mod_dc's above
+all, so 6917dc1 took it out and kept the bench's mend (section 30 takes it
+again).
 `signoff sim signoff/roaslope.toml wake --corner tt,ss_cold,ff_hot -j 6` on
 the circuits of 57d846e with the bench's mend (run by hand, 33 minutes)
 met every wake row at every corner: no phase error in the six runs, 3 to 5
@@ -3822,3 +3822,201 @@ timed on a fresh clone, was not made: it takes over 100 minutes here and
 could not finish in this session. Its wall time, CPU minutes and the
 benches' minutes limits against their measured times are therefore not
 recorded for it; those of 6a698d6 are above.
+
+30 CI time with the psrr repair
+===============================
+
+The repair of section 29.3 met every row, but its whole run took 135
+minutes (section 29.7), past the 120 in which a run lands; the landing run
+of e2a2ec3, without the repair, passed in 5,814 s (97 minutes, as the
+issues tool reports it). This section
+gives what was measured of its cost in the long runs, what was tried to cut
+CI's CPU time, and what was taken. The runs by hand below used the decks
+that `signoff sim` wrote, run again with the sign-off's .spiceinit
+(SPICE_USERINIT_DIR), one thread each, on 8 cores with no other work.
+
+30.1 The repair's cost in mod_dc
+--------------------------------
+
+`signoff sim signoff/roaslope.toml mod_dc --corner tt`, on e2a2ec3 (the
+circuits of 57d846e) and on 6a698d6 (with the repair), each in its own work
+tree, side by side (four transistor runs on 8 cores, 2026-12-26):
+
+==================  ============  =================  ===================
+Circuits            Time points   CPU s, +0.4/-0.4   Window sums (of 128)
+==================  ============  =================  ===================
+57d846e             141,986       1,837 / 2,079      446 / -446
+                    141,801
+with the repair     142,187       2,309 / 2,281      445 / -446
+                    141,999
+==================  ============  =================  ===================
+
+The repair takes 17% more CPU for the same number of points; which of its
+devices cost it was not traced. mod_dc's 363 CPU minutes in the whole run
+of 6a698d6, against 173 in that of da4e1b4, are therefore mostly the
+machine's, as section 29.7 found from ed7a099's run of the same circuits.
+
+30.2 Where a d_cosim run's time goes
+------------------------------------
+
+A copy of mod_dc's +0.4 V deck at tt (57d846e) stopped at 60 us gave 12,322
+time points, 56,452 Newton iterations and 200 CPU s. Its circuit has 1,562
+nodes, 484 MOSFETs (the DAC 144, the buffers of ctrl's d_cosim shell
+95, quant 52, int1 52, comp 41, int2 30, bias 22), 1,303 resistors and 2,247
+capacitors (1,130 of them int1's extracted ones). From 40 to 60 us, 60% of
+the points lie within 15 ns after a CLK_C edge, rising or falling, and each
+count cycle of the run-down (phases 7 to 15, where the comparator is
+strobed) takes 60 to 75 points against 12 to 35 in the others. ngspice is
+stripped here, so perf could not name the functions that take the time;
+KLU had given nothing on these decks (section 18.4).
+
+30.3 Attempts not taken
+-----------------------
+
+- Clocks as digital events. A d_source gave ctrl and decim CLK_C and CLK_S
+  at the instants where the 2 ns edges cross VDD/2, plus the bridge's
+  0.1 ns, with no analog clock bridge. The 60 us run took 3,794 points and
+  36 s, but Icarus's shim printed "time reversal" 39 times and DRDY rose
+  from 3.1 us, before the clocks started: wrong.
+- Clocks made inside the d_cosim program, by Verilog delays at the same
+  instants: 11,774 points and 172 s, against 12,322 and about 200 s, with
+  198 "time reversal" errors, so the logic saw some inputs late. Not taken.
+  A run that saved the bridges' outputs showed that the analog clock's
+  bridge finds each edge: ctrl's outputs followed the CLK_C crossing by
+  10.7 ns (the gate delays), and by 11.8 to 14.2 ns at 3 of 54 edges.
+- Device bypass in wake's decks: its power-up and release runs at ff_hot
+  with and without it, all four side by side, had used 1,155 against 1,180
+  CPU s after 20 minutes (2%). They were stopped there; not taken.
+
+30.4 What was taken
+-------------------
+
+modulator.py's deck, which mod_dc and mod_typ's two main runs use, sets
+`.option bypass=1` (ngspice's default is 0): a MOSFET whose terminal
+voltages and predicted current have moved less than the Newton tolerances
+since its last evaluation keeps that evaluation. The checks, on 57d846e at
+tt:
+
+============================================  ==============  ================
+Run                                           Without bypass  With bypass
+============================================  ==============  ================
+60 us copy, side by side: CPU s, points       216, 12,322     143, 12,295
+120 us copy, side by side: CPU s, points      509, 26,290     402, 26,333
+mod_dc's two levels, whole: window sums       446 / -446      446 / -445
+the same: CPU s (other load beside each)      1,837 / 2,079   1,630 / 1,796
+============================================  ==============  ================
+
+The code sequences part after the first period, as they do for any change
+to these runs (the clock trials above as well), and v1 differed by up to
+26 mV at an instant in the 60 us copy; the 128-period means agree within
+one count, the resolution of the window.
+
+modulator.simulate also starts its ngspice processes at priority -5
+(os.setpriority; where the user may not raise it, they run at the usual
+priority). In the whole run of 6a698d6, mod_dc's six runs took about 60 CPU
+minutes each but 117 minutes of wall time, beside some 16 other
+simulations, and ended last; raised, they and mod_typ's two main runs take
+the cores first, and the other benches take what is left.
+
+30.5 The whole run of 4caecb2
+-----------------------------
+
+`.ci/run` on a fresh clone of 4caecb2 (the repair, bypass and priority),
+started as `d=$(mktemp -d) && git clone -q . $d/roaslope && cp -r
+../shared $d/ && cd $d/roaslope && /usr/bin/time -v bash .ci/run` on
+2026-12-26 at 15:18, with nothing else of this work running but a `ps`
+sampler (every 15 s, with each process's folder), exited 0. Both
+configurations ended SIGNOFF PASS: int1's, and roaslope's with its 37 rows
+met in 4,741 s and its four planted faults caught in 871 s. It took 98.9
+minutes of wall time (1:38:55) and 623.5 CPU minutes of user time and 4.8
+of system time.
+
+Its figures where the whole run of 6a698d6 (the same circuits without bypass
+or priority) recorded them are the same: psrr 50.203 dB at ss_cold (sample
+8), active power 324.9 uW, pm_dm1 99.74 to 104.97 deg, pm_cm1 77.71 to
+84.83 deg, headroom 208.49 mV, dac_width_offset 0.038 to 0.103 ns, wake
+2.558 to 4.211 us. The long runs gave mean-code errors of 0.0122 to
+0.1001% at +-0.4 V and 0.135% at +-0.75 V (tt), agreement 0.0562% at each
+corner, and pd_current 1.754 uA at ff_hot (1.661 uA for the circuits of
+57d846e in the run of da4e1b4).
+
+The next table gives the profile, from the sampler: CPU minutes of each
+bench's processes in the spec group, the span of its slowest corner (first
+to last process) and its minutes limit as it stood in 4caecb2.
+
+=========  ========  ===========  =============  ============  =====
+Bench      CPU, min  Start, min   Slowest span   Limit, min    Ratio
+=========  ========  ===========  =============  ============  =====
+mod_dc     221.0     5.7          41.4           140           3.4
+wake       173.8     40.7         43.5           160           3.7
+mod_typ    69.0      5.7          55.3           150           2.7
+model      34.5      46.1         15.7           30            1.9
+psrr       32.7      5.7          5.4 a sample   10            1.9
+pd         9.3       42.0         18.3           55            3.0
+dac_pulse  9.1       61.1         3.8            20            5.3
+=========  ========  ===========  =============  ============  =====
+
+The faults group's model runs took 26.9 CPU minutes and OpenROAD 14.4 (the
+build's routes and the faults' re-routes). Against the run of 6a698d6,
+mod_dc fell from 363 to 221 CPU minutes and its span from 117 to 41
+minutes, mod_typ from 94 to 69 and wake from 198 to 174, which bypass does
+not touch; the machine was faster as well, by an amount that one run cannot
+separate.
+
+Two things were wrong with the order. The sampler shows signoff running
+eight bench jobs at a time in the order of roaslope.toml (mod_typ, mod_dc's
+three corners and four psrr samples, each sample a job). The raised
+runs starved the four psrr samples beside them (5.4 minutes for about one
+CPU minute each), so psrr held those slots for 35 minutes and wake, listed
+after it, started only at minute 40.7. Its six runs then ended the spec
+group alone on six cores from minute 65 to 84. b2ba128 listed wake right
+after mod_dc, to start its runs in the first wave; section 30.6 shows that
+this changed nothing. And model's and
+psrr's limits were under twice their times here, so 9172551 raises them to
+40 and 20 minutes; no limit of a row changed.
+
+30.6 The whole run of 9172551
+-----------------------------
+
+`.ci/run` on a fresh clone of 9172551 (b2ba128's order and the raised
+limits), started the same way on 2026-12-26 at 16:59, ended SIGNOFF PASS
+for int1 and roaslope: the 37 rows met in 5,018 s and the four faults
+caught in 1,126 s. It took 107.3 minutes of wall time (1:47:17) and 673.8 CPU
+minutes of user time and 5.0 of system time. While its last wake runs
+ran, matplotlib was installed for the plots (7 s of one core).
+
+signoff still started psrr's samples before wake, at minute 39.6 this time:
+it starts the benches in the order of the rows that they serve, the
+specification's first, not in the order of roaslope.toml. The comment there
+now says so, and the list is otherwise as this run had it.
+
+Every figure of the transistor benches equals that of section 30.5 to its
+last printed digit. The model's rows moved, as between earlier whole runs of
+the same circuits (section 29.7), which is not traced: SNDR 87.399 to
+88.461 dB against 87.370 to 88.448, the supply tone -98.747 dBFS at its
+worst against -98.612, decim's words at R = 32 87.769 to 88.782 dB against
+87.854 to 88.783. The datasheet and README give this run.
+
+=========  ========  ===========  =============  ============  =====
+Bench      CPU, min  Start, min   Slowest span   Limit, min    Ratio
+=========  ========  ===========  =============  ============  =====
+mod_dc     220.6     5.2          42.6           140           3.3
+wake       197.2     39.6         48.5           160           3.3
+mod_typ    68.8      5.2          55.8           150           2.7
+model      43.2      44.3         18.9           40            2.1
+psrr       32.9      5.2          5.6 a sample   20            3.6
+pd         10.9      40.7         21.1           55            2.6
+dac_pulse  14.8      62.0         7.0            20            2.9
+=========  ========  ===========  =============  ============  =====
+
+The faults group's model runs took 26.1 CPU minutes and OpenROAD 15.9.
+Every limit holds at least twice its bench's time in both runs. The spec
+group took 277 s longer than in section 30.5 for the same work, wake 23 CPU
+minutes more; both runs show the same order, with wake's six runs ending
+the group alone.
+
+What 45 minutes would need: the run's CPU time over 8 cores is about 85
+minutes even if perfectly packed, so it must fall by more than 40%, and
+wake must start in the first wave. Of what is left, mod_dc's six runs and
+wake's six take two thirds. ci-time stays in signoff/pending with this
+run's figures.

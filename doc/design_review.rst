@@ -246,10 +246,10 @@ says what has been run so far.
      - psrr held its reference states at +-1.84 V; at 0 and +-0.8 V
        only 38.76 dB.
      - Blocked psrr
-     - ota1 met it in 6a698d6, whose CI ran too long to land (design
-       notes, section 29).
+     - int1's own OTA, second stage at 3 ib; VREFN switches at W = 6
+       (design notes, section 29).
      - psrr, 11 states.
-     - Run: unmet, pending
+     - Run: 50.20 dB; 56 dB target pending
    * - A2
      - dout_valid counted words: with VALID rising on the last sample of a
        word, the third word at R = 256 still held 253 samples from before

@@ -25,7 +25,7 @@ set by RATE).
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum over the corners, the
 model's parameters per corner, the untrimmed offsets and the curves. Its figures come from one whole sign-off
-run as CI makes it (`make test` on a clean clone of commit da4e1b4, 2026-12-25, 70 minutes on 8 cores) and,
+run as CI makes it (`make test` on a clean clone of commit 9172551, 2026-12-26, 107 minutes on 8 cores) and,
 for the curves of the model, from `make model-runs` with the block parameters of each corner (commit 71932cd,
 2026-12-25). int1 is drawn
 (layout/int1.tcl) and every bench that holds it simulates its extracted netlist; the other blocks are
@@ -34,29 +34,29 @@ unless a corner is named, are given in the table.
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Mean-code error at +-0.75 V, tt, PD released just after power-up | 1 % of span | 0.104 % | int1 extracted, ctrl gate level |
+| Mean-code error at +-0.75 V, tt, PD released just after power-up | 1 % of span | 0.135 % | int1 extracted, ctrl gate level |
 | Mean-code error at +-0.4 V | 1 % of span | 0.100 % | int1 extracted, ctrl gate level |
 | Model against transistors at +-0.4 V | 0.5 % of span | 0.056 % | model, and int1 extracted with ctrl gate level |
-| SNDR at -3 dBFS, 328 Hz | 72 dB | 87.7 dB | model |
+| SNDR at -3 dBFS, 328 Hz | 72 dB | 87.4 dB | model |
 | Supply tone, 20 mV at 1.0245 MHz (stretch) | -80 dBFS | -98.7 dBFS | model, supply gains from 10 mismatch samples |
 | int1 noise, 0.5 Hz to 1 kHz (.noise estimate) | 60 uVrms | 18.2 uVrms | extracted |
-| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn (either strobe), input held at 0 V and at +-0.8 V | 46 dB | 38.76 dB, not met (signoff/pending; `signoff sim` on 57d846e) | extracted |
+| int1 supply rejection, 10 mismatch samples, DAC idle, up and dn (either strobe), input held at 0 V and at +-0.8 V | 46 dB | 50.2 dB, short of the plan's 56 dB target (signoff/pending) | extracted |
 | DAC pulse-width offset, driven by ctrl's strobe cells | 0.2 ns | 0.103 ns | int1 and ctrl's strobe cells extracted |
 | DAC odd against even codes | 0.1 ns | 0.009 ns | int1 and ctrl's strobe cells extracted |
-| Wake from PD release, PD released just after power-up | 30 us | 4.25 us | int1 and ctrl's routed cells extracted |
-| Power-down current at ff_hot | 5 uA | 1.66 uA | int1 and ctrl's routed cells extracted, decim's rail held at VSS behind its header |
-| Active power at tt, logic included (11.5 uW) | 700 uW | 251 uW, just past the plan's 250 uW target (signoff/pending) | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
+| Wake from PD release, PD released just after power-up | 30 us | 4.21 us | int1 and ctrl's routed cells extracted |
+| Power-down current at ff_hot | 5 uA | 1.75 uA | int1 and ctrl's routed cells extracted, decim's rail held at VSS behind its header |
+| Active power at tt, logic included (11.5 uW) | 700 uW | 325 uW, past the plan's 250 uW target (signoff/pending) | int1 extracted, ctrl gate level; the logic's share from ctrl's routed cells extracted |
 | Logic testbench failures, reset-test unknowns | 0 | 0, 0 | RTL, gate netlist |
 | Flow: setup and hold slack, violations | 0 ns, 0 | 15.6 ns, 0.116 ns, 0 | routed netlist |
-| decim's words, R = 32: SNDR at -3 dBFS, 328 Hz, 1 kHz band | 72 dB | 88.2 dB | model through decim's RTL |
-| decim's words, R = 128: SNDR at -3 dBFS, 86 Hz, 256 Hz band | none | 93.9 dB | model through decim's RTL |
+| decim's words, R = 32: SNDR at -3 dBFS, 328 Hz, 1 kHz band | 72 dB | 87.8 dB | model through decim's RTL |
+| decim's words, R = 128: SNDR at -3 dBFS, 86 Hz, 256 Hz band | none | 94.0 dB | model through decim's RTL |
 | decim's share of the power-down current at ff_hot, a bound: its header's current into a rail held at VSS | none of its own | 0.0017 uA | header schematic, decim's rail held at VSS; int1 and ctrl's routed cells extracted |
 | decim flow: setup and hold slack, violations | 0 ns, 0 | 98.8 ns, 0.106 ns, 0 | routed netlist |
 | decim flow: cell area, leakage at the ff, 100 C, 1.95 V Liberty | none | 18,941 um2, 21.1 uW | routed netlist |
 
 That run ended SIGNOFF PASS for both configurations, with every row met at every corner of its row and the
-five planted faults caught. It took 70 minutes on 8 cores, past the 45-minute bound and the 30-minute aim,
-which stays open in signoff/pending (Roaslope design notes, section 28.7).
+five planted faults caught. It took 107 minutes on 8 cores, past the 45-minute bound and the 30-minute aim,
+which stays open in signoff/pending (Roaslope design notes, section 30).
 
 The long whole-circuit runs (mean-code error, power) simulate ctrl's and decim's routed gate-level netlists
 through ngspice's d_cosim; the wake bench (release and power-up cases) and pd simulate ctrl as transistors,
