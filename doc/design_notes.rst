@@ -4020,3 +4020,30 @@ minutes even if perfectly packed, so it must fall by more than 40%, and
 wake must start in the first wave. Of what is left, mod_dc's six runs and
 wake's six take two thirds. ci-time stays in signoff/pending with this
 run's figures.
+
+30.7 The review of this step
+----------------------------
+
+The diff against e2a2ec3 was read again as at a review. The netlists are
+ota1, int1 and dac as 6a698d6 drew them: each changed size has its reason
+beside it (ota1's M5 to M8 for the tripled second stage, Rz with 1/gm6, the
+VREFN switches and their g and gb drivers), ota1 keeps ota's topology, so
+every node keeps its DC path, and the switches keep the drivers that PD
+already sets. The benches measure what their rows say: bypass changes only
+ngspice's work in modulator.py's deck, and was compared with the runs
+without it at tt alone (section 30.4), not at ss_cold or ff_hot; the
+priority changes no figure. Against the plan's budgets (Roaslope:
+architecture, section 4), psrr (50.20 against 56 dB) and active power
+(324.9 against 250 uW) stand in signoff/pending, and so, added now, does
+the CPU time of one run: about 35 CPU minutes for each of mod_dc's runs
+and 33 for each of wake's, against 20. Every other row keeps its margin
+(the smallest, pm_cm2 and the quantizer's common-mode loop at 76.05 and
+74.54 deg against 60).
+
+The review asks for one more whole run on a fresh clone, under 45 minutes
+of wall time. The two whole runs of this step took 98.9 and 107.3 minutes
+(sections 30.5 and 30.6), and the run's CPU time alone needs about 85
+minutes on 8 cores, so that bound is missed by the design as it stands;
+ci-time stays in signoff/pending. The further run was started at the end
+of this session and could not end within it (about 100 minutes), so no
+figure of it is recorded here.
