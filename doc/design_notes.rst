@@ -4047,3 +4047,11 @@ minutes on 8 cores, so that bound is missed by the design as it stands;
 ci-time stays in signoff/pending. The further run was started at the end
 of this session and could not end within it (about 100 minutes), so no
 figure of it is recorded here.
+
+CPU time against the run of da4e1b4 (464 CPU minutes, the circuits of
+57d846e): 628 and 679 here. Recorded causes are the repair's 17% in each
+d_cosim run (section 30.1) and psrr's eleven states (section 29.5); bypass
+takes about a fifth off the d_cosim runs. wake's rise from 130 to 174 and
+197 CPU minutes, and the 51 between the two runs of this step for the same
+work, are not traced: bypass does not touch wake, and the same decks have
+varied by a third between whole runs here (section 29.7).
